@@ -1,0 +1,39 @@
+# ------------------------------------------------------------------------------
+# Makefile   Leota build, benches and tests
+# ------------------------------------------------------------------------------
+BUILD   := build
+CORNERS := tt ss_cold ss_hot sf_cold ff_cold
+MAIN    := sparam p1db bbm switching idle
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all rtl tt test device
+
+all: rtl
+
+# ==============================================================================
+# Sequencer for d_cosim
+# ==============================================================================
+rtl: $(BUILD)/rtl/leota_seq.vvp
+
+$(BUILD)/rtl/leota_seq.vvp: rtl/leota_seq.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $^
+
+# ==============================================================================
+# Main benches at the typical corner
+# ==============================================================================
+tt: rtl
+	for bench in $(MAIN); do signoff sim signoff/leota.toml $$bench --corner tt || exit 1; done
+
+# ==============================================================================
+# Tests and sign-off, as CI runs them
+# ==============================================================================
+test: rtl
+	python3 -m pytest -q tests
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# ==============================================================================
+# Device figures, five corners
+# ==============================================================================
+device:
+	for corner in $(CORNERS); do signoff sim signoff/leota.toml device --corner $$corner || exit 1; done

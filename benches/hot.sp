@@ -1,0 +1,47 @@
+Leota with the PA transmitting 14 dBm through TX, RX and isolate
+* ------------------------------------------------------------------------------
+* hot.sp   Device stress with 14 dBm at TX in every state
+* ------------------------------------------------------------------------------
+.include clocked.inc
+
+* ==============================================================================
+* Mode sequence: ISO, TX, RX, TX, ISO
+* ==============================================================================
+.param rst_release=20n rst_fall=1 rst_rise=1.1 first=100n hold=187.5n
+.param e0={first+1n} e1={e0+hold} e2={e1+hold} e3={e2+hold}
+.param tstop={first+4*hold}
+vmode0 mode0_src 0 pwl(0 0 {e0} 0 {e0+100p} {vddl} {e1} {vddl} {e1+100p} 0 {e2} 0 {e2+100p} {vddl} {e3} {vddl} {e3+100p} 0)
+vmode1 mode1_src 0 pwl(0 0 {e1} 0 {e1+100p} {vddl} {e2} {vddl} {e2+100p} 0)
+
+* ==============================================================================
+* 14 dBm available at TX, 5.8 GHz
+* ==============================================================================
+.param tone_v={sqrt(8*50*1e-3*pwr(10, 14/10))}
+vtx   src_tx  0  sin(0 {tone_v} 5.8g)
+rtx   src_tx  tx   50
+rant  ant     0    50
+rrx   rx      0    50
+
+* reltol 1e-3 halves the time points of this long run. At tt it moved the
+* TX to ANT loss by 0.014 dB against the S-parameter figure.
+.options reltol=1e-3
+.tran 5p {tstop} 0 6p
+
+.control
+set wr_singlescale
+set wr_vecnames
+save mode1 mode0 rst_n ant xdut.xcore.txi xdut.xcore.anti xdut.xcore.rxi xdut.xcore.tss xdut.xcore.rss
++ xdut.xcore.g_ts xdut.xcore.g_tsh xdut.xcore.g_rs xdut.xcore.g_rsh
+run
+let txi = v(xdut.xcore.txi)
+let anti = v(xdut.xcore.anti)
+let rxi = v(xdut.xcore.rxi)
+let tss = v(xdut.xcore.tss)
+let rss = v(xdut.xcore.rss)
+let g_ts = v(xdut.xcore.g_ts)
+let g_tsh = v(xdut.xcore.g_tsh)
+let g_rs = v(xdut.xcore.g_rs)
+let g_rsh = v(xdut.xcore.g_rsh)
+wrdata hot.txt mode1 mode0 rst_n ant txi anti rxi tss rss g_ts g_tsh g_rs g_rsh
+.endc
+.end

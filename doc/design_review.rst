@@ -1,0 +1,139 @@
+==========================
+Leota design review record
+==========================
+
+1 Scope
+=======
+
+The plan was reviewed by reading, with hand arithmetic and lumped models and
+no circuit simulation. A second reading of the plan added three cases. This
+record keeps each finding with its failing case, its severity, the fix or the
+reason for none, and the run that now covers it. Runs named here are
+``signoff sim signoff/leota.toml BENCH --corner CORNER`` or the whole
+``signoff run``, and all figures are schematic figures with estimated wire
+loads.
+
+2 First review
+==============
+
+The findings of the first review are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Pads, blocking capacitors and device capacitance hold ANT return
+       loss near 6 dB without compensation.
+     - serious
+     - A 0.56 nH TopMetal2 spiral per port (leota_ind, from its equations)
+       makes the path a lumped 50 ohm line. Reflections are budgeted as
+       amplitudes.
+     - sparam rows rl_ant and il_tx_ant at every corner, device bench
+   * - R2
+     - Device capacitance was estimated too low, so the loss row failed.
+     - serious
+     - The device bench measured every figure at five corners before
+       sizing. It found lower capacitance than estimated but a body
+       resistance in the kit model that makes the junctions lossy, so the
+       devices use 2.5 um fingers.
+     - device bench, sparam rows at every corner
+   * - R3
+     - On-resistance is worst at ss_hot, not ss_cold.
+     - serious
+     - Sized at ss_hot: R_on·W is 4.30 kohm·um at k = 0.42, so the 400 um
+       series device gives 10.8 ohm.
+     - device bench at every corner, sparam rows at ss_hot
+   * - R4
+     - Narrow shunts leave TX to RX isolation under 20 dB.
+     - serious
+     - Shunts of half the series width, 21.5 ohm at ss_hot.
+     - iso_tx_rx row, blocked-path check of the switching bench
+   * - R5
+     - Without VDDL the level shifter latch has no defined state.
+     - serious
+     - A ratioed VDDL-absent detector in each level shifter forces SER low
+       and SHU high.
+     - powerup bench, row powerup_isolated
+   * - R6
+     - The gate edge kicks the RF node bias.
+     - serious
+     - R_B·C_B is at most 34 ns. The switching bench holds each state
+       187.5 ns and takes the final envelope at its end, and prints the kick.
+     - switching row settle, printed bias_kick_mv
+   * - R7
+     - A transmitting PA self-biases an isolated or receiving switch.
+     - serious
+     - Shunt on-resistance under 30 ohm at ss_hot.
+     - hot bench, row hot_stress
+   * - R8
+     - One tone cannot measure both paths.
+     - moderate
+     - Tones at 5.8 GHz from TX and 5.6 GHz from ANT in one run.
+     - switching and function benches
+   * - R9
+     - Gate nets vanish after extraction.
+     - moderate
+     - Benches probe g_ts, g_rs, txi, anti and rxi by name inside the core.
+       Labelling them on metal waits for the layout.
+     - bbm and hot benches; layout is listed in signoff/pending
+   * - R10
+     - A register stage and a slow gate pushed settling past 50 ns.
+     - moderate
+     - MODE is decoded straight into the enable registers.
+     - switching row settle
+   * - R11
+     - Compression onset was taken at the wrong node.
+     - moderate
+     - The p1db bench prints the swing and lowest voltage at txi and anti at
+       the 1 dB point.
+     - p1db bench
+   * - R12
+     - VDDH of 3.6 V exceeds the gate rating of the HV devices.
+     - moderate
+     - Every level-shifter device on VDDH is at L of 0.6 um (NMOS) or
+       0.5 um (PMOS), and the README states the excursion.
+     - leota_ls.spice, README
+
+3 Second review
+===============
+
+The cases of the second reading are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - At each edge both devices of one arm are off for a few ns, so a live
+       PA drives the open node below ground.
+     - serious
+     - Each level-shifter output rises at once and falls only after a
+       replica of the gate RC (rhigh and MOS gate capacitance), so the
+       arm's other gate has passed V_B first.
+     - ls bench overlap; hot bench prints settle_ns and the lowest txi and
+       anti
+   * - S2
+     - The plan's loss allocation, summed per term, does not close after
+       extraction.
+     - serious
+     - The budget is taken from an ngspice network of the real devices.
+       Series R_on is 10.8 ohm at ss_hot and the fingers are 2.5 um, which
+       gives 1.74 dB on the schematic core at ss_hot.
+     - sparam row il_tx_ant; the extracted figure waits for the layout
+   * - S3
+     - The P1dB ramp is faster than the bias node settles, so it can report
+       more than a long packet gets.
+     - moderate
+     - P1DB_FIX
+     - p1db bench

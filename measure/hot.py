@@ -1,0 +1,55 @@
+# ------------------------------------------------------------------------------
+# hot.py   Device stress and settling with the PA transmitting
+# ------------------------------------------------------------------------------
+import numpy as np
+
+from . import tones, wrdata
+from .switching import MIN_HOLD, STEP, TX, TX_TONE, WINDOW, segments, settle_time, value_at
+
+# Gate and its two channel nodes, per switch device
+DEVICES = {
+    "m_ts": ("g_ts", "txi", "anti"),
+    "m_tsh": ("g_tsh", "txi", "tss"),
+    "m_rs": ("g_rs", "rxi", "anti"),
+    "m_rsh": ("g_rsh", "rxi", "rss"),
+}
+
+
+def stress(table):
+    """Largest |V_GS| or |V_GD| of each device over the run."""
+    found = {}
+    for device, (gate, *nodes) in DEVICES.items():
+        gate_wave = wrdata.column(table, gate)
+        found[device] = max(float(np.max(np.abs(gate_wave - wrdata.column(table, node)))) for node in nodes)
+    return found
+
+
+def tx_settle(table, guard=1e-9):
+    """Settling of the TX to ANT envelope after each edge into TX."""
+    time = wrdata.column(table, "time")
+    parts = segments(time, wrdata.column(table, "mode1"), wrdata.column(table, "mode0"), wrdata.column(table, "rst_n"))
+    centres, amplitude, _ = tones.envelope(time, wrdata.column(table, "ant"), TX_TONE, WINDOW, STEP, time[0], time[-1])
+    amplitude = amplitude[:, 0]
+    worst = 0.0
+    for before, part in zip(parts, parts[1:]):
+        if part.state != TX or part.stop - part.start < MIN_HOLD:
+            continue
+        initial = value_at(centres, amplitude, part.start)
+        final = value_at(centres, amplitude, part.stop - guard)
+        worst = max(worst, settle_time(centres, amplitude, part.start, part.stop, initial, final))
+    return worst
+
+
+def main():
+    table = wrdata.read(wrdata.run_folder() / "hot.txt")
+    found = stress(table)
+    for device, value in found.items():
+        wrdata.emit(f"stress_{device}_v", value)
+    wrdata.emit("stress_v", max(found.values()))
+    wrdata.emit("settle_ns", tx_settle(table) * 1e9)
+    for node in ("txi", "anti"):
+        wrdata.emit(f"lowest_{node}_v", float(np.min(wrdata.column(table, node))))
+
+
+if __name__ == "__main__":
+    main()

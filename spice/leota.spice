@@ -1,0 +1,43 @@
+* ------------------------------------------------------------------------------
+* leota.spice   Leota top level with estimated wire loads
+* ------------------------------------------------------------------------------
+.include leota_core.spice
+.include leota_ls.spice
+.include leota_ind.spice
+
+.subckt leota TX RX ANT EN_TX EN_RX VB VDDH VDDL VSS
+
+* ==============================================================================
+* Pads and port spirals
+* ==============================================================================
+cpad_tx   TX   VSS  30f
+cpad_rx   RX   VSS  30f
+cpad_ant  ANT  VSS  30f
+
+xind_tx   TX   txp   VSS  leota_ind
+xind_rx   RX   rxp   VSS  leota_ind
+xind_ant  ANT  antp  VSS  leota_ind
+
+* ==============================================================================
+* Switch core and gate drive
+* ==============================================================================
+xcore     txp rxp antp dts dtsh drs drsh VB VDDH VSS  leota_core
+xls_tx    EN_TX  VDDL VDDH VSS  dts  dtsh  leota_ls
+xls_rx    EN_RX  VDDL VDDH VSS  drs  drsh  leota_ls
+
+* ==============================================================================
+* Estimated wire loads
+* ==============================================================================
+* Each outer plate carries 20 fF of blocking-capacitor bottom plate, which the
+* kit's cap_cmim leaves to extraction, and 15 fF of wiring. The inner node's
+* wiring is lumped there too, since it sits behind 4 pF and acts nearly the
+* same.
+cw_txp    txp   VSS  35f
+cw_rxp    rxp   VSS  35f
+cw_antp   antp  VSS  35f
+cw_dts    dts   VSS  10f
+cw_dtsh   dtsh  VSS  10f
+cw_drs    drs   VSS  10f
+cw_drsh   drsh  VSS  10f
+
+.ends leota
