@@ -29,7 +29,10 @@ xdut  tx rx ant en_tx en_rx vb vddh vddl 0  leota
 +   v(xdut.xcore.rxi)={vb0 + off_rxi}   v(xdut.xcore.tss)={vb0 + off_tss}
 +   v(xdut.xcore.rss)={vb0 + off_rss}
 
-.options reltol=1e-3
+* With reltol 1e-3, vb drifted by -67 mV/us at 0 dBm at ss_hot with no
+* conduction, a Newton error and not the circuit, so the search would settle
+* 0.2 V low. reltol stays at 1e-4 and trtol 70 keeps the time step of 1e-3.
+.options reltol=1e-4 trtol=70
 .tran 5p {tstop} 0 6p
 
 .control

@@ -120,9 +120,12 @@ The cases of the second reading are listed in the following table.
      - serious
      - Each level-shifter output rises at once and falls only after a
        replica of the gate RC (rhigh and MOS gate capacitance), so the
-       arm's other gate has passed V_B first.
-     - ls bench overlap; hot bench prints settle_ns and the lowest txi and
-       anti
+       arm's other gate has passed V_B first. In the hot bench at ss_cold,
+       txi now stays above 0.03 V through the RX to TX edge. With 14 dBm
+       the TX state itself still takes txi to -0.41 V at ss_hot, and the
+       edges out of TX reach -0.68 V, so the own row hot_junction is open.
+     - ls bench overlap; hot bench rows hot_junction and hot_stress, and
+       its printed settle_ns
    * - S2
      - The plan's loss allocation, summed per term, does not close after
        extraction.
@@ -135,5 +138,8 @@ The cases of the second reading are listed in the following table.
      - The P1dB ramp is faster than the bias node settles, so it can report
        more than a long packet gets.
      - moderate
-     - P1DB_FIX
+     - The p1db bench takes its figure from the steady state. A ramp gives a
+       first estimate, and at each power near it vb and the RF nodes are
+       preset and searched until vb no longer drifts. The steady P1dB is
+       1.3 dB below the ramp's at tt and ss_hot (22.0 and 20.3 dBm).
      - p1db bench

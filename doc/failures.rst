@@ -39,3 +39,128 @@ XSPICE's adc and dac bridges and d_cosim's output delay all default to 1 ns,
 which would have hidden the real edge rates. Each is set explicitly: 10 ps
 input bridges, 100 ps output edges and a 250 ps output delay for the
 flip-flops' clock-to-output time.
+
+2. Switch core
+==============
+
+2.1 First core lost 2.79 dB at ss_hot
+-------------------------------------
+
+The first core had 420 um series devices of 10 um fingers and a spiral of Q
+10, and lost 2.79 dB from TX to ANT at ss_hot. The kit model places a body
+resistance behind each junction and the channel, so at 5.8 GHz the device
+capacitances carry a real conductance to VSS that a capacitance-only budget
+misses. Narrower fingers, a wider spiral track and k = 0.42 brought the loss
+to 2.03 dB with 5 um fingers, and 2.5 um fingers to 1.74 dB.
+
+2.2 Loss split with long bias resistors
+---------------------------------------
+
+A loss split that removed R_B by making the rhigh resistors very long gave
+8.2 dB, because a long rhigh carries hundreds of pF to the substrate. Ideal
+resistors stand in for such split runs only, never in the design.
+
+2.3 Core S-parameter deck ran for a minute
+------------------------------------------
+
+The first core S-parameter deck held three copies of the switch with nine
+ports and took up to 74 s. One copy whose drives are altered between
+analyses takes about 1 s.
+
+2.4 First compression steps stopped short
+-----------------------------------------
+
+The first compression steps ended at 17 dBm and never reached the 1 dB point.
+The steps now reach 21 dBm in the core bench, and the top-level ramp reaches
+24 dBm.
+
+3. Level shifter
+================
+
+3.1 Detector read VDDL as present during a 1 us ramp
+----------------------------------------------------
+
+With a 0.5/40 um PMOS load, the load's inversion charge was drawn partly from
+the detector output as it turned on, pulling it to -0.4 V. That released the
+forcing signal and the latch came up in TX with SER at 1.1 V. A 7 x 7 um MIM
+capacitor from the detector output to VDDH and a smaller 0.3/24 um load
+fixed it.
+
+3.2 SER rose to 0.40 V on a 1 ms ramp at ss_hot
+-----------------------------------------------
+
+Near 0.4 V of VDDH the weak latch PMOS loses to the leakage of the 8 um
+pull-down, so latch_bar stayed low and q read high. A gated pull-down on SER
+and a follower on the driver input did not help. q is now a NOR of latch_bar
+and the forcing signal.
+
+3.3 Falling-edge delay was two to three times too long
+------------------------------------------------------
+
+The make-before-break delay was first sized for a linear RC with the full
+R_G·C_G. The arm gate reaches V_B in about 0.2·R_G·C_G, because its
+capacitance is small below V_B plus the threshold. The MOS capacitor of the
+delay was cut from 10/4 um to 2.5/4 um.
+
+4. Benches
+==========
+
+4.1 Operating point failed at tt
+--------------------------------
+
+The whole switch's operating point failed at tt with the final level
+shifter, through gmin and source stepping, and passed at ss_hot. Raising the
+iteration limit (itl1 = 1000) in the configuration's options lets Newton
+converge directly.
+
+4.2 The amplitude ramp fell instead of rising
+---------------------------------------------
+
+ngspice pastes a braced parameter expression into a B source as bare text,
+so ``{p_stop-p_start} * time`` became ``19 - 4 * time`` and the ramp fell
+from 23 dBm. The measurement accepted it, because it only refused large
+drops between cycles. The ramp now writes every parameter in parentheses,
+and the measurement refuses any drop and any ramp under 3 dB, with a test.
+
+4.3 Long transient benches ran ten times over budget
+----------------------------------------------------
+
+The first switching run took 26 minutes for 1.6 us. Any XSPICE bridge in
+the deck halves the time step at the same accuracy, as ngspice cuts the
+integration order after its event breakpoints. The holds were cut to 187.5 ns
+(five times the largest R_B·C_B) and the long benches run with reltol 1e-3,
+which moved the small-signal loss by 0.014 dB against the S-parameter figure
+at tt and halves the time points.
+
+4.4 Compression never reached 1 dB at tt
+----------------------------------------
+
+A ramp to 19 dBm compressed the switch by only 0.05 dB at tt. The ramps now
+reach 24 dBm.
+
+4.5 reltol 1e-3 made the bias drift
+-----------------------------------
+
+In the steady-state P1dB search, reltol 1e-3 made vb drift by -67 mV/us at
+0 dBm at ss_hot, where nothing conducts, which would have settled the search
+0.2 V low. The point runs and the P1dB comparison keep reltol 1e-4 with
+trtol 70, which takes as many time points as reltol 1e-3 and drifts by about
+0. The mode benches (switching, function, hot) still run at reltol 1e-3,
+where such a drift over 1 us moves the bias by tens of mV and the losses by
+about 0.01 dB.
+
+4.6 The first bias search did not settle
+----------------------------------------
+
+The first search assumed the drift of vb was nearly linear in the preset bias
+and allowed 0.5 V steps, and it did not settle in five runs. The drift is
+strongly convex, its slope running from -1460 to -340 mV/us per V between
+1.26 and 1.76 V at 20.1 dBm and ss_hot. The search now brackets the root,
+limits its first step to 0.25 V and allows six runs.
+
+4.7 Kit buffers missing from a command bench
+--------------------------------------------
+
+In a command bench the netlist from sign-off holds only the listed cells, so
+the enable buffers were unknown subcircuits. The steady-state decks include
+the kit's standard-cell netlist themselves.

@@ -34,11 +34,15 @@ RUN_TIME = 100e-9
 DRIFT_WINDOW = 40e-9
 GAIN_WINDOW = 20e-9
 END_WINDOW = 2e-9
-TOLERANCE_V = 2e-3
-ITERATIONS = 5
+TOLERANCE_V = 3e-3
+ITERATIONS = 6
 BIAS_TIME_CONSTANT = 3e-6
-LARGEST_STEP_V = 0.5
+LARGEST_STEP_V = 0.25
 PROCESSES = 2
+
+# The ramp of the ramp bench, from 8 dBm at its own rate of 12.5 dB/us and on
+# to 24 dBm, since at tt the gain is still within 0.1 dB at 19 dBm.
+RAMP = {"p_start": 8, "p_stop": 24, "tramp": 1.28e-6}
 
 
 # ==============================================================================
@@ -195,25 +199,41 @@ def analyse(table, power_dbm, vb0):
 # Bias search
 # ==============================================================================
 def secant(drift, start, slope, tolerance=TOLERANCE_V, iterations=ITERATIONS, largest_step=LARGEST_STEP_V):
-    """Search x for drift(x)[0] = 0 from a start and a first slope; returns the last x and its result.
+    """Search x for drift(x)[0] = 0 from a start and a first slope; returns the last x, its result and the slope.
 
-    Each step is a secant through the last two points, or along the given slope
-    while only one is known or when the two give a slope of the wrong sign. The
-    search ends when the next step would be within the tolerance."""
+    Each step is a secant through the last two runs, or along the given slope
+    while only one is known or when the two give a slope of the wrong sign.
+    Once runs lie on both sides of the root, a step that would leave them is
+    replaced by false position, with the value of an end that has stood for
+    two runs halved, since the drift is far from linear in the bias."""
     if slope >= 0:
         raise ValueError("the first slope must be negative")
     x, previous = start, None
+    below = above = None
     for _ in range(iterations):
         value, result = drift(x)
         if previous is not None and x != previous[0]:
             measured = (value - previous[1]) / (x - previous[0])
             if measured < 0:
                 slope = measured
-        step = float(np.clip(-value / slope, -largest_step, largest_step))
+        step = -value / slope
         if abs(step) <= tolerance:
             return x, result, slope
+
+        # Bracket, with drift above zero below the root
+        if value > 0:
+            if below is not None and above is not None and previous[1] > 0:
+                above = (above[0], above[1] / 2)
+            below = (x, value)
+        else:
+            if below is not None and above is not None and previous[1] <= 0:
+                below = (below[0], below[1] / 2)
+            above = (x, value)
+        target = x + float(np.clip(step, -largest_step, largest_step))
+        if below is not None and above is not None and not min(below[0], above[0]) < target < max(below[0], above[0]):
+            target = below[0] - below[1] * (above[0] - below[0]) / (above[1] - below[1])
         previous = (x, value)
-        x += step
+        x = target
     raise MeasureError(f"the bias search did not settle in {iterations} runs (last step {step * 1e3:.1f} mV)")
 
 
@@ -257,7 +277,7 @@ class Bench:
         return run
 
     def ramp(self):
-        deck = compose(RAMP_DECK, {}, self.header, self.netlist)
+        deck = compose(RAMP_DECK, RAMP, self.header, self.netlist)
         table = simulate(self.folder / "ramp", deck, "p1db.txt")
         time = wrdata.column(table, "time")
         return p1db.compression(time, wrdata.column(table, "src_tx"), wrdata.column(table, "ant"))[0]
@@ -295,6 +315,33 @@ def guess(solved, power_dbm, reference):
     return max(vb0, reference.vb), nearest.offsets
 
 
+def search(steady, reference, ramp_dbm):
+    """Steady runs upward from below the ramp's estimate until the gain is 1 dB down, one step beyond them if need be."""
+    solved, slope = [reference], -1 / BIAS_TIME_CONSTANT
+
+    def solve(power):
+        nonlocal slope
+        vb0, offsets = guess(solved, power, reference)
+        run, slope = steady(power, vb0, offsets, slope)
+        solved.append(run)
+        near = solved[1:]
+        return crossing([run.power_dbm for run in near], [run.gain_db for run in near], reference.gain_db) + (near,)
+
+    # Powers above the first crossing can't move it, so they are left out.
+    for power in sorted(ramp_dbm + offset for offset in OFFSETS_DB):
+        found, where, near = solve(power)
+        if found is not None:
+            return found, near
+        if where == "below":
+            break
+    powers = [run.power_dbm for run in near]
+    found, where, near = solve(min(powers) - STEP_DB if where == "below" else max(powers) + STEP_DB)
+    if found is not None:
+        return found, near
+    raise MeasureError(f"the steady gain is not 1 dB compressed between {min(run.power_dbm for run in near):.2f} "
+                       f"and {max(run.power_dbm for run in near):.2f} dBm, {where} that range")
+
+
 def main():
     folder = wrdata.run_folder()
     header, netlist = (os.environ.get(name) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
@@ -314,24 +361,7 @@ def main():
     finally:
         pool.shutdown()
 
-    solved, slope = [reference], -1 / BIAS_TIME_CONSTANT
-    powers = [ramp_dbm + offset for offset in OFFSETS_DB]
-    for extension in range(2):
-        for power in powers:
-            if any(abs(run.power_dbm - power) < 1e-6 for run in solved):
-                continue
-            vb0, offsets = guess(solved, power, reference)
-            run, slope = bench.steady(power, vb0, offsets, slope)
-            solved.append(run)
-        near = [run for run in solved if run is not reference]
-        found, where = crossing([run.power_dbm for run in near], [run.gain_db for run in near], reference.gain_db)
-        if found is not None or extension:
-            break
-        edge = min(powers) - STEP_DB if where == "below" else max(powers) + STEP_DB
-        powers = [edge]
-    if found is None:
-        raise MeasureError(f"the steady gain does not cross 1 dB of compression between {min(run.power_dbm for run in near):.2f} "
-                           f"and {max(run.power_dbm for run in near):.2f} dBm")
+    found, near = search(bench.steady, reference, ramp_dbm)
 
     pick = lambda values: interpolate([run.power_dbm for run in near], values, found)
     wrdata.emit("p1db_in_dbm", found)

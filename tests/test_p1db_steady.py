@@ -1,0 +1,272 @@
+# ------------------------------------------------------------------------------
+# test_p1db_steady.py   Bias search and steady compression point
+# ------------------------------------------------------------------------------
+import numpy as np
+import pytest
+
+from measure import p1db_steady as steady
+from measure.wrdata import MeasureError
+
+TAU = 3e-6
+
+
+def run(power, gain, vb=1.30, swing=1.0, lowest=0.0):
+    return steady.Run(power_dbm=power, vb0=vb, gain_db=gain, drift=0.0, vb=vb, offsets={},
+                      swing={"txi": swing, "anti": swing}, lowest={"txi": lowest, "anti": lowest})
+
+
+# ==============================================================================
+# Bias search
+# ==============================================================================
+def counted(function):
+    calls = []
+
+    def drift(x):
+        calls.append(x)
+        return function(x), x
+    return drift, calls
+
+
+def test_secant_finds_linear_root():
+    drift, calls = counted(lambda x: -(x - 1.52) / TAU)
+    x, result, slope = steady.secant(drift, 1.30, -1 / TAU)
+    assert x == pytest.approx(1.52, abs=steady.TOLERANCE_V) and result == x
+    assert slope == pytest.approx(-1 / TAU)
+    assert len(calls) == 2
+
+
+def test_secant_learns_slope():
+    # The first slope is ten times too steep, so the search must measure its own.
+    drift, calls = counted(lambda x: -(x - 1.45) / TAU - 2e5 * (x - 1.45) ** 2)
+    x, _, slope = steady.secant(drift, 1.30, -10 / TAU)
+    assert x == pytest.approx(1.45, abs=steady.TOLERANCE_V)
+    assert slope < 0 and len(calls) <= steady.ITERATIONS
+
+
+def test_secant_root_below_start():
+    drift, _ = counted(lambda x: -(x - 1.10) / TAU)
+    assert steady.secant(drift, 1.30, -1 / TAU)[0] == pytest.approx(1.10, abs=steady.TOLERANCE_V)
+
+
+def test_secant_without_root_fails():
+    drift, calls = counted(lambda x: 5e4)
+    with pytest.raises(MeasureError):
+        steady.secant(drift, 1.30, -1 / TAU)
+    assert len(calls) == steady.ITERATIONS
+
+
+def test_secant_rising_drift_fails():
+    drift, _ = counted(lambda x: (x - 1.5) / TAU * 50)
+    with pytest.raises(MeasureError):
+        steady.secant(drift, 1.30, -1 / TAU)
+
+
+def test_secant_wants_falling_slope():
+    with pytest.raises(ValueError):
+        steady.secant(counted(lambda x: 0.0)[0], 1.3, 1 / TAU)
+
+
+# ==============================================================================
+# Steady 1 dB point
+# ==============================================================================
+def test_crossing_known_answer():
+    found, _ = steady.crossing([12.0, 12.75, 13.5], [-1.3, -1.7, -2.1], -0.8)
+    assert found == pytest.approx(12.75 + 0.75 * 0.1 / 0.4)
+
+
+def test_crossing_either_order():
+    powers, gains = [12.0, 12.75, 13.5], [-1.3, -1.7, -2.1]
+    ahead = steady.crossing(powers, gains, -0.8)[0]
+    behind = steady.crossing(powers[::-1], gains[::-1], -0.8)[0]
+    assert ahead == pytest.approx(behind)
+
+
+def test_crossing_takes_lowest_power():
+    # Compression that recovers above the first crossing must not move the answer up.
+    powers, gains = [10.0, 11.0, 12.0, 13.0], [-0.5, -1.5, -0.8, -2.5]
+    assert steady.crossing(powers, gains, 0.0)[0] == pytest.approx(10.5)
+    assert steady.crossing(powers[::-1], gains[::-1], 0.0)[0] == pytest.approx(10.5)
+
+
+def test_crossing_outside_range():
+    assert steady.crossing([12.0, 13.0], [-0.2, -0.5], 0.0) == (None, "above")
+    assert steady.crossing([12.0, 13.0], [-1.5, -2.0], 0.0) == (None, "below")
+
+
+def test_expansion_never_crosses():
+    assert steady.crossing([12.0, 13.0], [0.5, 1.0], 0.0)[0] is None
+
+
+def fake_steady(knee=14.0, slope=0.5):
+    """Gain flat at -1 dB to the knee, then falling by slope dB per dB."""
+    powers = []
+
+    def steady_run(power, vb0, offsets, first_slope):
+        powers.append(power)
+        gain = -1.0 - slope * max(power - knee, 0.0)
+        return run(power, gain, vb=1.30 + 0.01 * max(power - knee, 0.0)), first_slope
+    return steady_run, powers
+
+
+def test_search_near_estimate():
+    steady_run, powers = fake_steady(knee=14.0, slope=0.5)
+    found, near = steady.search(steady_run, run(0.0, -1.0), 16.5)
+    assert found == pytest.approx(16.0)
+    assert len(powers) == 3 and len(near) == 3
+
+
+def test_search_stops_at_crossing():
+    steady_run, powers = fake_steady(knee=14.0, slope=1.0)
+    found, _ = steady.search(steady_run, run(0.0, -1.0), 16.0)
+    assert found == pytest.approx(15.0)
+    assert powers == pytest.approx([14.5, 15.25])
+
+
+def test_search_extends_up():
+    steady_run, powers = fake_steady(knee=14.0, slope=1.0)
+    found, _ = steady.search(steady_run, run(0.0, -1.0), 14.5)
+    assert found == pytest.approx(15.0)
+    assert powers[-1] == pytest.approx(15.25)
+
+
+def test_search_extends_down():
+    steady_run, powers = fake_steady(knee=14.0, slope=1.0)
+    found, _ = steady.search(steady_run, run(0.0, -1.0), 17.0)
+    assert found == pytest.approx(15.0)
+    assert powers[-1] == pytest.approx(14.75)
+
+
+def test_search_fails_far_from_estimate():
+    steady_run, powers = fake_steady(knee=14.0, slope=1.0)
+    with pytest.raises(MeasureError):
+        steady.search(steady_run, run(0.0, -1.0), 12.0)
+    assert len(powers) == 4
+
+
+def test_interpolate_either_order():
+    assert steady.interpolate([12.0, 13.0], [1.0, 3.0], 12.25) == pytest.approx(1.5)
+    assert steady.interpolate([13.0, 12.0], [3.0, 1.0], 12.25) == pytest.approx(1.5)
+
+
+def test_guess_follows_shift_either_order():
+    reference = run(0.0, -1.0, vb=1.26)
+    lower, upper = run(13.0, -1.2, vb=1.30), run(13.75, -1.5, vb=1.36)
+    for solved in ([reference, lower, upper], [reference, upper, lower]):
+        vb0, _ = steady.guess(solved, 14.5, reference)
+        assert vb0 == pytest.approx(1.42)
+
+
+def test_guess_never_below_reference():
+    reference = run(0.0, -1.0, vb=1.26)
+    vb0, _ = steady.guess([reference, run(13.0, -1.2, vb=1.20)], 13.75, reference)
+    assert vb0 == pytest.approx(1.26)
+
+
+# ==============================================================================
+# Fixed-power run
+# ==============================================================================
+def point_table(power=12.0, gain_db=-1.5, drift=2e4, vb=1.35, offset=0.02, swing=1.9, periods=400):
+    time = np.arange(0, periods / steady.p1db.TONE, 1 / steady.p1db.TONE / 32)
+    phase = 2 * np.pi * steady.p1db.TONE * time
+    source = np.sqrt(8 * 50 * 1e-3 * 10 ** (power / 10))
+    output = source / 2 * 10 ** (gain_db / 20)
+    bias = vb + drift * time
+    columns = {"time": time, "src_tx": source * np.sin(phase), "ant": output * np.sin(phase + 0.3),
+               "vb": bias + 0.004 * np.sin(phase) + 0.001 * np.cos(2 * phase)}
+    for node in steady.RF_NODES:
+        columns[node] = bias + offset + (swing if node in steady.SWING_NODES else 0.05) * np.sin(phase)
+    return columns
+
+
+def test_analyse_known_run():
+    table = point_table()
+    found = steady.analyse(table, 12.0, 1.35)
+    assert found.gain_db == pytest.approx(-1.5, abs=1e-3)
+    assert found.drift == pytest.approx(2e4, rel=1e-3)
+    assert found.offsets["txi"] == pytest.approx(0.02, abs=1e-4)
+    assert found.swing["anti"] == pytest.approx(1.9, abs=1e-3)
+    stop = table["time"][-1]
+    assert found.lowest["txi"] == pytest.approx(1.35 + 2e4 * (stop - steady.GAIN_WINDOW) + 0.02 - 1.9, abs=2e-3)
+
+
+def test_analyse_falling_drift():
+    assert steady.analyse(point_table(drift=-3e4), 12.0, 1.35).drift == pytest.approx(-3e4, rel=1e-3)
+
+
+def test_analyse_wrong_power_fails():
+    with pytest.raises(MeasureError):
+        steady.analyse(point_table(power=12.0), 13.0, 1.35)
+
+
+def test_analyse_missing_column_fails():
+    table = point_table()
+    del table["vb"]
+    with pytest.raises(MeasureError):
+        steady.analyse(table, 12.0, 1.35)
+
+
+def test_analyse_short_run_fails():
+    with pytest.raises(MeasureError):
+        steady.analyse(point_table(periods=200), 12.0, 1.35)
+
+
+# ==============================================================================
+# Decks and ngspice output
+# ==============================================================================
+def test_compose_sets_values_and_paths(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    cells = tmp_path / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    cells.parent.mkdir(parents=True)
+    cells.write_text("")
+    template = tmp_path / "bench.sp"
+    template.write_text("title\n.include enables.inc\n.param p_in=0\n.ic v(vb)={vb0}\n+ v(x)={vb0}\n.tran 1p 1n\n"
+                        ".control\nrun\n.endc\n.end\n")
+    text = steady.compose(template, {"p_in": 12.5}, "/h.spice", "/n.spice", keep_ic=False)
+    lines = text.splitlines()
+    assert lines[:3] == ["title", '.include "/h.spice"', '.include "/n.spice"']
+    assert f'.include "{tmp_path / "enables.inc"}"' in lines
+    assert lines.index(".param p_in=12.5") == lines.index(".control") - 1
+    assert not any(line.startswith((".ic", "+")) for line in lines)
+
+
+def fake_ngspice(tmp_path, monkeypatch, script):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    program = folder / "ngspice"
+    program.write_text("#!/bin/sh\n" + script)
+    program.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}:/usr/bin:/bin")
+
+
+GOOD_LOG = "echo 'No. of Data Rows : 3'\n"
+
+
+def test_simulate_reads_table(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, GOOD_LOG + "printf 'time vb\\n0 1.3\\n1e-12 1.3\\n' > point.txt\n")
+    table = steady.simulate(tmp_path / "run", "deck\n", "point.txt")
+    assert list(table["vb"]) == [1.3, 1.3]
+
+
+@pytest.mark.parametrize("script", [
+    GOOD_LOG + "exit 1\n",
+    GOOD_LOG,
+    GOOD_LOG + "printf 'time vb\\n0 1.3 7\\n' > point.txt\n",
+    GOOD_LOG + "printf 'time vb\\n0 nan\\n1 1.3\\n' > point.txt\n",
+    "printf 'time vb\\n0 1.3\\n1 1.3\\n' > point.txt\n",
+    "echo 'Error: unknown subckt: xbuf_tx'\n" + GOOD_LOG + "printf 'time vb\\n0 1.3\\n1 1.3\\n' > point.txt\n",
+    "echo 'doAnalyses: TRAN:  Timestep too small'\n" + GOOD_LOG + "printf 'time vb\\n0 1.3\\n1 1.3\\n' > point.txt\n",
+], ids=["status", "no table", "garbled", "not finite", "no transient", "error line", "timestep"])
+def test_simulate_bad_output_fails(tmp_path, monkeypatch, script):
+    fake_ngspice(tmp_path, monkeypatch, script)
+    with pytest.raises(MeasureError):
+        steady.simulate(tmp_path / "run", "deck\n", "point.txt")
+
+
+def test_secant_convex_drift_within_runs():
+    # Drift measured at ss_hot and 20.1 dBm, between the runs taken as straight lines
+    biases = [1.2605, 1.3483, 1.4321, 1.5400, 1.7605]
+    drifts = [178.8e3, 50.9e3, -12.1e3, -65.6e3, -141.0e3]
+    drift, calls = counted(lambda x: float(np.interp(x, biases, drifts)))
+    x, _, _ = steady.secant(drift, 1.2605, -1 / TAU)
+    assert x == pytest.approx(1.4321 - 12.1 / 63.0 * 0.0838, abs=steady.TOLERANCE_V)
+    assert len(calls) <= steady.ITERATIONS
