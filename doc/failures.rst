@@ -164,3 +164,11 @@ limits its first step to 0.25 V and allows six runs.
 In a command bench the netlist from sign-off holds only the listed cells, so
 the enable buffers were unknown subcircuits. The steady-state decks include
 the kit's standard-cell netlist themselves.
+
+4.8 A rising ramp was refused as falling
+----------------------------------------
+
+The refusal of falling ramps compared single cycles, and single-cycle fits
+scatter by about 0.01 dB near the top of the ramp, so three corners of the
+first whole run gave no P1dB. The ramp must now rise from block to block of
+20 cycles, and a test feeds a rising ramp with that scatter.

@@ -14,6 +14,7 @@ from .wrdata import MeasureError
 TONE = 5.8e9
 RESISTANCE = 50.0
 SMOOTHING = 9
+BLOCK = 20
 
 
 def per_cycle(time, source, output, start, cycles):
@@ -38,7 +39,10 @@ def compression(time, source, output, start=None, stop=None, reference_cycles=40
     gain = 20 * np.log10(np.maximum(2 * amplitudes[:, 1] / amplitudes[:, 0], 1e-12))
     gain = np.convolve(gain, np.ones(SMOOTHING) / SMOOTHING, mode="same")
     power = 10 * np.log10(amplitudes[:, 0] ** 2 / (8 * RESISTANCE) / 1e-3)
-    if power[-1] - power[0] < 3 or np.any(np.diff(power) < -0.01):
+    # Single-cycle fits scatter by about 0.01 dB near the top of the ramp, so
+    # the ramp must rise from block to block of 20 cycles, not cycle to cycle.
+    blocks = power[: len(power) // BLOCK * BLOCK].reshape(-1, BLOCK).mean(axis=1)
+    if power[-1] - power[0] < 3 or np.any(np.diff(blocks) <= 0) or np.any(np.diff(power) < -0.2):
         raise MeasureError(f"the source does not ramp up ({power[0]:.2f} to {power[-1]:.2f} dBm)")
     usable = slice(SMOOTHING, len(gain) - SMOOTHING)
     gain, power, centres = gain[usable], power[usable], centres[usable]

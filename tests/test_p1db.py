@@ -42,3 +42,10 @@ def test_falling_ramp_fails():
 def test_slowly_falling_ramp_fails():
     with pytest.raises(MeasureError):
         p1db.compression(*ramp(low=16.0, high=0.0))
+
+
+def test_scattered_rising_ramp_passes():
+    time, source, output = ramp()
+    cycle = np.floor(time * p1db.TONE)
+    scatter = 1 + 0.0012 * np.where(cycle % 2 == 0, 1.0, -1.0)
+    assert p1db.compression(time, source * scatter, output * scatter)[0] == pytest.approx(12.0, abs=0.15)
