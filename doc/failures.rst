@@ -172,3 +172,12 @@ The refusal of falling ramps compared single cycles, and single-cycle fits
 scatter by about 0.01 dB near the top of the ramp, so three corners of the
 first whole run gave no P1dB. The ramp must now rise from block to block of
 20 cycles, and a test feeds a rising ramp with that scatter.
+
+4.9 No P1dB at the fast corners
+-------------------------------
+
+At sf_cold and ff_cold the switch was compressed by only 0.2 and 0.4 dB at
+the 24 dBm top of the ramp, so the bench gave no figure. Where the ramp never
+reaches 1 dB, the bench now settles the bias at the ramp's top and, if that
+is still less than 1 dB down, reports the top as a lower bound and prints
+p1db_lower_bound = 1. Otherwise it searches below the top as usual.

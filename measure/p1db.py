@@ -17,6 +17,14 @@ SMOOTHING = 9
 BLOCK = 20
 
 
+class NotCompressed(MeasureError):
+    """The ramp ended before the gain fell 1 dB."""
+
+    def __init__(self, message, top_dbm):
+        super().__init__(message)
+        self.top_dbm = top_dbm
+
+
 def per_cycle(time, source, output, start, cycles):
     """Source amplitude and output amplitude of each whole cycle."""
     period = 1 / TONE
@@ -49,7 +57,7 @@ def compression(time, source, output, start=None, stop=None, reference_cycles=40
     small_signal = float(np.median(gain[:reference_cycles]))
     below = np.flatnonzero(gain < small_signal - 1)
     if len(below) == 0:
-        raise MeasureError(f"the gain never falls 1 dB (last {gain[-1] - small_signal:.2f} dB at {power[-1]:.2f} dBm)")
+        raise NotCompressed(f"the gain never falls 1 dB (last {gain[-1] - small_signal:.2f} dB at {power[-1]:.2f} dBm)", float(power[-1]))
     i = below[0]
     if i == 0:
         raise MeasureError("the gain is compressed from the first cycle")

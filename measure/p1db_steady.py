@@ -277,10 +277,14 @@ class Bench:
         return run
 
     def ramp(self):
+        """The ramp's 1 dB point, or None and the ramp's top where it never compresses that far."""
         deck = compose(RAMP_DECK, RAMP, self.header, self.netlist)
         table = simulate(self.folder / "ramp", deck, "p1db.txt")
         time = wrdata.column(table, "time")
-        return p1db.compression(time, wrdata.column(table, "src_tx"), wrdata.column(table, "ant"))[0]
+        try:
+            return p1db.compression(time, wrdata.column(table, "src_tx"), wrdata.column(table, "ant"))[0], None
+        except p1db.NotCompressed as error:
+            return None, error.top_dbm
 
 
 # ==============================================================================
@@ -342,6 +346,12 @@ def search(steady, reference, ramp_dbm):
                        f"and {max(run.power_dbm for run in near):.2f} dBm, {where} that range")
 
 
+def beyond_ramp(steady, reference, top_dbm):
+    """Where the ramp never compresses 1 dB: the steady run at its top, which is a lower bound if it is not 1 dB down either."""
+    run, _ = steady(top_dbm, reference.vb, reference.offsets, -1 / BIAS_TIME_CONSTANT)
+    return run, reference.gain_db - run.gain_db < 1
+
+
 def main():
     folder = wrdata.run_folder()
     header, netlist = (os.environ.get(name) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
@@ -354,12 +364,29 @@ def main():
     try:
         ramp = pool.submit(bench.ramp)
         reference = pool.submit(bench.small_signal).result()
-        ramp_dbm = ramp.result()
+        ramp_dbm, top_dbm = ramp.result()
     except BaseException:
         stop_running()
         raise
     finally:
         pool.shutdown()
+
+    # A switch that the ramp can't compress 1 dB is reported at the ramp's top,
+    # which lies below its true 1 dB point, unless the settled bias compresses it.
+    if ramp_dbm is None:
+        run, bound = beyond_ramp(bench.steady, reference, top_dbm)
+        if bound:
+            print(f"# the steady gain at the ramp's top, {top_dbm:.2f} dBm, is {reference.gain_db - run.gain_db:.2f} dB down; "
+                  "p1db_in_dbm is that top, a lower bound", file=sys.stderr)
+            wrdata.emit("p1db_in_dbm", top_dbm)
+            wrdata.emit("p1db_lower_bound", 1)
+            wrdata.emit("small_signal_loss_db", -reference.gain_db)
+            wrdata.emit("vb_shift_mv", 1e3 * (run.vb - reference.vb))
+            for node in SWING_NODES:
+                wrdata.emit(f"swing_{node}_v", run.swing[node])
+                wrdata.emit(f"lowest_{node}_v", run.lowest[node])
+            return
+        ramp_dbm = top_dbm
 
     found, near = search(bench.steady, reference, ramp_dbm)
 

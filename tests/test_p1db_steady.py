@@ -4,6 +4,7 @@
 import numpy as np
 import pytest
 
+from measure import p1db, p1db_steady
 from measure import p1db_steady as steady
 from measure.wrdata import MeasureError
 
@@ -270,3 +271,30 @@ def test_secant_convex_drift_within_runs():
     x, _, _ = steady.secant(drift, 1.2605, -1 / TAU)
     assert x == pytest.approx(1.4321 - 12.1 / 63.0 * 0.0838, abs=steady.TOLERANCE_V)
     assert len(calls) <= steady.ITERATIONS
+
+
+def settled_at_top(gain_at_top):
+    """A steady search stand-in that returns a settled run with the given gain."""
+    def steady(power, vb0, offsets, slope):
+        run = p1db_steady.Run(power, vb0, gain_at_top, 0.0, vb0 + 0.2, offsets, {"txi": 4.0, "anti": 3.0}, {"txi": -2.0, "anti": -1.0})
+        return run, slope
+    return steady
+
+
+def test_beyond_ramp_is_a_lower_bound_when_not_compressed():
+    reference = p1db_steady.Run(0.0, 1.26, -1.2, 0.0, 1.26, {})
+    run, bound = p1db_steady.beyond_ramp(settled_at_top(-1.9), reference, 24.0)
+    assert bound and run.power_dbm == 24.0
+
+
+def test_beyond_ramp_searches_when_compressed():
+    reference = p1db_steady.Run(0.0, 1.26, -1.2, 0.0, 1.26, {})
+    _, bound = p1db_steady.beyond_ramp(settled_at_top(-2.4), reference, 24.0)
+    assert not bound
+
+
+def test_ramp_short_of_compression_gives_its_top():
+    from test_p1db import ramp
+    with pytest.raises(p1db.NotCompressed) as error:
+        p1db.compression(*ramp(knee_dbm=30.0))
+    assert error.value.top_dbm == pytest.approx(16.0, abs=0.3)
