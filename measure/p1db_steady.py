@@ -35,7 +35,7 @@ DRIFT_WINDOW = 40e-9
 GAIN_WINDOW = 20e-9
 END_WINDOW = 2e-9
 TOLERANCE_V = 3e-3
-ITERATIONS = 6
+ITERATIONS = 10
 BIAS_TIME_CONSTANT = 3e-6
 LARGEST_STEP_V = 0.25
 PROCESSES = 2
@@ -319,9 +319,11 @@ def guess(solved, power_dbm, reference):
     return max(vb0, reference.vb), nearest.offsets
 
 
-def search(steady, reference, ramp_dbm):
-    """Steady runs upward from below the ramp's estimate until the gain is 1 dB down, one step beyond them if need be."""
-    solved, slope = [reference], -1 / BIAS_TIME_CONSTANT
+def search(steady, reference, ramp_dbm, known=()):
+    """Steady runs upward from below the ramp's estimate until the gain is 1 dB down, one step beyond them if need be.
+
+    Runs already settled (known) start the bias searches nearer their answer."""
+    solved, slope = [reference, *known], -1 / BIAS_TIME_CONSTANT
 
     def solve(power):
         nonlocal slope
@@ -386,14 +388,21 @@ def main():
                 wrdata.emit(f"swing_{node}_v", run.swing[node])
                 wrdata.emit(f"lowest_{node}_v", run.lowest[node])
             return
-        ramp_dbm = top_dbm
+        # The settled bias took the 1 dB point about 1.3 dB below the ramp's at
+        # tt and ss_hot, so the search starts that far below the top.
+        ramp_dbm, known = top_dbm - 1.5, [run]
+    else:
+        known = []
 
-    found, near = search(bench.steady, reference, ramp_dbm)
+    found, near = search(bench.steady, reference, ramp_dbm, known)
 
     pick = lambda values: interpolate([run.power_dbm for run in near], values, found)
     wrdata.emit("p1db_in_dbm", found)
-    wrdata.emit("p1db_ramp_dbm", ramp_dbm)
-    wrdata.emit("p1db_ramp_over_steady_db", ramp_dbm - found)
+    if top_dbm is None:
+        wrdata.emit("p1db_ramp_dbm", ramp_dbm)
+        wrdata.emit("p1db_ramp_over_steady_db", ramp_dbm - found)
+    else:
+        wrdata.emit("p1db_ramp_top_dbm", top_dbm)
     wrdata.emit("small_signal_loss_db", -reference.gain_db)
     wrdata.emit("vb_shift_mv", 1e3 * (pick([run.vb for run in near]) - reference.vb))
     for node in SWING_NODES:

@@ -61,7 +61,7 @@ the core and the level shifters.
 | Insertion loss TX to ANT, 5.8 GHz | at most 2.0 dB | 1.73 dB | ss_hot | yes (schematic) |
 | Isolation TX to RX, 5.8 GHz | at least 20 dB | 29.2 dB | ss_hot | yes (schematic) |
 | ANT return loss, 5 to 6 GHz | at least 10 dB | 25.5 dB | ss_hot | yes (schematic) |
-| Input P1dB TX to ANT | at least 14 dBm | P1DB_FIGURE | P1DB_CORNER | P1DB_MET |
+| Input P1dB TX to ANT, settled bias | at least 14 dBm | 20.3 dBm | ss_hot | yes (schematic) |
 | Break-before-make | at least 1 ns | 7.74 ns | sf_cold | yes |
 | Break-before-make, 10 mismatch samples | at least 1 ns | 8.67 ns | tt | yes |
 | Envelope settling after each edge | at most 50 ns | 32.5 ns | ss_cold | yes |
@@ -70,13 +70,18 @@ the core and the level shifters.
 | Static current, VDDH and VDDL | at most 20 uA | 7.9 uA | tt | yes |
 | Model loss against transistors | within 0.3 dB | not built | | no |
 | Isolation TX to RX, 2.4 GHz (stretch) | at least 30 dB | 36.9 dB | ss_hot | yes |
-| P1dB over grounded copy (stretch) | at least 1.5 dB | P1DBC_FIGURE | tt | P1DBC_MET |
+| P1dB over grounded copy (stretch) | at least 1.5 dB | not measured | tt | no |
 | Power-up state errors (own row) | 0 | 0 | all | yes |
 | Gate stress, 14 dBm at TX (own row) | at most 3.3 V | 2.38 V | ff_cold | yes |
 | Lowest txi, 14 dBm at TX (own row) | at least -0.45 V | -0.68 V | ss_hot | no |
 
-The sequencer's self-checking bench, its reset test and its OpenROAD flow are
-not built yet, and neither is the layout. Every open item is listed in
+The P1dB is taken with the bias settled at each power, 1.3 dB below what a
+1.2 us ramp reports. At sf_cold and ff_cold the switch is less than 1 dB
+compressed at the 24 dBm top of the ramp, and that top is reported as a
+lower bound. The grounded copy of the stretch row is still less than 1 dB
+compressed at 21 dBm, where its ramp ends. The sequencer's self-checking
+bench, its reset test and its OpenROAD flow are not built yet, and neither is
+the layout. Every open item is listed in
 signoff/pending.
 
 ## 3 Setting up and running
