@@ -75,10 +75,11 @@ the core and the level shifters.
 | Gate stress, 14 dBm at TX (own row) | at most 3.3 V | 2.38 V | ff_cold | yes |
 | Lowest txi, 14 dBm at TX (own row) | at least -0.45 V | -0.68 V | ss_hot | no |
 
-The P1dB is taken with the bias settled at each power, 1.3 dB below what a
-1.2 us ramp reports. At sf_cold and ff_cold the switch is less than 1 dB
-compressed at the 24 dBm top of the ramp, and that top is reported as a
-lower bound. The grounded copy of the stretch row is still less than 1 dB
+The P1dB is taken with the bias settled at each power, and lies 1.3 dB below
+what a 1.2 us ramp reports at tt, ss_cold and ss_hot (22.0, 21.5 and
+20.3 dBm). At sf_cold and ff_cold the ramp is less than 1 dB compressed at
+its 24 dBm top, so the settled search starts from that top and gives 22.1 and
+22.4 dBm. The grounded copy of the stretch row is still less than 1 dB
 compressed at 21 dBm, where its ramp ends. The sequencer's self-checking
 bench, its reset test and its OpenROAD flow are not built yet, and neither is
 the layout. Every open item is listed in
