@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from measure import p1db, p1db_steady
+from measure import p1db
 from measure import p1db_steady as steady
 from measure.wrdata import MeasureError
 
@@ -273,25 +273,20 @@ def test_secant_convex_drift_within_runs():
     assert len(calls) <= steady.ITERATIONS
 
 
-def settled_at_top(gain_at_top):
-    """A steady search stand-in that returns a settled run with the given gain."""
-    def steady(power, vb0, offsets, slope):
-        run = p1db_steady.Run(power, vb0, gain_at_top, 0.0, vb0 + 0.2, offsets, {"txi": 4.0, "anti": 3.0}, {"txi": -2.0, "anti": -1.0})
-        return run, slope
-    return steady
-
-
 def test_beyond_ramp_is_a_lower_bound_when_not_compressed():
-    reference = p1db_steady.Run(0.0, 1.26, -1.2, 0.0, 1.26, {})
-    run, bound = p1db_steady.beyond_ramp(settled_at_top(-1.9), reference, 24.0)
-    assert bound and run.power_dbm == 24.0
+    steady_run, _ = fake_steady(knee=14.0, slope=0.5)
+    settled, bound = steady.beyond_ramp(steady_run, run(0.0, -1.0), 15.0)
+    assert bound and settled.power_dbm == 15.0
 
 
-def test_beyond_ramp_searches_when_compressed():
-    reference = p1db_steady.Run(0.0, 1.26, -1.2, 0.0, 1.26, {})
-    _, bound = p1db_steady.beyond_ramp(settled_at_top(-2.4), reference, 24.0)
+def test_beyond_ramp_then_search_below_the_top():
+    steady_run, powers = fake_steady(knee=14.0, slope=0.5)
+    reference = run(0.0, -1.0)
+    settled, bound = steady.beyond_ramp(steady_run, reference, 18.0)
     assert not bound
-
+    found, near = steady.search(steady_run, reference, 18.0 - 1.5, [settled])
+    assert found == pytest.approx(16.0, abs=1e-6)
+    assert settled in near
 
 def test_ramp_short_of_compression_gives_its_top():
     from test_p1db import ramp
