@@ -5,10 +5,25 @@ BUILD   := build
 CORNERS := tt ss_cold ss_hot sf_cold ff_cold
 MAIN    := sparam p1db bbm switching idle
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+VENV    := $(BUILD)/venv
 
-.PHONY: all rtl tt test device
+# Measurement scripts run as python3 from PATH, so every target that simulates
+# puts the project's environment first.
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+
+.PHONY: all rtl venv tt test device
 
 all: rtl
+
+# ==============================================================================
+# Python environment for the measurement scripts
+# ==============================================================================
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # ==============================================================================
 # Sequencer for d_cosim
@@ -22,18 +37,18 @@ $(BUILD)/rtl/leota_seq.vvp: rtl/leota_seq.sv
 # ==============================================================================
 # Main benches at the typical corner
 # ==============================================================================
-tt: rtl
+tt: rtl venv
 	for bench in $(MAIN); do signoff sim signoff/leota.toml $$bench --corner tt || exit 1; done
 
 # ==============================================================================
 # Tests and sign-off, as CI runs them
 # ==============================================================================
-test: rtl
+test: rtl venv
 	python3 -m pytest -q tests
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # ==============================================================================
 # Device figures, five corners
 # ==============================================================================
-device:
+device: venv
 	for corner in $(CORNERS); do signoff sim signoff/leota.toml device --corner $$corner || exit 1; done
