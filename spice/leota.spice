@@ -14,9 +14,9 @@ cpad_tx   TX   VSS  30f
 cpad_rx   RX   VSS  30f
 cpad_ant  ANT  VSS  30f
 
-xind_tx   TX   txp   VSS  leota_ind
-xind_rx   RX   rxp   VSS  leota_ind
-xind_ant  ANT  antp  VSS  leota_ind
+xind_tx   TX   txp   VSS  leota_ind  rsh={tm2_rsh}
+xind_rx   RX   rxp   VSS  leota_ind  rsh={tm2_rsh}
+xind_ant  ANT  antp  VSS  leota_ind  rsh={tm2_rsh}
 
 * ==============================================================================
 * Switch core and gate drive
