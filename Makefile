@@ -11,7 +11,7 @@ VENV    := $(BUILD)/venv
 # puts the project's environment first.
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all rtl venv tt test device
+.PHONY: all rtl rtl-test venv tt test device
 
 all: rtl
 
@@ -35,6 +35,27 @@ $(BUILD)/rtl/leota_seq.vvp: rtl/leota_seq.sv
 	iverilog -g2012 -o $@ $^
 
 # ==============================================================================
+# Sequencer start from every register state
+# ==============================================================================
+# The start test must pass on the sequencer and fail on its planted copy.
+START_TB := tests/rtl/leota_seq_start_tb.sv
+PLANTED  := $(BUILD)/rtl/planted
+
+rtl-test: rtl/leota_seq.sv $(START_TB)
+	mkdir -p $(BUILD)/rtl
+	iverilog -g2012 -o $(BUILD)/rtl/start.vvp rtl/leota_seq.sv $(START_TB)
+	vvp -n $(BUILD)/rtl/start.vvp
+	rm -rf $(PLANTED) && mkdir -p $(PLANTED)/rtl
+	cp rtl/leota_seq.sv $(PLANTED)/rtl/
+	cd $(PLANTED) && patch -s -p1 < $(CURDIR)/tests/cases/seq_registered_enables.patch
+	iverilog -g2012 -o $(PLANTED)/start.vvp $(PLANTED)/rtl/leota_seq.sv $(START_TB)
+	if vvp -n $(PLANTED)/start.vvp > $(PLANTED)/start.log 2>&1 \
+	    || ! grep -q "both enables high" $(PLANTED)/start.log; then \
+	    echo "start test missed seq_registered_enables"; exit 1; \
+	fi
+	echo "start test caught seq_registered_enables"
+
+# ==============================================================================
 # Main benches at the typical corner
 # ==============================================================================
 tt: rtl venv
@@ -43,7 +64,7 @@ tt: rtl venv
 # ==============================================================================
 # Tests and sign-off, as CI runs them
 # ==============================================================================
-test: rtl venv
+test: rtl rtl-test venv
 	python3 -m pytest -q tests
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 

@@ -33,15 +33,23 @@ module leota_seq #(
     assign request_rx = (MODE == 2'b10);
 
     // Enable registers
+    // Each enable is driven only while the other register is low, so any
+    // power-up state of the registers gives isolate, TX or RX, never both.
+    logic tx_q;
+    logic rx_q;
+
+    assign EN_TX = tx_q && !rx_q;
+    assign EN_RX = rx_q && !tx_q;
+
     generate
         if (DEAD_CYCLES == 0) begin : g_direct
             always_ff @(posedge CLK or negedge reset_n)
                 if (!reset_n) begin
-                    EN_TX <= 1'b0;
-                    EN_RX <= 1'b0;
+                    tx_q <= 1'b0;
+                    rx_q <= 1'b0;
                 end else begin
-                    EN_TX <= request_tx;
-                    EN_RX <= request_rx;
+                    tx_q <= request_tx;
+                    rx_q <= request_rx;
                 end
         end else begin : g_dead
             localparam int WIDTH = (DEAD_CYCLES > 1) ? $clog2(DEAD_CYCLES) : 1;
@@ -54,18 +62,22 @@ module leota_seq #(
 
             always_ff @(posedge CLK or negedge reset_n)
                 if (!reset_n) begin
-                    EN_TX <= 1'b0;
-                    EN_RX <= 1'b0;
-                    hold  <= HOLD;
+                    tx_q <= 1'b0;
+                    rx_q <= 1'b0;
+                    hold <= HOLD;
                 end else if (EN_TX || EN_RX) begin
-                    EN_TX <= EN_TX && request_tx;
-                    EN_RX <= EN_RX && request_rx;
-                    hold  <= HOLD;
+                    tx_q <= EN_TX && request_tx;
+                    rx_q <= EN_RX && request_rx;
+                    hold <= HOLD;
+                end else if (tx_q || rx_q) begin
+                    tx_q <= 1'b0;
+                    rx_q <= 1'b0;
+                    hold <= HOLD;
                 end else if (hold != '0) begin
-                    hold  <= hold - 1'b1;
+                    hold <= hold - 1'b1;
                 end else begin
-                    EN_TX <= request_tx;
-                    EN_RX <= request_rx;
+                    tx_q <= request_tx;
+                    rx_q <= request_rx;
                 end
         end
     endgenerate
