@@ -65,5 +65,21 @@ print errors
 
 let state_errors = tran1.errors + tran2.errors + tran3.errors
 print state_errors
+
+* Wake time: from VDDH at 90% to vb within 1% of its final value, with VDDL
+* up and TX requested as in use. 80 us is over ten divider time constants at
+* sf_cold.
+alterparam tramp=1u
+alterparam loss=0
+reset
+save vb vddh
+tran 20n 80u
+meas tran vb_final avg v(vb) from=76u to=80u
+let supply_90 = 0.9*vddh[length(vddh) - 1]
+let bias_99 = 0.99*vb_final
+meas tran t_supply when v(vddh)=$&supply_90 rise=1
+meas tran t_bias when v(vb)=$&bias_99 cross=last
+let wake_us = (t_bias - t_supply)*1e6
+print wake_us
 .endc
 .end
