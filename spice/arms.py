@@ -32,14 +32,15 @@ SHUNT_NOTE = """\
 
 
 def finger_lines(name, fingers, drain, gate, source):
-    """One instance per finger, drain and source alternating as drawn."""
+    """One instance per finger, drain and source alternating as drawn.
+
+    Finger i lies between diffusions i and i + 1, with its first terminal on
+    diffusion i, so only the outer ends of fingers 0 and n - 1 are unshared."""
     lines = []
     for index in range(fingers):
         d, s = (drain, source) if index % 2 == 0 else (source, drain)
         d_side = END_DIFF if index == 0 else SHARED_DIFF
         s_side = END_DIFF if index == fingers - 1 else SHARED_DIFF
-        if index % 2:
-            d_side, s_side = s_side, d_side
         area_d = FINGER_W * d_side
         area_s = FINGER_W * s_side
         per_d = 2 * d_side + (FINGER_W if d_side == END_DIFF else 0)
