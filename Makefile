@@ -11,7 +11,7 @@ VENV    := $(BUILD)/venv
 # puts the project's environment first.
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all rtl rtl-test venv tt test device
+.PHONY: all rtl rtl-test venv tt test device crossings
 
 all: rtl
 
@@ -73,3 +73,9 @@ test: rtl rtl-test venv
 # ==============================================================================
 device: venv
 	for corner in $(CORNERS); do signoff sim signoff/leota.toml device --corner $$corner || exit 1; done
+
+# ==============================================================================
+# Range crossings, outside CI
+# ==============================================================================
+crossings: rtl venv
+	signoff run crossings/leota_crossings.toml
