@@ -40,6 +40,18 @@ which would have hidden the real edge rates. Each is set explicitly: 10 ps
 input bridges, 100 ps output edges and a 250 ps output delay for the
 flip-flops' clock-to-output time.
 
+1.4 Both enables high after a power-up without reset
+----------------------------------------------------
+
+The enable flip-flops drove EN_TX and EN_RX directly, so a power-up with
+VDDL back, RST_N high and the clock stopped could leave both high and join
+TX, ANT and RX until the first CLK edge. d_cosim starts its registers at
+zero, so no analog bench showed it. Each enable is now driven only while the
+other register is low, and an Icarus test starts the sequencer from each of
+the four register states with the clock stopped (``make rtl-test``). The
+test also runs on a planted copy with the old outputs
+(tests/cases/seq_registered_enables.patch) and must fail there.
+
 2. Switch core
 ==============
 
@@ -73,6 +85,26 @@ analyses takes about 1 s.
 The first compression steps ended at 17 dBm and never reached the 1 dB point.
 The steps now reach 21 dBm in the core bench, and the top-level ramp reaches
 24 dBm.
+
+2.5 Schematic and extraction disagreed on the body network
+----------------------------------------------------------
+
+The schematic wrote each switch device as one instance of many fingers, and
+the kit's HV NMOS card sets the body resistance per instance
+(rbulko = 0.002·ng/w), so 160 fingers of 2.5 um carried 800 ohm where the
+160 single-finger devices that Magic extracts carry 5 ohm. Split that way,
+the 185 um spirals were detuned: ANT return loss fell to 11.2 dB and the loss
+rose to 1.96 dB at ss_hot. The arms are now typed out one instance per
+finger by spice/arms.py, with 20 um fingers, and the spirals grew to 290 um,
+which gives 1.71 dB and 22.7 dB at ss_hot (sparam).
+
+2.6 Wider series devices cost loss
+----------------------------------
+
+With the fingers split, 24 series fingers of 20 um gave 1.79 dB at ss_hot
+and 16 fingers 1.77 dB, against 1.71 dB at 20 fingers, because the added
+off and junction capacitance detunes the spirals faster than the
+on-resistance falls. The series devices stay at 400 um.
 
 3. Level shifter
 ================
