@@ -6,12 +6,14 @@ CORNERS := tt ss_cold ss_hot sf_cold ff_cold
 MAIN    := sparam p1db bbm switching idle
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VENV    := $(BUILD)/venv
+LAYOUT_CELLS := leota_ls
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 # Measurement scripts run as python3 from PATH, so every target that simulates
 # puts the project's environment first.
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all rtl venv tt test device
+.PHONY: all rtl venv tt test device layout png
 
 all: rtl
 
@@ -52,3 +54,27 @@ test: rtl venv
 # ==============================================================================
 device: venv
 	for corner in $(CORNERS); do signoff sim signoff/leota.toml device --corner $$corner || exit 1; done
+
+# ==============================================================================
+# Layout, drawn by Magic Tcl scripts
+# ==============================================================================
+layout: $(LAYOUT_CELLS:%=$(BUILD)/gds/%.gds)
+
+png: $(LAYOUT_CELLS:%=doc/%.png)
+
+# Magic waits at its prompt after a script error, so stdin is closed and the
+# GDS is checked for.
+$(BUILD)/gds/%.gds: layout/%.tcl
+	mkdir -p $(BUILD)/layout $(dir $@)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(BUILD)/layout/$*.log 2>&1
+	test -s $@ || (tail -20 $(BUILD)/layout/$*.log; exit 1)
+
+$(BUILD)/gds/leota_ls.gds: $(BUILD)/layout/leota_rdelay.gds
+
+$(BUILD)/layout/leota_rdelay.gds: layout/rhigh.py
+	mkdir -p $(dir $@)
+	klayout -zz -rd output=$@ -r $<
+
+doc/%.png: $(BUILD)/gds/%.gds layout/png.py
+	klayout -zz -rd cell=$* -rd gds=$< -rd png=$@ -r layout/png.py
