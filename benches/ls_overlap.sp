@@ -1,0 +1,54 @@
+Leota level shifter make-before-break within one arm
+* ------------------------------------------------------------------------------
+* ls_overlap.sp   Series and shunt gate overlap of one arm, both edges
+* ------------------------------------------------------------------------------
+.include ../spice/leota_ls.spice
+.include ../spice/leota_arm_tx.spice
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+.param vb = {0.42*vdd}
+.csparam vbp = {0.42*vdd}
+
+* ==============================================================================
+* Supplies and enable
+* ==============================================================================
+vvddh  vddh   0  {vdd}
+vvddl  vddl   0  {vddl}
+vbias  vb     0  {vb}
+ven    en     0  pwl(0 0 10n 0 10.1n {vddl} 50n {vddl} 50.1n 0)
+xbuf   ctl    en    vddl  0  sg13g2_buf_1
+
+xdut   ctl  vddl  vddh  0  ser  shu  leota_ls
+
+* ==============================================================================
+* Arm load: R_G into the 20-finger series and 10-finger shunt devices
+* ==============================================================================
+* Wire and rhigh as in leota_bias and leota.spice, every RF node at V_B.
+cw_ser   ser    0     10f
+cw_shu   shu    0     10f
+xr_gs    ser    gs    0  rhigh  w=1u  l=3u
+xr_gsh   shu    gsh   0  rhigh  w=1u  l=6u
+xarm     vb  vb  gs  gsh  vb  0  leota_arm_tx
+
+.control
+save gs gsh
+tran 20p 90n
+
+* A failed measure leaves its vector undefined, so each is tested.
+meas tran shu_on_fall  when v(gsh)=$&vbp rise=1 td=45n
+meas tran ser_off_fall when v(gs)=$&vbp  fall=1 td=45n
+meas tran ser_on_rise  when v(gs)=$&vbp  rise=1 td=5n
+meas tran shu_off_rise when v(gsh)=$&vbp fall=1 td=5n
+
+if length(shu_on_fall) = 0 or length(ser_off_fall) = 0 or length(ser_on_rise) = 0 or length(shu_off_rise) = 0
+  echo "ls_overlap: a gate did not cross V_B"
+  quit 1
+end
+let fall_ns = (ser_off_fall - shu_on_fall)*1e9
+let rise_ns = (shu_off_rise - ser_on_rise)*1e9
+let overlap_ns = min(fall_ns, rise_ns)
+echo "fall_overlap_ns = $&fall_ns"
+echo "rise_overlap_ns = $&rise_ns"
+echo "overlap_ns = $&overlap_ns"
+.endc
+.end
