@@ -290,21 +290,24 @@ proc mos {name kind w l nf nets left} {
 }
 
 # ==============================================================================
-# rhigh of a delay section
+# rhigh of a delay section, laid along the row
 # ==============================================================================
-# Its terminals are Metal1 bars 0.26 um high across the 2 um body.
+# The PCell's body runs up from its origin with a Metal1 terminal bar 0.26 um
+# high across each end. Turned 90 degrees clockwise, the body runs to the
+# right and is 2.4 um high, so the row stays as low as the tallest MOS device.
 proc rdelay {name nets left} {
     global row_top
     lassign $nets plus minus
     load leota_ls
     box values 0 0 0 0
-    set dx [expr {$left + 0.2}]
-    set dy [expr {$row_top - 25.61}]
-    getcell leota_rdelay child 0 0 parent [um $dx] [um $dy]
+    set dx [expr {$left + 0.61}]
+    set dy [expr {$row_top - 0.2}]
+    getcell leota_rdelay 90 child 0 0 parent [um $dx] [um $dy]
     identify $name
-    stack $plus metal1 [expr {$dx + 0.5}] [expr {$dy + 25.28}]
-    stack $minus metal1 [expr {$dx + 1.5}] [expr {$dy - 0.28}]
-    return [expr {$dx + 2.2}]
+    set y [expr {$dy - 1.0}]
+    stack $plus metal1 [expr {$dx + 25.28}] $y
+    stack $minus metal1 [expr {$dx - 0.28}] $y
+    return [expr {$dx + 25.61}]
 }
 
 # ==============================================================================
