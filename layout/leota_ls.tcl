@@ -171,8 +171,8 @@ proc stack {net from x y} {
     pin $net $x $y
 }
 
-# A single-finger terminal rises on Metal3 from its Metal2 pad to a Via3
-# just above the row, so no pad is needed beside the gate.
+# A gate or single-finger terminal rises on Metal3 from its Metal2 pad to a
+# Via3 just above the row, so no wide pad is needed beside the gate.
 proc riser {net x y} {
     global row_top
     set top [expr {$row_top + 1.0}]
