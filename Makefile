@@ -39,20 +39,20 @@ $(BUILD)/rtl/leota_seq.vvp: rtl/leota_seq.sv
 # ==============================================================================
 # Main benches at the typical corner
 # ==============================================================================
-tt: rtl venv
+tt: rtl venv layout
 	for bench in $(MAIN); do signoff sim signoff/leota.toml $$bench --corner tt || exit 1; done
 
 # ==============================================================================
 # Tests and sign-off, as CI runs them
 # ==============================================================================
-test: rtl venv
+test: rtl venv layout
 	python3 -m pytest -q tests
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # ==============================================================================
 # Device figures, five corners
 # ==============================================================================
-device: venv
+device: venv layout
 	for corner in $(CORNERS); do signoff sim signoff/leota.toml device --corner $$corner || exit 1; done
 
 # ==============================================================================
