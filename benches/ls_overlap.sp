@@ -34,13 +34,17 @@ xarm     vb  vb  gs  gsh  vb  0  leota_arm_tx
 save gs gsh
 tran 20p 90n
 
-* A failed measure leaves its vector undefined, so each is tested.
+* A failed measure leaves the vector as it was, so each starts at -1.
+let shu_on_fall = -1
+let ser_off_fall = -1
+let ser_on_rise = -1
+let shu_off_rise = -1
 meas tran shu_on_fall  when v(gsh)=$&vbp rise=1 td=45n
 meas tran ser_off_fall when v(gs)=$&vbp  fall=1 td=45n
 meas tran ser_on_rise  when v(gs)=$&vbp  rise=1 td=5n
 meas tran shu_off_rise when v(gsh)=$&vbp fall=1 td=5n
 
-if length(shu_on_fall) = 0 or length(ser_off_fall) = 0 or length(ser_on_rise) = 0 or length(shu_off_rise) = 0
+if shu_on_fall < 0 or ser_off_fall < 0 or ser_on_rise < 0 or shu_off_rise < 0
   echo "ls_overlap: a gate did not cross V_B"
   quit 1
 end
