@@ -1,17 +1,19 @@
 # ------------------------------------------------------------------------------
 # Makefile   Leota build, benches and tests
 # ------------------------------------------------------------------------------
-BUILD   := build
-CORNERS := tt ss_cold ss_hot sf_cold ff_cold
-MAIN    := sparam p1db bbm switching idle
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-VENV    := $(BUILD)/venv
+BUILD        := build
+CORNERS      := tt ss_cold ss_hot sf_cold ff_cold
+MAIN         := sparam p1db bbm switching idle
+CONFIGS      := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+VENV         := $(BUILD)/venv
+LAYOUT_CELLS := leota_ls
+MAGICRC      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 # Measurement scripts run as python3 from PATH, so every target that simulates
 # puts the project's environment first.
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all rtl rtl-test venv tt test device crossings
+.PHONY: all rtl rtl-test venv tt test device crossings layout png
 
 all: rtl
 
@@ -58,24 +60,48 @@ rtl-test: rtl/leota_seq.sv $(START_TB)
 # ==============================================================================
 # Main benches at the typical corner
 # ==============================================================================
-tt: rtl venv
+tt: rtl venv layout
 	for bench in $(MAIN); do signoff sim signoff/leota.toml $$bench --corner tt || exit 1; done
 
 # ==============================================================================
 # Tests and sign-off, as CI runs them
 # ==============================================================================
-test: rtl rtl-test venv
+test: rtl rtl-test venv layout
 	python3 -m pytest -q tests
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # ==============================================================================
 # Device figures, five corners
 # ==============================================================================
-device: venv
+device: venv layout
 	for corner in $(CORNERS); do signoff sim signoff/leota.toml device --corner $$corner || exit 1; done
+
+# ==============================================================================
+# Layout, drawn by Magic Tcl scripts
+# ==============================================================================
+layout: $(LAYOUT_CELLS:%=$(BUILD)/gds/%.gds)
+
+png: $(LAYOUT_CELLS:%=doc/%.png)
+
+# Magic waits at its prompt after a script error, so stdin is closed and the
+# GDS is checked for.
+$(BUILD)/gds/%.gds: layout/%.tcl
+	mkdir -p $(BUILD)/layout $(dir $@)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(BUILD)/layout/$*.log 2>&1
+	test -s $@ || (tail -20 $(BUILD)/layout/$*.log; exit 1)
+
+$(BUILD)/gds/leota_ls.gds: $(BUILD)/layout/leota_rdelay.gds
+
+$(BUILD)/layout/leota_rdelay.gds: layout/rhigh.py
+	mkdir -p $(dir $@)
+	klayout -zz -rd output=$@ -r $<
+
+doc/%.png: $(BUILD)/gds/%.gds layout/png.py
+	klayout -zz -rd cell=$* -rd gds=$< -rd png=$@ -r layout/png.py
 
 # ==============================================================================
 # Range crossings, outside CI
 # ==============================================================================
-crossings: rtl venv
+crossings: rtl venv layout
 	signoff run crossings/leota_crossings.toml
