@@ -22,28 +22,51 @@ def crossing(time, wave, reference, after, rising):
     return float(time[i] - difference[i] * (time[i + 1] - time[i]) / (difference[i + 1] - difference[i]))
 
 
-def intervals(table):
-    """(edge time, outgoing state, interval) for each direct TX to RX or RX to TX edge."""
+def edges(table):
+    """(edge time, outgoing state, interval or None) for each direct TX to RX or RX to TX edge.
+
+    The interval is None where a gate does not cross the bias before the next
+    edge, so the switch never reached the requested state."""
     time = wrdata.column(table, "time")
     parts = segments(time, wrdata.column(table, "mode1"), wrdata.column(table, "mode0"), wrdata.column(table, "rst_n"))
     bias = wrdata.column(table, "anti")
     found = []
-    for before, after in zip(parts, parts[1:]):
+    for index, (before, after) in enumerate(zip(parts, parts[1:])):
         if {before.state, after.state} != {TX, RX}:
             continue
-        off = crossing(time, wrdata.column(table, GATES[before.state]), bias, after.start, rising=False)
-        on = crossing(time, wrdata.column(table, GATES[after.state]), bias, after.start, rising=True)
+        window = time < parts[index + 2].start if index + 2 < len(parts) else time <= time[-1]
+        try:
+            off = crossing(time[window], wrdata.column(table, GATES[before.state])[window], bias[window],
+                           after.start, rising=False)
+            on = crossing(time[window], wrdata.column(table, GATES[after.state])[window], bias[window],
+                          after.start, rising=True)
+        except MeasureError:
+            found.append((after.start, before.state, None))
+            continue
         found.append((after.start, before.state, on - off))
     if not found:
         raise MeasureError("the run has no edge between TX and RX")
     return found
 
 
-def main():
-    found = intervals(wrdata.read(wrdata.run_folder() / "bbm.txt"))
+def intervals(table):
+    """(edge time, outgoing state, interval) for each edge; every gate must cross."""
+    found = edges(table)
     for edge, state, interval in found:
-        print(f"edge at {edge * 1e9:.1f} ns from {state}: {interval * 1e9:.3f} ns")
-    wrdata.emit("bbm_ns", min(interval for *_, interval in found) * 1e9)
+        if interval is None:
+            raise MeasureError(f"a series gate does not cross the bias after the edge at {edge * 1e9:.1f} ns")
+    return found
+
+
+def main():
+    found = edges(wrdata.read(wrdata.run_folder() / "bbm.txt"))
+    for edge, state, interval in found:
+        shown = "no crossing" if interval is None else f"{interval * 1e9:.3f} ns"
+        print(f"edge at {edge * 1e9:.1f} ns from {state}: {shown}")
+    missed = sum(interval is None for *_, interval in found)
+    wrdata.emit("missed_edges", missed)
+    if missed < len(found):
+        wrdata.emit("bbm_ns", min(interval for *_, interval in found if interval is not None) * 1e9)
 
 
 if __name__ == "__main__":

@@ -59,3 +59,19 @@ def test_gate_that_never_falls_fails(table_file):
     data["g_ts"] = np.full_like(data["time"], VDDH)
     with pytest.raises(MeasureError):
         bbm.intervals(data)
+
+
+def test_stuck_gate_counts_missed_edges(table_file):
+    data = table(table_file)
+    data["g_rs"] = np.zeros_like(data["time"])
+    found = bbm.edges(data)
+    assert [interval is None for *_, interval in found] == [True, True]
+
+
+def test_one_stuck_edge_keeps_the_other(table_file):
+    data = table(table_file, second_off=2e-9, second_on=4e-9)
+    time = data["time"]
+    data["g_ts"] = np.where(time < 200e-9, VDDH, data["g_ts"])
+    found = bbm.edges(data)
+    assert found[0][2] is None
+    assert found[1][2] == pytest.approx(2e-9, abs=0.05e-9)
