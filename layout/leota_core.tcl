@@ -81,10 +81,12 @@ proc terminal {x y top} {
 gds readonly true
 gds read $rhigh
 
+# Drain vias on one half of each finger and source vias on the other, so
+# that no two Metal2 columns of opposite nets run side by side
 set series [magic::gencell_makecell sg13g2::sg13_hv_nmos \
-    w 20 l 0.45 nf 20 guard 1 conn_gates 0]
+    w 20 l 0.45 nf 20 guard 1 conn_gates 0 viasrc -45 viadrn +45]
 set shunt  [magic::gencell_makecell sg13g2::sg13_hv_nmos \
-    w 20 l 0.45 nf 10 guard 1 conn_gates 0]
+    w 20 l 0.45 nf 10 guard 1 conn_gates 0 viasrc -45 viadrn +45]
 set blocking [magic::gencell_makecell sg13g2::cap_cmim w 51.6 l 51.6]
 set bypass   [magic::gencell_makecell sg13g2::cap_cmim w 57.7 l 57.7]
 set vbcap    [magic::gencell_makecell sg13g2::cap_cmim w 36.4 l 36.4]
@@ -114,13 +116,16 @@ set bottom    -101.0
 place $blocking 0 $cap_y C_BA
 
 # ANTP: bottom-plate tab to a TopMetal2 pad
-rect  metal5 -10 [expr {$cap_y + 26.0}] 10 [expr {$cap_y + 38.0}]
-stack -10 [expr {$cap_y + 28.0}] 10 [expr {$cap_y + 38.0}] 5 7
+rect  metal5 -5 [expr {$cap_y + 26.0}] 5 [expr {$cap_y + 38.0}]
+stack -5 [expr {$cap_y + 28.0}] 5 [expr {$cap_y + 38.0}] 5 7
 
-# anti on TopMetal1 down between the series devices
-rect metal6 -29.0 -8.6 29.0 [expr {$cap_y - 24.0}]
-stack -1.5 -8.6 1.5 -5.4 3 6
-rect metal3 -0.3 -8.6 0.3 [expr {$row_y + 3.35 + 0.28}]
+# anti on TopMetal1 down to both series devices, and to R_BA on Metal3
+foreach s {-1 1} {
+    rect metal6 [expr {$s * 19.0}] -8.6 [expr {$s * 29.0}] [expr {$cap_y - 24.0}]
+}
+rect metal3 -21.6 -10.0 -20.6 -8.6
+rect metal3 -21.6 -10.0 0.3 -9.5
+rect metal3 -0.3 -10.0 0.3 [expr {$row_y + 3.35 + 0.28}]
 
 # ==============================================================================
 # Arms, mirrored about ANT
@@ -129,8 +134,9 @@ proc arm {s rf port series_name shunt_name block_name bypass_name gate_s gate_sh
     global series shunt blocking bypass pitch strap_lo strap_hi series_x shunt_x \
            cap_y bypass_y row_y
 
-    # Devices: the series one turned so that its fingers point at the ANT axis
-    place $series [expr {$s * $series_x}] 0 $series_name 90
+    # Devices: the series one turned so that its fingers point at the ANT
+    # axis, with the even diffusions' vias on the outer half
+    place $series [expr {$s * $series_x}] 0 $series_name [expr {$s < 0 ? 90 : 270}]
     place $shunt  [expr {$s * $shunt_x}]  0 $shunt_name
     place $blocking [expr {$s * $shunt_x}] $cap_y  $block_name
     place $bypass   [expr {$s * $shunt_x}] $bypass_y $bypass_name
@@ -151,11 +157,11 @@ proc arm {s rf port series_name shunt_name block_name bypass_name gate_s gate_sh
     stack [expr {$xs + $s * 1.0}] -8.6 [expr {$xs + $s * 9.4}] 8.6 3 6
     stack [expr {$xs - $s * 1.0}] -8.6 [expr {$xs - $s * 9.4}] 8.6 3 6
 
-    # Shunt straps: upper half to the RF node (even), lower to the source (odd)
+    # Shunt straps: upper half to the RF node (odd), lower to the source (even)
     set xh [expr {$s * $shunt_x}]
     for {set i 0} {$i <= 10} {incr i} {
         set x [expr {$xh - 4.15 + $pitch * $i}]
-        if {$i % 2 == 0} {
+        if {$i % 2 == 1} {
             rect via2 [expr {$x - 0.145}] 1.1 [expr {$x + 0.145}] 9.3
         } else {
             rect via2 [expr {$x - 0.145}] -1.1 [expr {$x + 0.145}] -9.3
@@ -165,13 +171,13 @@ proc arm {s rf port series_name shunt_name block_name bypass_name gate_s gate_sh
     stack [expr {$xh - 4.45}] -1.0 [expr {$xh + 4.45}] -9.4 3 6
 
     # RF node on TopMetal1, from the blocking capacitor to both devices
-    rect metal6 [expr {$s * 52.0}] 1.2 [expr {$s * 72.0}] [expr {$cap_y - 24.0}]
-    rect metal6 [expr {$s * 31.0}] -8.6 [expr {$s * 52.0}] [expr {$cap_y - 24.0}]
-    tag $rf metal6 [expr {$s * 45.0}] 10.0
+    rect metal6 [expr {$s * 57.0}] 9.0 [expr {$s * 67.0}] [expr {$cap_y - 24.0}]
+    rect metal6 [expr {$s * 31.0}] 8.0 [expr {$s * 41.0}] [expr {$cap_y - 24.0}]
+    tag $rf metal6 [expr {$s * 36.0}] 14.0
 
     # Outer plate: bottom-plate tab to a TopMetal2 pad
-    rect  metal5 [expr {$s * 88.0}] [expr {$cap_y - 10.0}] [expr {$s * 100.0}] [expr {$cap_y + 10.0}]
-    stack [expr {$s * 90.0}] [expr {$cap_y - 10.0}] [expr {$s * 100.0}] [expr {$cap_y + 10.0}] 5 7
+    rect  metal5 [expr {$s * 88.0}] [expr {$cap_y - 5.0}] [expr {$s * 100.0}] [expr {$cap_y + 5.0}]
+    stack [expr {$s * 90.0}] [expr {$cap_y - 5.0}] [expr {$s * 100.0}] [expr {$cap_y + 5.0}] 5 7
 
     # Shunt source node on TopMetal1 to the bypass capacitor
     set source [expr {$s > 0 ? "rss" : "tss"}]
@@ -414,7 +420,7 @@ rect  metal6 17.0 -64.0 25.0 -60.5
 tag TXP  metal7 -95.0 $cap_y
 tag RXP  metal7  95.0 $cap_y
 tag ANTP metal7  0.0  [expr {$cap_y + 33.0}]
-tag anti metal6  0.0  10.0
+tag anti metal6  -24.0  14.0
 
 gds write $out
 quit -noprompt
