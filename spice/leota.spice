@@ -28,13 +28,11 @@ xls_rx    EN_RX  VDDL VDDH VSS  drs  drsh  leota_ls
 * ==============================================================================
 * Estimated wire loads
 * ==============================================================================
-* Each outer plate carries 20 fF of blocking-capacitor bottom plate, which the
-* kit's cap_cmim leaves to extraction, and 15 fF of wiring. The inner node's
-* wiring is lumped there too, since it sits behind 4 pF and acts nearly the
-* same.
-cw_txp    txp   VSS  35f
-cw_rxp    rxp   VSS  35f
-cw_antp   antp  VSS  35f
+* Each outer plate carries 15 fF of top-level wiring to its spiral. The
+* blocking-capacitor bottom plates are in the drawn core's extraction.
+cw_txp    txp   VSS  15f
+cw_rxp    rxp   VSS  15f
+cw_antp   antp  VSS  15f
 cw_dts    dts   VSS  10f
 cw_dtsh   dtsh  VSS  10f
 cw_drs    drs   VSS  10f
