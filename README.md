@@ -46,6 +46,7 @@ The blocks and their files are listed below.
 | Level shifter with VDDL-absent detector | spice/leota_ls.spice |
 | Port spiral model | spice/leota_ind.spice |
 | Top with estimated wire loads | spice/leota.spice |
+| Core layout (Magic Tcl) and its rhigh cells | layout/leota_core.tcl, layout/rhigh.py |
 | Sequencer | rtl/leota_seq.sv |
 | Benches and measurement | benches/, measure/ |
 
@@ -53,8 +54,9 @@ The blocks and their files are listed below.
 
 Every figure below is a schematic figure with estimated wire loads, the worst
 over the five corners (tt, ss_cold, ss_hot, sf_cold, ff_cold), from the run
-`signoff run signoff/leota.toml`. The extracted figures wait for the layout of
-the core and the level shifters.
+`signoff run signoff/leota.toml`, made before the core was drawn. The core is
+now simulated as extracted (Section 5), and the level shifters wait for their
+layout.
 
 | Row | Limit | Worst figure | Corner | Met |
 |---|---|---|---|---|
@@ -82,7 +84,7 @@ its 24 dBm top, so the settled search starts from that top and gives 22.1 and
 22.4 dBm. The grounded copy of the stretch row is still less than 1 dB
 compressed at 21 dBm, where its ramp ends. The sequencer's self-checking
 bench, its reset test and its OpenROAD flow are not built yet, and neither is
-the layout. Every open item is listed in
+the level shifter's layout. Every open item is listed in
 signoff/pending.
 
 ## 3 Setting up and running
@@ -94,7 +96,8 @@ scikit-rf and pytest), which `.ci/run` installs into build/venv.
     make tt      # the main benches (sparam, p1db, bbm, switching, idle) at tt
     make test    # measurement tests, then signoff run on every configuration
 
-`make device` runs the device bench at the five corners.
+`make device` runs the device bench at the five corners. `make layout` builds
+the drawn cells into build/gds, and `make png` redraws their pictures in doc/.
 
 ## 4 Sign-off
 
@@ -113,3 +116,42 @@ and the project writes no check that sign-off makes.
 VDDH above 3.3 V exceeds the kit's stated gate rating of the level shifter's
 devices (L of at least 0.6 um for NMOS and 0.5 um for PMOS), and the
 specification's supply range reaches 3.6 V.
+
+## 5 Core layout
+
+The core is drawn by layout/leota_core.tcl in Magic from the kit's
+generators: sg13_hv_nmos with a guard ring for the four switch devices, one
+20 um finger per extracted device, and cap_cmim for the six capacitors. The
+rhigh resistors are the kit's KLayout PCell, written to GDS by layout/rhigh.py
+and read into Magic as read-only cells. The arms are mirrored about ANT, and
+the RF nodes run on TopMetal1 with the outer plates brought to TopMetal2 pads.
+Each finger carries its drain via column on one half and its source column on
+the other, so no two Metal2 columns of opposite nets run side by side, which
+halved the extracted drain-source coupling of a series device (70 to 33 fF).
+R_T and R_D are drawn as eleven and eight pieces of about 16.5 um,
+interleaved between two dummies, and LVS compares them in series at 181.5 and
+131.5 um. The extra heads move VB at tt by 0.2 mV (1.3846 V against 1.3848 V
+on the schematic).
+
+![Core layout](doc/leota_core.png)
+
+The figures below are extracted unless marked. The core's own row is judged by
+`signoff run signoff/leota_core.toml`, and the whole switch by
+`signoff sim signoff/leota.toml sparam --corner ss_hot` with the core extracted
+and the level shifters as schematics.
+
+| Figure | Value | Run |
+|---|---|---|
+| DRC errors | 0 | signoff run signoff/leota_core.toml |
+| LVS | 77 devices and 10 ports match | signoff run signoff/leota_core.toml |
+| Area | 36,800 um2 (184 x 200 um) | signoff run signoff/leota_core.toml |
+| Core loss TX to ANT with pads and spirals, 5.8 GHz | 1.87 dB at ss_hot, 1.06 dB at best | signoff run signoff/leota_core.toml |
+| Insertion loss TX to ANT, 5.8 GHz | 1.871 dB | sparam, ss_hot |
+| Isolation TX to RX, 5.8 GHz | 31.6 dB | sparam, ss_hot |
+| ANT return loss, 5 to 6 GHz | 14.9 dB | sparam, ss_hot |
+
+The area budget of 0.05 mm2 for the core and both level shifters leaves
+0.013 mm2 for the two level shifters. The extracted wiring and bottom plates
+lower the ANT return loss from 22.7 dB on the schematic, because the spirals
+were sized for the schematic's capacitance.
+
