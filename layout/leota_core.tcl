@@ -121,7 +121,8 @@ stack -5 [expr {$cap_y + 28.0}] 5 [expr {$cap_y + 38.0}] 5 7
 
 # anti on TopMetal1 down to both series devices, and to R_BA on Metal3
 foreach s {-1 1} {
-    rect metal6 [expr {$s * 19.0}] -8.6 [expr {$s * 29.0}] [expr {$cap_y - 24.0}]
+    rect  metal6 [expr {$s * 19.0}] -8.6 [expr {$s * 29.0}] [expr {$cap_y - 24.0}]
+    stack [expr {$s * 19.0}] -8.6 [expr {$s * 29.0}] 17.5 6 7
 }
 rect metal3 -21.6 -10.0 -20.6 -8.6
 rect metal3 -21.6 -10.0 0.3 -9.5
@@ -171,8 +172,11 @@ proc arm {s rf port series_name shunt_name block_name bypass_name gate_s gate_sh
     stack [expr {$xh - 4.45}] -1.0 [expr {$xh + 4.45}] -9.4 3 6
 
     # RF node on TopMetal1, from the blocking capacitor to both devices
-    rect metal6 [expr {$s * 57.0}] 9.0 [expr {$s * 67.0}] [expr {$cap_y - 24.0}]
-    rect metal6 [expr {$s * 31.0}] 8.0 [expr {$s * 41.0}] [expr {$cap_y - 24.0}]
+    # TopVia2 stays off the MIM, so TopMetal2 stops short of the capacitors
+    rect  metal6 [expr {$s * 57.0}] 1.0 [expr {$s * 67.0}] [expr {$cap_y - 24.0}]
+    rect  metal6 [expr {$s * 31.0}] -8.6 [expr {$s * 41.0}] [expr {$cap_y - 24.0}]
+    stack [expr {$s * 57.0}] 1.0 [expr {$s * 67.0}] 17.5 6 7
+    stack [expr {$s * 31.0}] -8.6 [expr {$s * 41.0}] 17.5 6 7
     tag $rf metal6 [expr {$s * 36.0}] 14.0
 
     # Outer plate: bottom-plate tab to a TopMetal2 pad
@@ -181,7 +185,8 @@ proc arm {s rf port series_name shunt_name block_name bypass_name gate_s gate_sh
 
     # Shunt source node on TopMetal1 to the bypass capacitor
     set source [expr {$s > 0 ? "rss" : "tss"}]
-    rect metal6 [expr {$s * 57.0}] -1.2 [expr {$s * 67.0}] [expr {$bypass_y + 27.0}]
+    rect  metal6 [expr {$s * 57.0}] -1.2 [expr {$s * 67.0}] [expr {$bypass_y + 27.0}]
+    stack [expr {$s * 57.0}] -1.2 [expr {$s * 67.0}] [expr {$bypass_y + 30.5}] 6 7
     tag $source metal6 [expr {$s * 62.0}] -5.0
 
     # Bypass bottom plate and shunt guard ring to VSS

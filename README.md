@@ -124,10 +124,11 @@ generators: sg13_hv_nmos with a guard ring for the four switch devices, one
 20 um finger per extracted device, and cap_cmim for the six capacitors. The
 rhigh resistors are the kit's KLayout PCell, written to GDS by layout/rhigh.py
 and read into Magic as read-only cells. The arms are mirrored about ANT, and
-the RF nodes run on TopMetal1 with the outer plates brought to TopMetal2 pads.
+the RF nodes run 10 um wide on TopMetal1 and TopMetal2, with the outer plates
+brought to TopMetal2 pads.
 Each finger carries its drain via column on one half and its source column on
 the other, so no two Metal2 columns of opposite nets run side by side, which
-halved the extracted drain-source coupling of a series device (70 to 33 fF).
+halved the extracted drain-source coupling of a series device (70 to 34 fF).
 R_T and R_D are drawn as eleven and eight pieces of about 16.5 um,
 interleaved between two dummies, and LVS compares them in series at 181.5 and
 131.5 um. The extra heads move VB at tt by 0.2 mV (1.3846 V against 1.3848 V
@@ -145,10 +146,10 @@ and the level shifters as schematics.
 | DRC errors | 0 | signoff run signoff/leota_core.toml |
 | LVS | 77 devices and 10 ports match | signoff run signoff/leota_core.toml |
 | Area | 36,800 um2 (184 x 200 um) | signoff run signoff/leota_core.toml |
-| Core loss TX to ANT with pads and spirals, 5.8 GHz | 1.87 dB at ss_hot, 1.06 dB at best | signoff run signoff/leota_core.toml |
-| Insertion loss TX to ANT, 5.8 GHz | 1.871 dB | sparam, ss_hot |
-| Isolation TX to RX, 5.8 GHz | 31.6 dB | sparam, ss_hot |
-| ANT return loss, 5 to 6 GHz | 14.9 dB | sparam, ss_hot |
+| Core loss TX to ANT with pads and spirals, 5.8 GHz | 1.894 dB at ss_hot, 1.07 dB at best | signoff run signoff/leota_core.toml |
+| Insertion loss TX to ANT, 5.8 GHz | 1.893 dB | sparam, ss_hot |
+| Isolation TX to RX, 5.8 GHz | 31.4 dB | sparam, ss_hot |
+| ANT return loss, 5 to 6 GHz | 14.5 dB | sparam, ss_hot |
 
 The area budget of 0.05 mm2 for the core and both level shifters leaves
 0.013 mm2 for the two level shifters. The extracted wiring and bottom plates
