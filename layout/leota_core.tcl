@@ -119,7 +119,8 @@ place $blocking 0 $cap_y C_BA
 rect  metal5 -5 [expr {$cap_y + 26.0}] 5 [expr {$cap_y + 38.0}]
 stack -5 [expr {$cap_y + 28.0}] 5 [expr {$cap_y + 38.0}] 5 7
 
-# anti on TopMetal1 down to both series devices, and to R_BA on Metal3
+# anti on TopMetal1 and TopMetal2 down to both series devices, and to R_BA
+# on Metal3
 foreach s {-1 1} {
     rect  metal6 [expr {$s * 19.0}] -8.6 [expr {$s * 29.0}] [expr {$cap_y - 24.0}]
     stack [expr {$s * 19.0}] -8.6 [expr {$s * 29.0}] 17.5 6 7
@@ -131,7 +132,7 @@ rect metal3 -0.3 -10.0 0.3 [expr {$row_y + 3.35 + 0.28}]
 # ==============================================================================
 # Arms, mirrored about ANT
 # ==============================================================================
-proc arm {s rf port series_name shunt_name block_name bypass_name gate_s gate_sh} {
+proc arm {s rf series_name shunt_name block_name bypass_name gate_s gate_sh} {
     global series shunt blocking bypass pitch strap_lo strap_hi series_x shunt_x \
            cap_y bypass_y row_y
 
@@ -171,8 +172,9 @@ proc arm {s rf port series_name shunt_name block_name bypass_name gate_s gate_sh
     stack [expr {$xh - 4.45}] 1.0 [expr {$xh + 4.45}] 9.4 3 6
     stack [expr {$xh - 4.45}] -1.0 [expr {$xh + 4.45}] -9.4 3 6
 
-    # RF node on TopMetal1, from the blocking capacitor to both devices
-    # TopVia2 stays off the MIM, so TopMetal2 stops short of the capacitors
+    # RF node on TopMetal1 and TopMetal2, from the blocking capacitor to both
+    # devices. TopMetal2 stops short of the capacitor to keep TopVia2 off the
+    # MIM.
     rect  metal6 [expr {$s * 57.0}] 1.0 [expr {$s * 67.0}] [expr {$cap_y - 24.0}]
     rect  metal6 [expr {$s * 31.0}] -8.6 [expr {$s * 41.0}] [expr {$cap_y - 24.0}]
     stack [expr {$s * 57.0}] 1.0 [expr {$s * 67.0}] 17.5 6 7
@@ -183,7 +185,7 @@ proc arm {s rf port series_name shunt_name block_name bypass_name gate_s gate_sh
     rect  metal5 [expr {$s * 88.0}] [expr {$cap_y - 5.0}] [expr {$s * 100.0}] [expr {$cap_y + 5.0}]
     stack [expr {$s * 90.0}] [expr {$cap_y - 5.0}] [expr {$s * 100.0}] [expr {$cap_y + 5.0}] 5 7
 
-    # Shunt source node on TopMetal1 to the bypass capacitor
+    # Shunt source node on TopMetal1 and TopMetal2 to the bypass capacitor
     set source [expr {$s > 0 ? "rss" : "tss"}]
     rect  metal6 [expr {$s * 57.0}] -1.2 [expr {$s * 67.0}] [expr {$bypass_y + 27.0}]
     stack [expr {$s * 57.0}] -1.2 [expr {$s * 67.0}] [expr {$bypass_y + 30.5}] 6 7
@@ -229,8 +231,8 @@ proc arm {s rf port series_name shunt_name block_name bypass_name gate_s gate_sh
     rect metal3 [expr {$s * 9.7}] [expr {$u_y - 0.25}] [expr {$s * 10.3}] [expr {$row_y + 2.7 + 0.28}]
 }
 
-arm -1 txi TXP M_TS M_TSH C_BT C_ST g_ts g_tsh
-arm  1 rxi RXP M_RS M_RSH C_BR C_SR g_rs g_rsh
+arm -1 txi M_TS M_TSH C_BT C_ST g_ts g_tsh
+arm  1 rxi M_RS M_RSH C_BR C_SR g_rs g_rsh
 
 # ==============================================================================
 # Gate and RF-node bias resistors

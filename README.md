@@ -145,7 +145,7 @@ and the level shifters as schematics.
 |---|---|---|
 | DRC errors | 0 | signoff run signoff/leota_core.toml |
 | LVS | 77 devices and 10 ports match | signoff run signoff/leota_core.toml |
-| Area | 36,800 um2 (184 x 200 um) | signoff run signoff/leota_core.toml |
+| Area | 36,800 um2 (200 x 184 um) | signoff run signoff/leota_core.toml |
 | Core loss TX to ANT with pads and spirals, 5.8 GHz | 1.894 dB at ss_hot, 1.07 dB at best | signoff run signoff/leota_core.toml |
 | Insertion loss TX to ANT, 5.8 GHz | 1.893 dB | sparam, ss_hot |
 | Isolation TX to RX, 5.8 GHz | 31.4 dB | sparam, ss_hot |
