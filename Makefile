@@ -78,4 +78,36 @@ device: venv layout
 
 # ==============================================================================
 # Layout, drawn by Magic Tcl scripts
-# =======================================================================
+# ==============================================================================
+layout: $(LAYOUT_CELLS:%=$(BUILD)/gds/%.gds)
+
+png: $(LAYOUT_CELLS:%=doc/%.png)
+
+# Magic waits at its prompt after a script error, so stdin is closed and the
+# GDS is checked for.
+$(BUILD)/gds/%.gds: layout/%.tcl
+	mkdir -p $(BUILD)/layout $(dir $@)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(BUILD)/layout/$*.log 2>&1
+	test -s $@ || (tail -20 $(BUILD)/layout/$*.log; exit 1)
+
+$(BUILD)/gds/leota_ls.gds: $(BUILD)/layout/leota_rdelay.gds
+
+$(BUILD)/layout/leota_rdelay.gds: layout/rhigh_ls.py
+	mkdir -p $(dir $@)
+	klayout -zz -rd output=$@ -r $<
+
+$(BUILD)/gds/leota_core.gds: $(BUILD)/gds/leota_rhigh.gds
+
+$(BUILD)/gds/leota_rhigh.gds: layout/rhigh_core.py
+	mkdir -p $(dir $@)
+	klayout -zz -r $< -rd out=$@
+
+doc/%.png: $(BUILD)/gds/%.gds layout/png.py
+	klayout -zz -rd cell=$* -rd gds=$< -rd png=$@ -r layout/png.py
+
+# ==============================================================================
+# Range crossings, outside CI
+# ==============================================================================
+crossings: rtl venv layout
+	signoff run crossings/leota_crossings.toml
