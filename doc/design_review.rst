@@ -143,3 +143,88 @@ The cases of the second reading are listed in the following table.
        preset and searched until vb no longer drifts. The steady P1dB is
        1.3 dB below the ramp's at tt and ss_hot (22.0 and 20.3 dBm).
      - p1db bench
+
+4 Review of the first complete schematic
+========================================
+
+The first complete schematic was reviewed by reading its netlists, benches
+and measurement code and by running independent decks. Its findings and the
+runs that now cover them are listed in the following table. Runs are
+``signoff run`` on the named configuration unless a bench and corner are
+given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R13
+     - At sf_cold and ff_cold (VDDH 3.6 V) every settled inverter of
+       leota_ls holds 3.6 V across its gate oxide, 9% over the process
+       specification's 3.3 V.
+     - moderate
+     - None in the circuit. The hot bench prints the largest gate-oxide
+       voltage of any device (hot.oxide_v), and the README states the
+       excursion against the 3.3 V maximum.
+     - hot bench, figure oxide_v at every corner
+   * - R14
+     - A power-up with VDDL back, RST_N high and no clock could leave both
+       enables high and join TX, ANT and RX.
+     - serious
+     - Each enable is driven only while the other register is low.
+     - ``make rtl-test``: the start test from each of the four register
+       states, and its planted copy, which must fail
+   * - R15
+     - V_B needs about 20 us after VDDH rises, so a burst soon after
+       power-up meets a low bias.
+     - moderate
+     - The powerup bench prints the wake time (VDDH at 90% to V_B within
+       1%) at every corner. At sf_cold it is 20.9 us (schematic).
+     - powerup bench, figure wake_us
+   * - R16
+     - Mode benches at reltol 1e-3 carried a false bias drift of about
+       -67 mV/us.
+     - moderate
+     - switching, function and hot print their bias drift (vb at the ends
+       of two holds of the same state), held under 5 mV by rows of the
+       project's own through their solver settings.
+     - rows switching_drift, function_drift and hot_drift
+   * - R17
+     - Area and CI time did not close.
+     - moderate
+     - The CPU budget of 120 minutes is kept per bench. CI prints its wall
+       and CPU time. The drawn core is 36,800 um² and each level shifter
+       5,942 um², 0.0487 mm² in all against 0.05 mm². The spirals stay
+       outside that figure.
+     - .ci/run, doc/verification.rst
+   * - R18
+     - The spiral model kept one sheet resistance at every corner.
+     - moderate
+     - leota_ind takes the corner's tm2_rsh.
+     - sparam rows at every corner
+   * - R19
+     - Junctions conduct at the P1dB figure.
+     - moderate
+     - The p1db bench prints the junction onset power (txi or anti first
+       below -0.45 V) beside P1dB, and the README's claim is stated with
+       that bound.
+     - p1db bench, figure junction_onset_dbm
+   * - R20
+     - The kit's card scales body resistance per instance, so one instance
+       of many fingers carries hundreds of ohms where the extracted fingers
+       carry a few.
+     - serious
+     - The arms are typed out one instance per finger by spice/arms.py,
+       with 20 um fingers (60 instances), and the spirals grew to 290 um.
+       The core is signed off on Magic's extraction.
+     - sparam rows, leota_core.toml row core_il_tx_ant
+   * - R21
+     - The rows were judged on the one-instance form.
+     - serious
+     - As R20. Every row was run again on the per-finger schematic and the
+       RF rows on the extracted core.
+     - signoff run on every configuration
