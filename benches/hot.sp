@@ -7,7 +7,7 @@ Leota with the PA transmitting 14 dBm through TX, RX and isolate
 * ==============================================================================
 * Mode sequence: ISO, TX, RX, TX, ISO
 * ==============================================================================
-.param rst_release=20n rst_fall=1 rst_rise=1.1 first=100n hold=187.5n
+.param rst_release=20n rst_fall=1 rst_rise=1.1 first=62.5n hold=62.5n
 .param e0={first+1n} e1={e0+hold} e2={e1+hold} e3={e2+hold}
 .param tstop={first+4*hold}
 vmode0 mode0_src 0 pwl(0 0 {e0} 0 {e0+100p} {vddl} {e1} {vddl} {e1+100p} 0 {e2} 0 {e2+100p} {vddl} {e3} {vddl} {e3+100p} 0)
@@ -22,15 +22,18 @@ rtx   src_tx  tx   50
 rant  ant     0    50
 rrx   rx      0    50
 
-* reltol 1e-3 halves the time points of this long run. At tt it moved the
-* TX to ANT loss by 0.014 dB against the S-parameter figure.
-.options reltol=1e-3
+* reltol 1e-3 let vb drift by tens of mV over the run. reltol stays at 1e-4
+* with trtol 70, which ngspice cuts to 1 when XSPICE devices are present
+* unless xtrtol is set. The 6 ps step holds: 10 ps added 0.17 dB of TX to
+* ANT loss at tt through the integration's damping.
+.options reltol=1e-4 trtol=70
 .tran 5p {tstop} 0 6p
 
 .control
+set xtrtol=70
 set wr_singlescale
 set wr_vecnames
-save mode1 mode0 rst_n ant xdut.xcore.txi xdut.xcore.anti xdut.xcore.rxi xdut.xcore.tss xdut.xcore.rss
+save mode1 mode0 rst_n ant vb xdut.xcore.txi xdut.xcore.anti xdut.xcore.rxi xdut.xcore.tss xdut.xcore.rss
 + xdut.xcore.g_ts xdut.xcore.g_tsh xdut.xcore.g_rs xdut.xcore.g_rsh
 run
 let txi = v(xdut.xcore.txi)
@@ -42,6 +45,6 @@ let g_ts = v(xdut.xcore.g_ts)
 let g_tsh = v(xdut.xcore.g_tsh)
 let g_rs = v(xdut.xcore.g_rs)
 let g_rsh = v(xdut.xcore.g_rsh)
-wrdata hot.txt mode1 mode0 rst_n ant txi anti rxi tss rss g_ts g_tsh g_rs g_rsh
+wrdata hot.txt mode1 mode0 rst_n ant vb txi anti rxi tss rss g_ts g_tsh g_rs g_rsh
 .endc
 .end

@@ -4,7 +4,7 @@
 import numpy as np
 
 from . import tones, wrdata
-from .switching import MIN_HOLD, STEP, TX, TX_TONE, WINDOW, segments, settle_time, value_at
+from .switching import MIN_HOLD, STEP, TX, TX_TONE, WINDOW, bias_drift, segments, settle_time, value_at
 
 # Gate and its two channel nodes, per switch device
 DEVICES = {
@@ -47,6 +47,7 @@ def main():
         wrdata.emit(f"stress_{device}_v", value)
     wrdata.emit("stress_v", max(found.values()))
     wrdata.emit("settle_ns", tx_settle(table) * 1e9)
+    wrdata.emit("drift_mv", abs(bias_drift(table)) * 1e3)
     for node in ("txi", "anti"):
         wrdata.emit(f"lowest_{node}_v", float(np.min(wrdata.column(table, node))))
 

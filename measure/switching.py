@@ -145,12 +145,32 @@ def measure(table, min_hold=MIN_HOLD, guard=1e-9):
     return results
 
 
+def bias_drift(table, states=(ISOLATE, TX, RX), min_hold=MIN_HOLD, guard=1e-9):
+    """Largest change of vb, in V, between the ends of two successive holds of the same state.
+
+    A state held only once gives no pair; a run with no pair at all fails."""
+    time = wrdata.column(table, "time")
+    parts = segments(time, wrdata.column(table, "mode1"), wrdata.column(table, "mode0"), wrdata.column(table, "rst_n"))
+    vb = wrdata.column(table, "vb")
+    worst = None
+    for state in states:
+        held = [part for part in parts if part.state == state and part.stop - part.start >= min_hold]
+        ends = [tones.fit(time, vb, (TX_TONE, ANT_TONE), part.stop - guard - WINDOW, part.stop - guard)[0] for part in held]
+        for first, second in zip(ends, ends[1:]):
+            if worst is None or abs(second - first) > abs(worst):
+                worst = float(second - first)
+    if worst is None:
+        raise MeasureError(f"no state among {', '.join(states)} is held twice, so the bias drift can't be taken")
+    return worst
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("table", nargs="?", default="switching.txt")
     parser.add_argument("--prefix", default="")
     arguments = parser.parse_args()
-    results = measure(wrdata.read(wrdata.run_folder() / arguments.table))
+    table = wrdata.read(wrdata.run_folder() / arguments.table)
+    results = measure(table)
     for text in results["errors"]:
         print(f"state error: {text}")
     states = results["states"]
@@ -163,6 +183,7 @@ def main():
     wrdata.emit(f"{arguments.prefix}state_errors", len(results["errors"]))
     wrdata.emit(f"{arguments.prefix}settle_ns", results["settle_s"] * 1e9)
     wrdata.emit(f"{arguments.prefix}bias_kick_mv", results["kick_v"] * 1e3)
+    wrdata.emit(f"{arguments.prefix}drift_mv", abs(bias_drift(table)) * 1e3)
     for name, value in worst.items():
         if np.isfinite(value):
             wrdata.emit(f"{arguments.prefix}{name}", value)

@@ -74,3 +74,50 @@ def test_flat_controls_fail(table_file):
     table = wrdata.read(table_file("flat.txt", {name: np.zeros_like(time) for name in ("time", "mode1", "mode0", "rst_n")}))
     with pytest.raises(MeasureError):
         switching.measure(table)
+
+
+# ==============================================================================
+# Bias drift
+# ==============================================================================
+def holds(table_file, levels):
+    """ISO, TX, RX, TX, ISO, 100 ns each, with vb stepping to the given level at each hold's start."""
+    time = np.arange(0, 500e-9, STEP)
+    index = np.minimum((time // 100e-9).astype(int), 4)
+    state = np.array(["iso", "tx", "rx", "tx", "iso"])[index]
+    ripple = 0.003 * np.sin(2 * np.pi * 5.8e9 * time)
+    return wrdata.read(table_file("drift.txt", {
+        "time": time,
+        "mode1": np.where(state == "rx", VDDL, 0.0),
+        "mode0": np.where(state == "tx", VDDL, 0.0),
+        "rst_n": np.full_like(time, VDDL),
+        "vb": np.asarray(levels)[index] + ripple,
+    }))
+
+
+def test_drift_between_holds_of_one_state(table_file):
+    table = holds(table_file, [1.386, 1.390, 1.395, 1.3935, 1.386])
+    assert switching.bias_drift(table, states=("tx",)) == pytest.approx(0.0035, abs=1e-5)
+    assert switching.bias_drift(table, states=("isolate",)) == pytest.approx(0.0, abs=1e-5)
+
+
+def test_drift_takes_worst_state_either_order(table_file):
+    first = switching.bias_drift(holds(table_file, [1.386, 1.390, 1.395, 1.3935, 1.392]))
+    second = switching.bias_drift(holds(table_file, [1.386, 1.390, 1.395, 1.399, 1.388]))
+    assert first == pytest.approx(0.006, abs=1e-5)
+    assert second == pytest.approx(0.009, abs=1e-5)
+
+
+def test_drift_keeps_its_sign(table_file):
+    assert switching.bias_drift(holds(table_file, [1.386, 1.395, 1.390, 1.3865, 1.386])) == pytest.approx(-0.0085, abs=1e-5)
+
+
+def test_drift_needs_a_repeated_state(table_file):
+    with pytest.raises(MeasureError):
+        switching.bias_drift(holds(table_file, [1.386, 1.390, 1.395, 1.3935, 1.386]), states=("rx",))
+
+
+def test_drift_needs_vb(table_file):
+    table = holds(table_file, [1.386, 1.390, 1.395, 1.3935, 1.386])
+    del table["vb"]
+    with pytest.raises(MeasureError):
+        switching.bias_drift(table)
