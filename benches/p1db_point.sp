@@ -11,7 +11,7 @@ Leota TX to ANT at one fixed input power from a preset bias
 * The search sets these after the template: available power in dBm, trial
 * bias of vb, and each RF node's offset from it carried over from the last
 * run. The amplitude is sqrt(8 * 50 ohm * 1 mW * 10^(P/10)).
-.param p_in=0 vb0=1.4 tstop=100n
+.param p_in=0 vb0=1.4 tstop=40n
 .param off_txi=0 off_anti=0 off_rxi=0 off_tss=0 off_rss=0
 .param amplitude={sqrt(0.4 * 10**(p_in/10))}
 

@@ -1,10 +1,14 @@
 # ------------------------------------------------------------------------------
 # p1db_steady.py   Steady-state input P1dB with a settled bias
 # ------------------------------------------------------------------------------
-"""A ramp gives a first estimate. At each power near it, the bias vb and the
-RF nodes are preset and the bias is searched until it no longer drifts, since
-the divider behind vb settles in microseconds and a fast ramp outruns it."""
+"""The source is an ideal tone behind 50 ohm, so the available power is
+|V_source|^2 / (8 * 50) and the transducer gain is 4 |V_out|^2 / |V_source|^2.
+Each power is a short fixed-power run from a preset bias vb and RF node
+offsets. The bias is searched until it no longer drifts, since the divider
+behind vb settles in microseconds, far longer than any run."""
 
+import argparse
+import itertools
 import os
 import re
 import subprocess
@@ -15,34 +19,47 @@ from pathlib import Path
 
 import numpy as np
 
-from . import p1db, tones, wrdata
+from . import tones, wrdata
 from .wrdata import MeasureError
 
 ROOT = Path(__file__).resolve().parents[1]
-RAMP_DECK = ROOT / "benches" / "p1db.sp"
 POINT_DECK = ROOT / "benches" / "p1db_point.sp"
+GROUNDED_DECK = ROOT / "benches" / "p1db_point_grounded.sp"
 
+TONE = 5.8e9
+RESISTANCE = 50.0
 RF_NODES = ("txi", "anti", "rxi", "tss", "rss")
 SWING_NODES = ("txi", "anti")
-HARMONICS = p1db.TONE * np.arange(1, 4)
+HARMONICS = TONE * np.arange(1, 4)
 
-# Search settings
+# Fixed-power runs
 SMALL_SIGNAL_DBM = 0.0
-OFFSETS_DB = (-1.5, -0.75, 0.0)
-STEP_DB = 0.75
-RUN_TIME = 100e-9
-DRIFT_WINDOW = 40e-9
-GAIN_WINDOW = 20e-9
+RUN_TIME = 40e-9
+DRIFT_WINDOW = 20e-9
+GAIN_WINDOW = 10e-9
 END_WINDOW = 2e-9
-TOLERANCE_V = 3e-3
-ITERATIONS = 10
-BIAS_TIME_CONSTANT = 3e-6
-LARGEST_STEP_V = 0.25
 PROCESSES = 2
 
-# The ramp of the ramp bench, from 8 dBm at its own rate of 12.5 dB/us and on
-# to 24 dBm, since at tt the gain is still within 0.1 dB at 19 dBm.
-RAMP = {"p_start": 8, "p_stop": 24, "tramp": 1.28e-6}
+# Bias search at one power
+TOLERANCE_V = 10e-3
+ITERATIONS = 6
+BIAS_TIME_CONSTANT = 3e-6
+BALANCE_SLOPE = -35.0
+LARGEST_STEP_V = 0.15
+
+# Power search
+ABOVE_ONSET_DB = 6.0
+COMPRESSION_SLOPE = 0.5
+COMPRESSION_TOLERANCE_DB = 0.1
+SPAN_DB = 1.0
+LARGEST_POWER_STEP_DB = 3.0
+HIGHEST_DBM = 30.0
+POWERS = 6
+
+# Junction onset
+ONSET_V = -0.45
+ONSET_TOLERANCE_V = 5e-3
+ONSET_RUNS = 4
 
 
 # ==============================================================================
@@ -145,14 +162,15 @@ class Run:
     offsets: dict
     swing: dict = field(default_factory=dict)
     lowest: dict = field(default_factory=dict)
+    level: dict = field(default_factory=dict)
 
 
 def drift_rate(time, vb, start, stop):
     """Slope of vb in V/s by least squares over the window, with the tone and two harmonics taken out."""
-    cycles = int((stop - start) * p1db.TONE)
+    cycles = int((stop - start) * TONE)
     if cycles < 8:
         raise MeasureError("the drift window holds too few cycles")
-    start = stop - cycles / p1db.TONE
+    start = stop - cycles / TONE
     grid, samples = tones.uniform(time, vb, start, stop, cycles * 32)
     centred = grid - grid.mean()
     columns = [np.ones_like(grid), centred]
@@ -163,18 +181,18 @@ def drift_rate(time, vb, start, stop):
 
 
 def analyse(table, power_dbm, vb0):
-    """Gain, vb drift and level, node offsets, swings and lows of one fixed-power run."""
+    """Gain, vb drift and level, node offsets, swings, levels and lows of one fixed-power run."""
     time = wrdata.column(table, "time")
     stop = time[-1]
     if stop < DRIFT_WINDOW + GAIN_WINDOW:
         raise MeasureError(f"the run ends at {stop * 1e9:.1f} ns, short of the drift and gain windows")
-    period = 1 / p1db.TONE
+    period = 1 / TONE
     gain_start = stop - int(GAIN_WINDOW / period) * period
-    source = abs(tones.fit(time, wrdata.column(table, "src_tx"), p1db.TONE, gain_start, stop)[1][0])
-    output = abs(tones.fit(time, wrdata.column(table, "ant"), p1db.TONE, gain_start, stop)[1][0])
+    source = abs(tones.fit(time, wrdata.column(table, "src_tx"), TONE, gain_start, stop)[1][0])
+    output = abs(tones.fit(time, wrdata.column(table, "ant"), TONE, gain_start, stop)[1][0])
     if source <= 0 or output <= 0:
         raise MeasureError(f"no tone at {power_dbm:.2f} dBm")
-    delivered = 10 * np.log10(source ** 2 / (8 * p1db.RESISTANCE) / 1e-3)
+    delivered = 10 * np.log10(source ** 2 / (8 * RESISTANCE) / 1e-3)
     if abs(delivered - power_dbm) > 0.05:
         raise MeasureError(f"the source gives {delivered:.2f} dBm, not {power_dbm:.2f} dBm")
 
@@ -190,7 +208,9 @@ def analyse(table, power_dbm, vb0):
     inside = time >= gain_start
     for node in SWING_NODES:
         wave = wrdata.column(table, node)
-        run.swing[node] = float(abs(tones.fit(time, wave, p1db.TONE, gain_start, stop)[1][0]))
+        level, tone = tones.fit(time, wave, TONE, gain_start, stop)
+        run.swing[node] = float(abs(tone[0]))
+        run.level[node] = float(level)
         run.lowest[node] = float(np.min(wave[inside]))
     return run
 
@@ -198,6 +218,20 @@ def analyse(table, power_dbm, vb0):
 # ==============================================================================
 # Bias search
 # ==============================================================================
+def balance(drift, vb, reference_vb, time_constant=BIAS_TIME_CONSTANT, floor=1e-3):
+    """The drift recast as the log of junction charging over the divider's pull, nearly straight in vb.
+
+    vb drifts by the rectified junction current, which falls exponentially as
+    vb rises, less the divider's pull back to its small-signal level over its
+    time constant. The log of their ratio is zero where vb is settled. An
+    error of 30% in the time constant moves that root by under 10 mV, since
+    the junction term is exponential. Both terms are held above a floor, so
+    a run without conduction still gives a finite value of the right sign."""
+    pull = max(vb - reference_vb, 1e-3) / time_constant
+    charge = drift + (vb - reference_vb) / time_constant
+    return float(np.log(max(charge, pull * floor) / pull))
+
+
 def secant(drift, start, slope, tolerance=TOLERANCE_V, iterations=ITERATIONS, largest_step=LARGEST_STEP_V):
     """Search x for drift(x)[0] = 0 from a start and a first slope; returns the last x, its result and the slope.
 
@@ -237,54 +271,98 @@ def secant(drift, start, slope, tolerance=TOLERANCE_V, iterations=ITERATIONS, la
     raise MeasureError(f"the bias search did not settle in {iterations} runs (last step {step * 1e3:.1f} mV)")
 
 
+def settle_offsets(point, offsets, tolerance=TOLERANCE_V, iterations=ITERATIONS):
+    """Runs that carry the RF node offsets over until no offset moves more than the tolerance.
+
+    With VB held at ground there is no slow bias to search, only the nodes'
+    own R_B*C_B, so each run starts where the last one ended."""
+    for _ in range(iterations):
+        run = point(offsets)
+        moved = max(abs(run.offsets[node] - offsets.get(node, 0.0)) for node in RF_NODES)
+        if moved <= tolerance:
+            return run
+        offsets = run.offsets
+    raise MeasureError(f"the node offsets did not settle in {iterations} runs (last move {moved * 1e3:.1f} mV)")
+
+
 class Bench:
-    def __init__(self, folder, header, netlist):
-        self.folder, self.header, self.netlist = folder, header, netlist
+    def __init__(self, folder, header, netlist, grounded=False):
+        self.folder, self.header, self.netlist, self.grounded = folder, header, netlist, grounded
+        self.numbers = itertools.count(1)
         self.count = 0
+        self.reference_vb = None
 
     def run_point(self, power_dbm, vb0, offsets):
-        self.count += 1
-        name = f"point{self.count:02d}"
+        number = next(self.numbers)
+        self.count = max(self.count, number)
+        name = f"{'grounded' if self.grounded else 'point'}{number:02d}"
         values = {"p_in": power_dbm, "tstop": RUN_TIME}
         if vb0 is not None:
             values["vb0"] = vb0
             values |= {f"off_{node}": offsets.get(node, 0.0) for node in RF_NODES}
-        deck = compose(POINT_DECK, values, self.header, self.netlist, keep_ic=vb0 is not None)
+        deck = compose(GROUNDED_DECK if self.grounded else POINT_DECK, values, self.header, self.netlist,
+                       keep_ic=vb0 is not None)
         table = simulate(self.folder / name, deck, "point.txt")
         run = analyse(table, power_dbm, vb0)
         print(f"# {name}: {power_dbm:.2f} dBm, vb0 {vb0 if vb0 is not None else float('nan'):.4f} V, "
-              f"drift {run.drift * 1e-3:+.3f} mV/us, vb {run.vb:.4f} V, gain {run.gain_db:.3f} dB",
-              file=sys.stderr)
+              f"drift {run.drift * 1e-3:+.3f} mV/us, vb {run.vb:.4f} V, gain {run.gain_db:.3f} dB, "
+              f"lowest {min(run.lowest.values()):.3f} V", file=sys.stderr)
         return run
 
     def steady(self, power_dbm, vb0, offsets, slope):
-        """Settled run at one power: the bias search from a guess."""
+        """Settled run at one power: the bias search from a guess, or the offsets alone with VB at ground."""
+        if self.grounded:
+            return settle_offsets(lambda carried: self.run_point(power_dbm, 0.0, carried), offsets), slope
         state = {"offsets": dict(offsets)}
 
         def drift(x):
             run = self.run_point(power_dbm, x, state["offsets"])
             state["offsets"] = run.offsets
-            return run.drift, run
+            return balance(run.drift, x, self.reference_vb), run
 
         _, run, slope = secant(drift, vb0, slope)
         return run, slope
 
     def small_signal(self):
-        """Run from the divider's own operating point, which is steady with no conduction."""
+        """Run from the operating point, which is steady with no conduction."""
         run = self.run_point(SMALL_SIGNAL_DBM, None, {})
         if abs(run.drift * BIAS_TIME_CONSTANT) > TOLERANCE_V:
             raise MeasureError(f"vb drifts {run.drift * 1e-3:.3f} mV/us at {SMALL_SIGNAL_DBM} dBm")
+        self.reference_vb = run.vb
         return run
 
-    def ramp(self):
-        """The ramp's 1 dB point, or None and the ramp's top where it never compresses that far."""
-        deck = compose(RAMP_DECK, RAMP, self.header, self.netlist)
-        table = simulate(self.folder / "ramp", deck, "p1db.txt")
-        time = wrdata.column(table, "time")
-        try:
-            return p1db.compression(time, wrdata.column(table, "src_tx"), wrdata.column(table, "ant"))[0], None
-        except p1db.NotCompressed as error:
-            return None, error.top_dbm
+
+# ==============================================================================
+# Junction onset
+# ==============================================================================
+def onset_step(run, threshold=ONSET_V):
+    """Power at which the first of txi and anti would reach the threshold, scaling each node's swing from the run."""
+    powers = []
+    for node in SWING_NODES:
+        headroom, reach = run.level[node] - threshold, run.level[node] - run.lowest[node]
+        if headroom <= 0:
+            return run.power_dbm if reach > 0 else float("-inf")
+        if reach <= 0:
+            raise MeasureError(f"{node} has no swing at {run.power_dbm:.2f} dBm")
+        powers.append(run.power_dbm + 20 * np.log10(headroom / reach))
+    return float(min(powers))
+
+
+def junction_onset(point, reference, threshold=ONSET_V, tolerance=ONSET_TOLERANCE_V, runs=ONSET_RUNS):
+    """Incident power at which txi or anti first falls below the threshold, at the small-signal bias.
+
+    Below the onset nothing conducts, so the settled bias is the small-signal
+    one and each run starts from it. The swing is scaled from the last run to
+    the next power until the lower node lands within the tolerance."""
+    run = reference
+    for _ in range(runs):
+        power = onset_step(run, threshold)
+        if not np.isfinite(power):
+            raise MeasureError(f"a node already sits below {threshold} V")
+        run = point(power)
+        if abs(min(run.lowest.values()) - threshold) <= tolerance:
+            return onset_step(run, threshold), run
+    raise MeasureError(f"the junction onset was not found in {runs} runs (last lowest {min(run.lowest.values()):.3f} V)")
 
 
 # ==============================================================================
@@ -319,97 +397,118 @@ def guess(solved, power_dbm, reference):
     return max(vb0, reference.vb), nearest.offsets
 
 
-def search(steady, reference, ramp_dbm, known=()):
-    """Steady runs upward from below the ramp's estimate until the gain is 1 dB down, one step beyond them if need be.
+def next_power(near, reference, where):
+    """Next power of the search: a secant on compression through the two runs nearest 1 dB, or the assumed slope."""
+    compression = lambda run: reference - run.gain_db
+    ordered = sorted(near, key=lambda run: run.power_dbm)
+    pair = ordered[-2:] if where == "above" else ordered[:2]
+    slope = COMPRESSION_SLOPE
+    if len(pair) == 2 and pair[1].power_dbm != pair[0].power_dbm:
+        measured = (compression(pair[1]) - compression(pair[0])) / (pair[1].power_dbm - pair[0].power_dbm)
+        if measured > 0.05:
+            slope = measured
+    last = pair[-1] if where == "above" else pair[0]
+    step = float(np.clip((1 - compression(last)) / slope, -LARGEST_POWER_STEP_DB, LARGEST_POWER_STEP_DB))
+    return last.power_dbm + step
 
-    Runs already settled (known) start the bias searches nearer their answer."""
-    solved, slope = [reference, *known], -1 / BIAS_TIME_CONSTANT
 
-    def solve(power):
-        nonlocal slope
+def search(steady, reference, start_dbm, powers=POWERS):
+    """Settled runs from a first guess until the 1 dB point is bracketed closely, by a secant on compression.
+
+    The answer is interpolated between the two runs either side of 1 dB,
+    once they lie within SPAN_DB or one of them is within
+    COMPRESSION_TOLERANCE_DB of 1 dB."""
+    solved, slope, near = [reference], BALANCE_SLOPE, []
+    power = start_dbm
+    for _ in range(powers):
+        if power > HIGHEST_DBM:
+            break
         vb0, offsets = guess(solved, power, reference)
         run, slope = steady(power, vb0, offsets, slope)
         solved.append(run)
-        near = solved[1:]
-        return crossing([run.power_dbm for run in near], [run.gain_db for run in near], reference.gain_db) + (near,)
-
-    # Powers above the first crossing can't move it, so they are left out.
-    for power in sorted(ramp_dbm + offset for offset in OFFSETS_DB):
-        found, where, near = solve(power)
+        near.append(run)
+        found, where = crossing([run.power_dbm for run in near], [run.gain_db for run in near], reference.gain_db)
         if found is not None:
-            return found, near
-        if where == "below":
-            break
-    powers = [run.power_dbm for run in near]
-    found, where, near = solve(min(powers) - STEP_DB if where == "below" else max(powers) + STEP_DB)
-    if found is not None:
-        return found, near
+            ordered = sorted(near, key=lambda run: run.power_dbm)
+            low, high = ordered[where - 1], ordered[where]
+            closest = min(abs(reference.gain_db - run.gain_db - 1) for run in (low, high))
+            if high.power_dbm - low.power_dbm <= SPAN_DB or closest <= COMPRESSION_TOLERANCE_DB:
+                return found, near
+            power = found
+        else:
+            # A lowest run just past 1 dB needs no run below it: the secant's step is the answer.
+            power = next_power(near, reference.gain_db, where)
+            lowest = min(near, key=lambda run: run.power_dbm)
+            if where == "below" and reference.gain_db - lowest.gain_db - 1 <= COMPRESSION_TOLERANCE_DB:
+                return power, near
     raise MeasureError(f"the steady gain is not 1 dB compressed between {min(run.power_dbm for run in near):.2f} "
-                       f"and {max(run.power_dbm for run in near):.2f} dBm, {where} that range")
+                       f"and {max(run.power_dbm for run in near):.2f} dBm, or not closely enough")
 
 
-def beyond_ramp(steady, reference, top_dbm):
-    """Where the ramp never compresses 1 dB: the steady run at its top, which is a lower bound if it is not 1 dB down either."""
-    run, _ = steady(top_dbm, reference.vb, reference.offsets, -1 / BIAS_TIME_CONSTANT)
-    return run, reference.gain_db - run.gain_db < 1
+# ==============================================================================
+# Bench
+# ==============================================================================
+def first_guess(reference):
+    """First power of the search, a fixed step above the linear junction onset."""
+    return onset_step(reference) + ABOVE_ONSET_DB
+
+
+def report(prefix, found, near, reference):
+    pick = lambda values: interpolate([run.power_dbm for run in near], values, found)
+    wrdata.emit(f"{prefix}p1db_in_dbm", found)
+    wrdata.emit(f"{prefix}small_signal_loss_db", -reference.gain_db)
+    wrdata.emit(f"{prefix}vb_shift_mv", 1e3 * (pick([run.vb for run in near]) - reference.vb))
+    for node in SWING_NODES:
+        wrdata.emit(f"{prefix}swing_{node}_v", pick([run.swing[node] for run in near]))
+        wrdata.emit(f"{prefix}lowest_{node}_v", pick([run.lowest[node] for run in near]))
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--compare", action="store_true", help="also the copy with VB at ground, and the difference")
+    arguments = parser.parse_args()
     folder = wrdata.run_folder()
     header, netlist = (os.environ.get(name) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
     if not header or not netlist:
         raise MeasureError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
     bench = Bench(folder, header, netlist)
+    grounded = Bench(folder, header, netlist, grounded=True)
 
-    # The ramp and the small-signal run share nothing, so they run side by side.
+    # Searches that share nothing run side by side.
     pool = ThreadPoolExecutor(max_workers=PROCESSES)
     try:
-        ramp = pool.submit(bench.ramp)
-        reference = pool.submit(bench.small_signal).result()
-        ramp_dbm, top_dbm = ramp.result()
+        if arguments.compare:
+            biased_reference = pool.submit(bench.small_signal)
+            grounded_reference = pool.submit(grounded.run_point, SMALL_SIGNAL_DBM, 0.0, {})
+            # The copy starts where the switch does, since its own onset lies near 0 dBm.
+            reference = biased_reference.result()
+            start = first_guess(reference)
+            biased = pool.submit(search, bench.steady, reference, start)
+            copy = grounded_reference.result()
+            found_grounded, near_grounded = search(grounded.steady, copy, start)
+            found, near = biased.result()
+            report("", found, near, reference)
+            report("grounded_", found_grounded, near_grounded, copy)
+            wrdata.emit("p1db_biased_dbm", found)
+            wrdata.emit("p1db_grounded_dbm", found_grounded)
+            wrdata.emit("p1db_gain_db", found - found_grounded)
+        else:
+            reference = bench.small_signal()
+            onset = pool.submit(junction_onset, lambda power: bench.run_point(power, reference.vb, reference.offsets),
+                                reference)
+            found, near = search(bench.steady, reference, first_guess(reference))
+            onset_dbm, _ = onset.result()
+            report("", found, near, reference)
+            wrdata.emit("junction_onset_dbm", onset_dbm)
+            wrdata.emit("p1db_over_onset_db", found - onset_dbm)
     except BaseException:
         stop_running()
         raise
     finally:
         pool.shutdown()
-
-    # A switch that the ramp can't compress 1 dB is reported at the ramp's top,
-    # which lies below its true 1 dB point, unless the settled bias compresses it.
-    if ramp_dbm is None:
-        run, bound = beyond_ramp(bench.steady, reference, top_dbm)
-        if bound:
-            print(f"# the steady gain at the ramp's top, {top_dbm:.2f} dBm, is {reference.gain_db - run.gain_db:.2f} dB down; "
-                  "p1db_in_dbm is that top, a lower bound", file=sys.stderr)
-            wrdata.emit("p1db_in_dbm", top_dbm)
-            wrdata.emit("p1db_lower_bound", 1)
-            wrdata.emit("small_signal_loss_db", -reference.gain_db)
-            wrdata.emit("vb_shift_mv", 1e3 * (run.vb - reference.vb))
-            for node in SWING_NODES:
-                wrdata.emit(f"swing_{node}_v", run.swing[node])
-                wrdata.emit(f"lowest_{node}_v", run.lowest[node])
-            return
-        # The settled bias took the 1 dB point about 1.3 dB below the ramp's at
-        # tt and ss_hot, so the search starts that far below the top.
-        ramp_dbm, known = top_dbm - 1.5, [run]
-    else:
-        known = []
-
-    found, near = search(bench.steady, reference, ramp_dbm, known)
-
-    pick = lambda values: interpolate([run.power_dbm for run in near], values, found)
-    wrdata.emit("p1db_in_dbm", found)
-    if top_dbm is None:
-        wrdata.emit("p1db_ramp_dbm", ramp_dbm)
-        wrdata.emit("p1db_ramp_over_steady_db", ramp_dbm - found)
-    else:
-        wrdata.emit("p1db_ramp_top_dbm", top_dbm)
-    wrdata.emit("small_signal_loss_db", -reference.gain_db)
-    wrdata.emit("vb_shift_mv", 1e3 * (pick([run.vb for run in near]) - reference.vb))
-    for node in SWING_NODES:
-        wrdata.emit(f"swing_{node}_v", pick([run.swing[node] for run in near]))
-        wrdata.emit(f"lowest_{node}_v", pick([run.lowest[node] for run in near]))
     used = os.times()
-    print(f"# {bench.count} fixed-power runs, {used.children_user + used.children_system:.0f} s of ngspice CPU", file=sys.stderr)
+    print(f"# {bench.count + grounded.count} fixed-power runs, "
+          f"{used.children_user + used.children_system:.0f} s of ngspice CPU", file=sys.stderr)
 
 
 if __name__ == "__main__":

@@ -4,7 +4,6 @@
 import numpy as np
 import pytest
 
-from measure import p1db
 from measure import p1db_steady as steady
 from measure.wrdata import MeasureError
 
@@ -30,7 +29,7 @@ def counted(function):
 
 def test_secant_finds_linear_root():
     drift, calls = counted(lambda x: -(x - 1.52) / TAU)
-    x, result, slope = steady.secant(drift, 1.30, -1 / TAU)
+    x, result, slope = steady.secant(drift, 1.40, -1 / TAU)
     assert x == pytest.approx(1.52, abs=steady.TOLERANCE_V) and result == x
     assert slope == pytest.approx(-1 / TAU)
     assert len(calls) == 2
@@ -109,39 +108,47 @@ def fake_steady(knee=14.0, slope=0.5):
     return steady_run, powers
 
 
-def test_search_near_estimate():
+def test_search_from_below():
     steady_run, powers = fake_steady(knee=14.0, slope=0.5)
-    found, near = steady.search(steady_run, run(0.0, -1.0), 16.5)
-    assert found == pytest.approx(16.0)
-    assert len(powers) == 3 and len(near) == 3
+    found, near = steady.search(steady_run, run(0.0, -1.0), 13.0)
+    assert found == pytest.approx(16.0, abs=0.02)
+    assert len(powers) <= 4 and len(near) == len(powers)
 
 
-def test_search_stops_at_crossing():
-    steady_run, powers = fake_steady(knee=14.0, slope=1.0)
-    found, _ = steady.search(steady_run, run(0.0, -1.0), 16.0)
-    assert found == pytest.approx(15.0)
-    assert powers == pytest.approx([14.5, 15.25])
+def test_search_from_above():
+    steady_run, powers = fake_steady(knee=14.0, slope=0.5)
+    found, _ = steady.search(steady_run, run(0.0, -1.0), 18.5)
+    assert found == pytest.approx(16.0, abs=0.02)
+    assert len(powers) <= 4
 
 
-def test_search_extends_up():
-    steady_run, powers = fake_steady(knee=14.0, slope=1.0)
-    found, _ = steady.search(steady_run, run(0.0, -1.0), 14.5)
-    assert found == pytest.approx(15.0)
-    assert powers[-1] == pytest.approx(15.25)
+def test_search_steep_compression_comes_earlier():
+    # A factor of 2 in the slope moves the answer by a whole dB.
+    steady_run, _ = fake_steady(knee=14.0, slope=1.0)
+    assert steady.search(steady_run, run(0.0, -1.0), 17.0)[0] == pytest.approx(15.0, abs=0.02)
 
 
-def test_search_extends_down():
-    steady_run, powers = fake_steady(knee=14.0, slope=1.0)
-    found, _ = steady.search(steady_run, run(0.0, -1.0), 17.0)
-    assert found == pytest.approx(15.0)
-    assert powers[-1] == pytest.approx(14.75)
+def test_search_takes_first_crossing():
+    # Compression that recovers above the first crossing must not move the answer up.
+    gains = {14.0: -1.5, 15.0: -2.5, 16.0: -1.2, 17.0: -3.0}
+    steady_run = lambda power, vb0, offsets, slope: (run(power, gains[round(power)]), slope)
+    found, _ = steady.search(steady_run, run(0.0, -1.0), 14.0)
+    assert found == pytest.approx(14.5, abs=0.02)
 
 
-def test_search_fails_far_from_estimate():
-    steady_run, powers = fake_steady(knee=14.0, slope=1.0)
+def test_search_without_compression_fails():
+    steady_run, powers = fake_steady(knee=40.0, slope=0.5)
     with pytest.raises(MeasureError):
-        steady.search(steady_run, run(0.0, -1.0), 12.0)
-    assert len(powers) == 4
+        steady.search(steady_run, run(0.0, -1.0), 16.0)
+    assert max(powers) <= steady.HIGHEST_DBM
+
+
+def test_next_power_follows_measured_slope_either_order():
+    reference = -1.0
+    lower, upper = run(15.0, -1.3), run(16.0, -1.55)
+    for near in ([lower, upper], [upper, lower]):
+        assert steady.next_power(near, reference, "above") == pytest.approx(16.0 + 0.45 / 0.25)
+    assert steady.next_power([run(15.0, -1.2)], reference, "above") == pytest.approx(15.0 + 0.8 / steady.COMPRESSION_SLOPE)
 
 
 def test_interpolate_either_order():
@@ -167,8 +174,8 @@ def test_guess_never_below_reference():
 # Fixed-power run
 # ==============================================================================
 def point_table(power=12.0, gain_db=-1.5, drift=2e4, vb=1.35, offset=0.02, swing=1.9, periods=400):
-    time = np.arange(0, periods / steady.p1db.TONE, 1 / steady.p1db.TONE / 32)
-    phase = 2 * np.pi * steady.p1db.TONE * time
+    time = np.arange(0, periods / steady.TONE, 1 / steady.TONE / 32)
+    phase = 2 * np.pi * steady.TONE * time
     source = np.sqrt(8 * 50 * 1e-3 * 10 ** (power / 10))
     output = source / 2 * 10 ** (gain_db / 20)
     bias = vb + drift * time
@@ -208,7 +215,7 @@ def test_analyse_missing_column_fails():
 
 def test_analyse_short_run_fails():
     with pytest.raises(MeasureError):
-        steady.analyse(point_table(periods=200), 12.0, 1.35)
+        steady.analyse(point_table(periods=150), 12.0, 1.35)
 
 
 # ==============================================================================
@@ -273,23 +280,119 @@ def test_secant_convex_drift_within_runs():
     assert len(calls) <= steady.ITERATIONS
 
 
-def test_beyond_ramp_is_a_lower_bound_when_not_compressed():
-    steady_run, _ = fake_steady(knee=14.0, slope=0.5)
-    settled, bound = steady.beyond_ramp(steady_run, run(0.0, -1.0), 15.0)
-    assert bound and settled.power_dbm == 15.0
+# ==============================================================================
+# Junction onset
+# ==============================================================================
+def onset_point(levels=(1.40, 1.42), swings=(0.20, 0.15), bend=0.02):
+    """Runs whose lowest falls with the amplitude and a little faster, swings given at 0 dBm."""
+    def point(power):
+        scale = 10 ** (power / 20)
+        found = run(power, -1.0)
+        for node, level, swing in zip(steady.SWING_NODES, levels, swings):
+            found.level[node] = level
+            found.lowest[node] = level - swing * scale - bend * (swing * scale) ** 2
+        return found
+    return point
 
 
-def test_beyond_ramp_then_search_below_the_top():
-    steady_run, powers = fake_steady(knee=14.0, slope=0.5)
-    reference = run(0.0, -1.0)
-    settled, bound = steady.beyond_ramp(steady_run, reference, 18.0)
-    assert not bound
-    found, near = steady.search(steady_run, reference, 18.0 - 1.5, [settled])
-    assert found == pytest.approx(16.0, abs=1e-6)
-    assert settled in near
+def test_onset_known_answer():
+    point = onset_point(bend=0.0)
+    found, _ = steady.junction_onset(point, point(0.0))
+    assert found == pytest.approx(20 * np.log10(1.85 / 0.20), abs=0.02)
 
-def test_ramp_short_of_compression_gives_its_top():
-    from test_p1db import ramp
-    with pytest.raises(p1db.NotCompressed) as error:
-        p1db.compression(*ramp(knee_dbm=30.0))
-    assert error.value.top_dbm == pytest.approx(16.0, abs=0.3)
+
+def test_onset_follows_bent_swing():
+    point = onset_point(bend=0.02)
+    found, last = steady.junction_onset(point, point(0.0))
+    amplitude = (-1 + np.sqrt(1 + 4 * 0.02 * 1.85)) / (2 * 0.02)
+    assert found == pytest.approx(20 * np.log10(amplitude / 0.20), abs=0.03)
+    assert min(last.lowest.values()) == pytest.approx(steady.ONSET_V, abs=steady.ONSET_TOLERANCE_V)
+
+
+def test_onset_takes_first_node_either_order():
+    first = onset_point(levels=(1.40, 1.42), swings=(0.20, 0.15), bend=0.0)
+    second = onset_point(levels=(1.42, 1.40), swings=(0.15, 0.20), bend=0.0)
+    for point in (first, second):
+        assert steady.junction_onset(point, point(0.0))[0] == pytest.approx(20 * np.log10(1.85 / 0.20), abs=0.02)
+
+
+def test_onset_without_swing_fails():
+    point = onset_point(swings=(0.20, 0.0), bend=0.0)
+    with pytest.raises(MeasureError):
+        steady.junction_onset(point, point(0.0))
+
+
+def test_onset_that_never_lands_fails():
+    stuck = onset_point(bend=0.0)
+    with pytest.raises(MeasureError):
+        steady.junction_onset(lambda power: stuck(0.0), stuck(0.0))
+
+
+def test_onset_missing_node_fails():
+    point = onset_point(bend=0.0)
+    reference = point(0.0)
+    del reference.level["anti"]
+    with pytest.raises(KeyError):
+        steady.junction_onset(point, reference)
+
+
+# ==============================================================================
+# Grounded copy
+# ==============================================================================
+def relaxing(target, share):
+    calls = []
+
+    def point(offsets):
+        calls.append(offsets)
+        found = run(20.0, -1.0)
+        found.offsets = {node: target + share * (offsets.get(node, 0.0) - target) for node in steady.RF_NODES}
+        return found
+    return point, calls
+
+
+def test_offsets_settle():
+    point, calls = relaxing(0.8, 0.15)
+    settled = steady.settle_offsets(point, {})
+    assert settled.offsets["txi"] == pytest.approx(0.8, abs=steady.TOLERANCE_V)
+    assert len(calls) <= 4
+
+
+def test_offsets_that_never_settle_fail():
+    point, calls = relaxing(0.8, 0.98)
+    with pytest.raises(MeasureError):
+        steady.settle_offsets(point, {})
+    assert len(calls) == steady.ITERATIONS
+
+
+# ==============================================================================
+# Bias balance
+# ==============================================================================
+def junction_drift(vb, settled=1.52, reference=1.3867, scale=0.028):
+    """Drift of a divider of time constant TAU against a junction current that falls e-fold every scale volts."""
+    charge = (settled - reference) / TAU * np.exp(-(vb - settled) / scale)
+    return charge - (vb - reference) / TAU
+
+
+def test_balance_is_zero_where_settled():
+    assert steady.balance(junction_drift(1.52), 1.52, 1.3867) == pytest.approx(0.0, abs=1e-9)
+    assert steady.balance(2e4, 1.45, 1.3867) > 0 > steady.balance(-2e4, 1.45, 1.3867)
+
+
+def test_balance_without_conduction_stays_finite():
+    value = steady.balance(-(1.7 - 1.3867) / TAU, 1.7, 1.3867)
+    assert np.isfinite(value) and value < 0
+    assert np.isfinite(steady.balance(5e5, 1.3867, 1.3867))
+
+
+@pytest.mark.parametrize("start", [1.3867, 1.45, 1.65])
+def test_balance_search_settles_quickly(start):
+    drift, calls = counted(lambda x: steady.balance(junction_drift(x), x, 1.3867))
+    x, _, _ = steady.secant(drift, start, steady.BALANCE_SLOPE)
+    assert x == pytest.approx(1.52, abs=steady.TOLERANCE_V)
+    assert len(calls) <= 4
+
+
+def test_balance_search_follows_the_settled_level():
+    # A settled level 60 mV higher must be found as such, not as the old one.
+    drift, _ = counted(lambda x: steady.balance(junction_drift(x, settled=1.58), x, 1.3867))
+    assert steady.secant(drift, 1.45, steady.BALANCE_SLOPE)[0] == pytest.approx(1.58, abs=steady.TOLERANCE_V)
