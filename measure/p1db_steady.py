@@ -48,7 +48,7 @@ BALANCE_SLOPE = -35.0
 LARGEST_STEP_V = 0.15
 
 # Power search
-ABOVE_ONSET_DB = 6.0
+ABOVE_ONSET_DB = 3.0
 COMPRESSION_SLOPE = 0.5
 COMPRESSION_TOLERANCE_DB = 0.1
 SPAN_DB = 1.0
@@ -58,7 +58,7 @@ POWERS = 6
 
 # Junction onset
 ONSET_V = -0.45
-ONSET_TOLERANCE_V = 5e-3
+ONSET_TOLERANCE_V = 25e-3
 ONSET_RUNS = 4
 
 
@@ -239,13 +239,16 @@ def secant(drift, start, slope, tolerance=TOLERANCE_V, iterations=ITERATIONS, la
     while only one is known or when the two give a slope of the wrong sign.
     Once runs lie on both sides of the root, a step that would leave them is
     replaced by false position, with the value of an end that has stood for
-    two runs halved, since the drift is far from linear in the bias."""
+    two runs halved, since the drift is far from linear in the bias. A drift
+    function may return a third item, the x that its value belongs to, where
+    a run has moved away from its start."""
     if slope >= 0:
         raise ValueError("the first slope must be negative")
     x, previous = start, None
     below = above = None
     for _ in range(iterations):
-        value, result = drift(x)
+        value, result, *reached = drift(x)
+        x = reached[0] if reached else x
         if previous is not None and x != previous[0]:
             measured = (value - previous[1]) / (x - previous[0])
             if measured < 0:
@@ -315,10 +318,12 @@ class Bench:
             return settle_offsets(lambda carried: self.run_point(power_dbm, 0.0, carried), offsets), slope
         state = {"offsets": dict(offsets)}
 
+        # vb can move by tenths of a volt in one run far from its settled
+        # level, so the drift is taken at the level reached, not the preset.
         def drift(x):
             run = self.run_point(power_dbm, x, state["offsets"])
             state["offsets"] = run.offsets
-            return balance(run.drift, x, self.reference_vb), run
+            return balance(run.drift, run.vb, self.reference_vb), run, run.vb
 
         _, run, slope = secant(drift, vb0, slope)
         return run, slope

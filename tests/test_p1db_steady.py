@@ -396,3 +396,16 @@ def test_balance_search_follows_the_settled_level():
     # A settled level 60 mV higher must be found as such, not as the old one.
     drift, _ = counted(lambda x: steady.balance(junction_drift(x, settled=1.58), x, 1.3867))
     assert steady.secant(drift, 1.45, steady.BALANCE_SLOPE)[0] == pytest.approx(1.58, abs=steady.TOLERANCE_V)
+
+
+def test_secant_uses_the_level_reached():
+    # Each run moves half way to the root on its own; the value belongs to where it ends.
+    calls = []
+
+    def drift(x):
+        calls.append(x)
+        reached = x + 0.5 * (1.52 - x)
+        return steady.balance(junction_drift(reached), reached, 1.3867), None, reached
+    x, _, _ = steady.secant(drift, 1.3867, steady.BALANCE_SLOPE)
+    assert x == pytest.approx(1.52, abs=2 * steady.TOLERANCE_V)
+    assert len(calls) <= 3
