@@ -490,7 +490,7 @@ def main():
             start = first_guess(reference)
             biased = pool.submit(search, bench.steady, reference, start)
             copy = grounded_reference.result()
-            found_grounded, near_grounded = search(grounded.steady, copy, start)
+            found_grounded, near_grounded = pool.submit(search, grounded.steady, copy, start).result()
             found, near = biased.result()
             report("", found, near, reference)
             report("grounded_", found_grounded, near_grounded, copy)
@@ -501,7 +501,8 @@ def main():
             reference = bench.small_signal()
             onset = pool.submit(junction_onset, lambda power: bench.run_point(power, reference.vb, reference.offsets),
                                 reference)
-            found, near = search(bench.steady, reference, first_guess(reference))
+            settled = pool.submit(search, bench.steady, reference, first_guess(reference))
+            found, near = settled.result()
             onset_dbm, _ = onset.result()
             report("", found, near, reference)
             wrdata.emit("junction_onset_dbm", onset_dbm)
