@@ -7,7 +7,9 @@ Leota break-before-make between the series gates
 * ==============================================================================
 * Mode sequence: ISO, TX, RX, TX, ISO, no RF
 * ==============================================================================
-.param rst_release=20n rst_fall=1 rst_rise=1.1 first=50n hold=100n
+* The incoming gate crosses the bias about 30 ns after its MODE edge, so
+* 62.5 ns holds leave every crossing inside its state.
+.param rst_release=20n rst_fall=1 rst_rise=1.1 first=50n hold=62.5n
 .param e0={first+1n} e1={e0+hold} e2={e1+hold} e3={e2+hold}
 .param tstop={first+4*hold}
 vmode0 mode0_src 0 pwl(0 0 {e0} 0 {e0+100p} {vddl} {e1} {vddl} {e1+100p} 0 {e2} 0 {e2+100p} {vddl} {e3} {vddl} {e3+100p} 0)
