@@ -1,0 +1,225 @@
+.. ----------------------------------------------------------------------------
+.. verification.rst   Simulation time and solver checks of the sign-off
+.. ----------------------------------------------------------------------------
+
+===========================================
+Leota verification: time and solver checks
+===========================================
+
+1 Design
+========
+
+The sign-off judges every row at five corners (tt, ss_cold, ss_hot, sf_cold,
+ff_cold) on the schematic with estimated wire loads, with the switch devices
+written one instance per finger as Magic extracts them. CI runs the
+measurement tests and then ``signoff run`` on every configuration, and it is
+budgeted at 120 CPU-minutes once the whole specification is built
+(Leota architecture, Section 3.6). Every bench runs one ngspice process on
+one thread, except the two P1dB benches, which run at most two at a time.
+``.ci/run`` prints its own wall time and the user and system time of
+everything it ran as its last two lines.
+
+Every figure in this document is a schematic figure with estimated wire
+loads. CPU times are the user and system time of
+``signoff sim signoff/leota.toml BENCH --corner CORNER`` under
+``/usr/bin/time``, one corner at a time, on the shared eight-core machine
+with other runs beside them, so they scatter by about 10%. These runs will
+be replaced by the CPU times of the final CI run.
+
+2 Simulation time
+=================
+
+The CPU time of each bench at each corner is given in the next table, in
+CPU-minutes. bbm at tt is the nominal run and its ten mismatch samples
+together, and the other corners are the nominal run alone (``--samples 0``),
+as ``signoff run`` simulates them. The earlier column is the bench before
+this change, measured the same way at tt; the benches left unchanged
+(sparam, idle, powerup) have none.
+
+=============  ========  =====  =======  ======  =======  =======  =====  ======
+Bench          Earlier   tt     ss_cold  ss_hot  sf_cold  ff_cold  Total  Budget
+=============  ========  =====  =======  ======  =======  =======  =====  ======
+sparam                   0.09   0.10     0.10    0.10     0.09     0.48   1
+p1db           27.9      4.30   4.30     3.27    5.02     6.84     23.73  20
+switching      10.8      4.30   3.61     3.57    4.52     5.01     21.01  20
+hot            9.58      2.81   3.66     3.54    2.98     3.05     16.04  15
+function                 6.96                                      6.96   6
+bbm            5.86      4.87   0.48     0.44    0.39     0.38     6.56   7.5
+powerup        0.54      0.54   0.48     0.58    0.52     0.65     2.78   5
+idle                     0.32                                      0.32   1
+p1db_compare             5.53                                      5.53   5
+Total                                                              83.41  80.5
+=============  ========  =====  =======  ======  =======  =======  =====  ======
+
+The simulation benches come to 83.4 CPU-minutes, against about 250 before.
+With the measurement tests (about 0.5 CPU-minutes) and the drawn cells'
+layout checks and extraction, CI stays under 95 CPU-minutes, and leaves
+room for the model (7.5 CPU-minutes), the faults and the flow within the
+120 CPU-minutes of the budget. p1db at ff_cold is the largest overrun: its
+bias took six runs to settle at 19.26 dBm, where vb rises by 0.6 V. The
+earlier switching and hot runs held 187.5 ns per state at reltol 1e-3, and
+the earlier p1db ran a 1.28 us ramp (10 CPU-minutes by itself) and 18
+runs of 100 ns. The earlier function and p1db_compare benches were not run
+again; their last measured wall times were about 13 and 15 minutes.
+
+3 Settled P1dB
+==============
+
+The p1db bench finds the input 1 dB point with the bias settled at each
+power. At high power the rectified junction current lifts vb by 0.2 to
+0.6 V, and the divider behind vb settles with a time constant of about
+3 us, so an amplitude ramp outruns the bias. The bench therefore runs each
+power for 40 ns from a preset vb and preset RF node offsets, and fits the
+drift of vb over the last 20 ns with the tone and two harmonics taken out.
+
+The bias search at one power is a secant on the log of the junction
+charging rate over the divider's pull back to the small-signal level. That
+quantity is nearly straight in vb, since the junction current falls
+exponentially as vb rises, where the drift itself is not. Far from the
+settled level vb moves by a few tenths of a volt within one run, so each
+drift is taken at the level the run reaches, not at its preset. A power is
+settled once the next step is under 10 mV.
+
+The power search starts 3 dB above the linear junction onset of the 0 dBm
+run, and steps by a secant on compression. It ends when two settled powers
+either side of 1 dB lie within 1 dB of each other, or one of them is within
+0.1 dB of 1 dB, and the 1 dB point is interpolated between them. The ramp
+run of the earlier search is gone.
+
+The bench also prints the junction onset (junction_onset_dbm), the incident
+power at which txi or anti first falls below -0.45 V. Below it nothing
+conducts, so its runs start from the 0 dBm bias, and the swing is scaled
+from run to run until the lower node lands within 25 mV of -0.45 V. The
+search and the onset run side by side, two simulations at a time.
+
+The figures of the new search at each corner are given in the next table.
+Every run is ``signoff sim signoff/leota.toml p1db --corner CORNER``, and the
+CPU time at tt is that of a run that still took the onset to 5 mV, one run
+more than the bench now needs.
+
+============  ==========  ============  ========  ===========  =====
+Corner        P1dB        Junction      vb shift  Lowest txi   CPU
+              (dBm)       onset (dBm)   (mV)      (V)          (min)
+============  ==========  ============  ========  ===========  =====
+tt            17.90       14.66         430.6     -0.759       4.30
+ss_cold       17.15       13.90         230.0     -0.829       4.30
+ss_hot        16.20       13.98         254.7     -0.625       3.27
+sf_cold       18.97       15.15         500.1     -0.863       5.02
+ff_cold       19.44       15.29         632.1     -0.878       6.84
+============  ==========  ============  ========  ===========  =====
+
+The earlier search (a 1.28 us ramp, then 100 ns runs settled to 3 mV at
+three powers) gave 17.90 dBm at tt in 27.9 CPU-minutes, with vb 430.6 mV
+above its small-signal level and txi at -0.762 V at the 1 dB point. The new
+search gives 17.90 dBm, 430.6 mV and -0.759 V in 4.3 CPU-minutes. The
+junction onset lies 2.2 to 4.2 dB below P1dB, so the junctions conduct at
+every P1dB figure in the table.
+
+The p1db_compare bench runs the same search on the switch and on a copy
+whose VB port is held at ground. The copy has no slow bias, so at each power
+it only carries its RF node offsets from run to run until they move less
+than 10 mV. At tt the copy compresses 1 dB at 18.83 dBm against 17.90 dBm
+for the biased switch, so p1db_gain_db is -0.93 dB, against the stretch
+row's 1.5 dB. The biased switch loses more as its bias rises 0.43 V with
+power, while the copy's nodes start at ground and its small-signal loss is
+0.22 dB higher (1.557 dB against 1.339 dB).
+
+4 Mode benches
+==============
+
+The mode benches (switching, function, hot, bbm) carry the sequencer in
+d_cosim behind XSPICE bridges. Their holds are now five CLK cycles
+(62.5 ns) where they were 187.5 ns, and the first state is held 62.5 ns. No
+state, edge, corner or sample was removed. The function bench holds the TX
+state around its reset for 125 ns, so TX is judged for 73 ns before the
+reset falls, and it holds RX for a whole hold after the withdrawn TX
+request, which is now judged as well. bbm keeps 50 ns before its first edge
+and uses 62.5 ns holds, since the incoming gate crosses the bias about
+30 ns after its MODE edge.
+
+ngspice cuts trtol to 1 for the whole circuit when XSPICE devices are
+present, unless the control variable xtrtol is set, so the earlier
+``trtol`` settings never reached these benches. switching, function and hot
+now run at reltol 1e-4 with trtol 70 and ``set xtrtol=70``. Over 150 ns of
+the switching deck at tt this took 75 s of CPU against 87 s at reltol 1e-3
+with trtol 1. The maximum step stays at 6 ps, because the integration's
+damping grows quickly with the step, as the next table shows for the same
+150 ns at tt.
+
+==========================================  ==========  ==============
+Settings, switching deck, 150 ns at tt      CPU (s)     TX to ANT (dB)
+==========================================  ==========  ==============
+reltol 1e-3, trtol 1, 6 ps (earlier)        87          1.342
+reltol 1e-4, xtrtol 70, 6 ps (now)          75          1.354
+reltol 1e-4, xtrtol 70, 10 ps               44          1.525
+reltol 1e-4, xtrtol 70, 14 ps               37          1.830
+==========================================  ==========  ==============
+
+Each mode bench prints its bias drift (drift_mv): the largest change of vb
+between the ends of two successive holds of the same state, taken from a
+5 ns fit at the end of each hold. The edges between two such holds inject
+charge of both signs, so what remains is the solver's drift and the slow
+decay of earlier gate kicks through the divider. Rows of the project's own
+(switching_drift, function_drift, hot_drift) hold it under 5 mV. The figures
+are given in the next table.
+
+============  ====  =======  ======  =======  =======
+Bench (mV)    tt    ss_cold  ss_hot  sf_cold  ff_cold
+============  ====  =======  ======  =======  =======
+switching     1.66  1.60     1.37    1.95     2.75
+function      2.73
+hot           3.02  2.17     2.62    2.48     3.51
+============  ====  =======  ======  =======  =======
+
+With the earlier reltol 1e-3 and the new holds, the drift at tt was 3.82 mV
+in switching and 5.44 mV in hot, over the limit.
+
+5 Solver and step checks
+========================
+
+A figure may move by less than a tenth of its margin (figure less limit)
+where a solver setting or a time step changes. The switching and hot decks
+with the new holds were run at tt with the earlier settings (reltol 1e-3,
+trtol cut to 1) and with the new ones, so the change of solver settings is
+seen alone. The results are given in the next table.
+
+========================  =======  ========  ======  ======  ======  ======
+Figure at tt              Earlier  New       Limit   Margin  Tenth   Moved
+                          solver   solver
+========================  =======  ========  ======  ======  ======  ======
+switching.settle_ns       31.44    31.45     50      18.55   1.86    0.01
+switching.il_tx_ant_db    1.349    1.361     2.0     0.639   0.064   0.012
+switching.il_ant_rx_db    1.313    1.329     2.0     0.671   0.067   0.016
+switching.iso_tx_rx_db    35.42    35.44     20      15.44   1.54    0.02
+switching.state_errors    0        0         0
+hot.stress_v              2.992    2.994     3.3     0.306   0.031   0.002
+hot.lowest_txi_v          -0.2960  -0.2969   -0.45   0.153   0.015   0.001
+hot.settle_ns             31.95    31.95     50      18.05   1.81    0
+========================  =======  ========  ======  ======  ======  ======
+
+The maximum step was not changed, since 10 ps moved the TX to ANT loss by
+0.17 dB (Section 4). The shorter holds and the new P1dB search moved the
+figures at tt as the next table shows, against the benches before this
+change.
+
+========================  =======  =======  ======  ======  ======  ======
+Figure at tt              Before   After    Limit   Margin  Tenth   Moved
+========================  =======  =======  ======  ======  ======  ======
+p1db.p1db_in_dbm          17.90    17.90    14      3.90    0.39    0.00
+switching.settle_ns       31.45    31.45    50      18.55   1.86    0
+switching.il_tx_ant_db    1.338    1.361    2.0     0.662   0.066   0.023
+switching.iso_tx_rx_db    35.51    35.44    20      15.51   1.55    0.07
+hot.stress_v              2.991    2.994    3.3     0.309   0.031   0.003
+hot.lowest_txi_v          -0.3162  -0.2969  -0.45   0.134   0.013   0.019
+bbm.bbm_ns                8.699    8.711    1.0     7.699   0.770   0.012
+bbm.bbm_ns, 10 samples    8.506    8.525    1.0     7.506   0.751   0.019
+========================  =======  =======  ======  ======  ======  ======
+
+Only hot.lowest_txi_v moved by more than a tenth of its margin, and it rose.
+The solver settings moved it by 1 mV (previous table), so the 19 mV comes
+from the holds: at reltol 1e-3 vb drifted down over the earlier 850 ns run
+and took txi with it, and the new run is 312.5 ns long with no such drift.
+With the new holds the lowest txi at 14 dBm is -0.297, -0.419, -0.416,
+-0.176 and -0.166 V at tt, ss_cold, ss_hot, sf_cold and ff_cold, above
+the -0.45 V of hot_junction at every corner, where the earlier one-instance
+schematic had given -0.68 V at ss_hot.

@@ -75,12 +75,15 @@ the core and the level shifters.
 | Gate stress, 14 dBm at TX (own row) | at most 3.3 V | 2.38 V | ff_cold | yes |
 | Lowest txi, 14 dBm at TX (own row) | at least -0.45 V | -0.68 V | ss_hot | no |
 
-The P1dB is taken with the bias settled at each power, and lies 1.3 dB below
-what a 1.2 us ramp reports at tt, ss_cold and ss_hot (22.0, 21.5 and
-20.3 dBm). At sf_cold and ff_cold the ramp is less than 1 dB compressed at
-its 24 dBm top, so the settled search starts from that top and gives 22.1 and
-22.4 dBm. The grounded copy of the stretch row is still less than 1 dB
-compressed at 21 dBm, where its ramp ends. The sequencer's self-checking
+The P1dB is taken with the bias settled at each power by short fixed-power
+runs, since the rectified junction current lifts V_B by 0.2 to 0.6 V near
+the 1 dB point and the divider needs microseconds to follow. The p1db bench
+also prints the junction onset, the incident power at which txi or anti
+first falls below -0.45 V, and the junctions stay reverse-biased under full
+swing only below it (13.9 to 15.3 dBm over the corners, 2.2 to 4.2 dB
+below P1dB, from the runs in Leota verification, Section 3). The
+grounded copy of the stretch row compresses 1 dB at 18.83 dBm at tt, above
+the switch's 17.90 dBm, so that row is not met. The sequencer's self-checking
 bench, its reset test and its OpenROAD flow are not built yet, and neither is
 the layout. Every open item is listed in
 signoff/pending.
