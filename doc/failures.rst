@@ -181,3 +181,31 @@ the 24 dBm top of the ramp, so the bench gave no figure. Where the ramp never
 reaches 1 dB, the bench now settles the bias at the ramp's top and, if that
 is still less than 1 dB down, reports the top as a lower bound and prints
 p1db_lower_bound = 1. Otherwise it searches below the top as usual.
+
+4.10 trtol never reached the mode benches
+-----------------------------------------
+
+With any XSPICE device in a deck, ngspice cuts trtol to 1 for the whole
+circuit ("Reducing trtol to 1 for xspice 'A' devices") unless the control
+variable xtrtol is set. A first switching run at reltol 1e-4 with trtol 70
+therefore took longer than the whole earlier run. switching, function and
+hot now set ``xtrtol=70``, and 150 ns of switching at tt took 75 s of CPU
+against 87 s at reltol 1e-3.
+
+4.11 A longer maximum step damped the tones
+-------------------------------------------
+
+Raising the maximum step of the switching deck from 6 ps to 10 ps and 14 ps
+raised the TX to ANT loss at tt from 1.354 dB to 1.525 dB and 1.830 dB, from
+the damping of the gear integration at 17 and 12 points a cycle. The step
+stays at 6 ps.
+
+4.12 The settled search spent its time far from the answer
+----------------------------------------------------------
+
+At 16.7 dBm and tt the earlier search needed nine 100 ns runs to settle the
+bias within 3 mV, because the drift falls steeply just below the settled
+level and hardly at all above it, and the whole search took 27.9
+CPU-minutes with its ramp. The search now works on the log of the junction
+charging over the divider's pull, takes each drift at the level the run
+reaches, and settles to 10 mV, which took 11 runs of 40 ns in all at tt.
