@@ -145,9 +145,9 @@ In the steady-state P1dB search, reltol 1e-3 made vb drift by -67 mV/us at
 0 dBm at ss_hot, where nothing conducts, which would have settled the search
 0.2 V low. The point runs and the P1dB comparison keep reltol 1e-4 with
 trtol 70, which takes as many time points as reltol 1e-3 and drifts by about
-0. The mode benches (switching, function, hot) still run at reltol 1e-3,
-where such a drift over 1 us moves the bias by tens of mV and the losses by
-about 0.01 dB.
+0. The mode benches (switching, function, hot) ran at reltol 1e-3 until
+4.10, where such a drift over 1 us moved the bias by tens of mV and the
+losses by about 0.01 dB.
 
 4.6 The first bias search did not settle
 ----------------------------------------
@@ -209,3 +209,5 @@ level and hardly at all above it, and the whole search took 27.9
 CPU-minutes with its ramp. The search now works on the log of the junction
 charging over the divider's pull, takes each drift at the level the run
 reaches, and settles to 10 mV, which took 11 runs of 40 ns in all at tt.
+It starts from the junction onset instead of a ramp, so the ramp of 4.8 and
+4.9 is no longer run.
