@@ -40,7 +40,7 @@ this change, measured the same way at tt; the benches left unchanged
 Bench          Earlier   tt     ss_cold  ss_hot  sf_cold  ff_cold  Total  Budget
 =============  ========  =====  =======  ======  =======  =======  =====  ======
 sparam                   0.09   0.10     0.10    0.10     0.09     0.48   1
-p1db           27.9      4.30   4.30     3.27    5.02     6.84     23.73  20
+p1db           27.9      4.07   4.30     3.27    5.02     6.84     23.50  20
 switching      10.8      4.30   3.61     3.57    4.52     5.01     21.01  20
 hot            9.58      2.81   3.66     3.54    2.98     3.05     16.04  15
 function                 6.96                                      6.96   6
@@ -48,10 +48,10 @@ bbm            5.86      4.87   0.48     0.44    0.39     0.38     6.56   7.5
 powerup        0.54      0.54   0.48     0.58    0.52     0.65     2.78   5
 idle                     0.32                                      0.32   1
 p1db_compare             5.53                                      5.53   5
-Total                                                              83.41  80.5
+Total                                                              83.18  80.5
 =============  ========  =====  =======  ======  =======  =======  =====  ======
 
-The simulation benches come to 83.4 CPU-minutes, against about 250 before.
+The simulation benches come to 83.2 CPU-minutes, against about 250 before.
 With the measurement tests (about 0.5 CPU-minutes) and the drawn cells'
 layout checks and extraction, CI stays under 95 CPU-minutes, and leaves
 room for the model (7.5 CPU-minutes), the faults and the flow within the
@@ -93,15 +93,15 @@ from run to run until the lower node lands within 25 mV of -0.45 V. The
 search and the onset run side by side, two simulations at a time.
 
 The figures of the new search at each corner are given in the next table.
-Every run is ``signoff sim signoff/leota.toml p1db --corner CORNER``, and the
-CPU time at tt is that of a run that still took the onset to 5 mV, one run
-more than the bench now needs.
+Every run is ``signoff sim signoff/leota.toml p1db --corner CORNER``. The
+run at tt took ten runs of 40 ns: one at 0 dBm, two for the onset and seven
+for the 1 dB point.
 
 ============  ==========  ============  ========  ===========  =====
 Corner        P1dB        Junction      vb shift  Lowest txi   CPU
               (dBm)       onset (dBm)   (mV)      (V)          (min)
 ============  ==========  ============  ========  ===========  =====
-tt            17.90       14.66         430.6     -0.759       4.30
+tt            17.90       14.64         430.6     -0.759       4.07
 ss_cold       17.15       13.90         230.0     -0.829       4.30
 ss_hot        16.20       13.98         254.7     -0.625       3.27
 sf_cold       18.97       15.15         500.1     -0.863       5.02
@@ -111,7 +111,7 @@ ff_cold       19.44       15.29         632.1     -0.878       6.84
 The earlier search (a 1.28 us ramp, then 100 ns runs settled to 3 mV at
 three powers) gave 17.90 dBm at tt in 27.9 CPU-minutes, with vb 430.6 mV
 above its small-signal level and txi at -0.762 V at the 1 dB point. The new
-search gives 17.90 dBm, 430.6 mV and -0.759 V in 4.3 CPU-minutes. The
+search gives 17.90 dBm, 430.6 mV and -0.759 V in 4.1 CPU-minutes. The
 junction onset lies 2.2 to 4.2 dB below P1dB, so the junctions conduct at
 every P1dB figure in the table.
 
