@@ -42,7 +42,7 @@ PROCESSES = 2
 
 # Bias search at one power
 TOLERANCE_V = 10e-3
-ITERATIONS = 6
+ITERATIONS = 8
 BIAS_TIME_CONSTANT = 3e-6
 BALANCE_SLOPE = -35.0
 LARGEST_STEP_V = 0.15
@@ -446,6 +446,8 @@ def search(steady, reference, start_dbm, powers=POWERS):
             lowest = min(near, key=lambda run: run.power_dbm)
             if where == "below" and reference.gain_db - lowest.gain_db - 1 <= COMPRESSION_TOLERANCE_DB:
                 return power, near
+    if not near:
+        raise MeasureError(f"the search would start at {start_dbm:.2f} dBm, above {HIGHEST_DBM} dBm")
     raise MeasureError(f"the steady gain is not 1 dB compressed between {min(run.power_dbm for run in near):.2f} "
                        f"and {max(run.power_dbm for run in near):.2f} dBm, or not closely enough")
 

@@ -409,3 +409,10 @@ def test_secant_uses_the_level_reached():
     x, _, _ = steady.secant(drift, 1.3867, steady.BALANCE_SLOPE)
     assert x == pytest.approx(1.52, abs=2 * steady.TOLERANCE_V)
     assert len(calls) <= 3
+
+
+def test_search_above_highest_power_fails():
+    steady_run, powers = fake_steady()
+    with pytest.raises(MeasureError):
+        steady.search(steady_run, run(0.0, -1.0), steady.HIGHEST_DBM + 1)
+    assert powers == []
