@@ -47,11 +47,11 @@ function                 6.96                                      6.96   6
 bbm            5.86      4.87   0.48     0.44    0.39     0.38     6.56   7.5
 powerup        0.54      0.54   0.48     0.58    0.52     0.65     2.78   5
 idle                     0.32                                      0.32   1
-p1db_compare             5.53                                      5.53   5
-Total                                                              83.18  80.5
+p1db_compare             6.11                                      6.11   5
+Total                                                              83.76  80.5
 =============  ========  =====  =======  ======  =======  =======  =====  ======
 
-The simulation benches come to 83.2 CPU-minutes, against about 250 before.
+The simulation benches come to 83.8 CPU-minutes, against about 250 before.
 With the measurement tests (about 0.5 CPU-minutes) and the drawn cells'
 layout checks and extraction, CI stays under 95 CPU-minutes, and leaves
 room for the model (7.5 CPU-minutes), the faults and the flow within the
