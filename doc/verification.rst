@@ -33,7 +33,7 @@ The CPU time of each bench at each corner is given in the next table, in
 CPU-minutes. bbm at tt is the nominal run and its ten mismatch samples
 together, and the other corners are the nominal run alone (``--samples 0``),
 as ``signoff run`` simulates them. The earlier column is the bench before
-this change, measured the same way at tt; the benches left unchanged
+this change, measured the same way at tt. The benches left unchanged
 (sparam, idle, powerup) have none.
 
 =============  ========  =====  =======  ======  =======  =======  =====  ======
@@ -60,7 +60,7 @@ bias took six runs to settle at 19.26 dBm, where vb rises by 0.6 V. The
 earlier switching and hot runs held 187.5 ns per state at reltol 1e-3, and
 the earlier p1db ran a 1.28 us ramp (10 CPU-minutes by itself) and 18
 runs of 100 ns. The earlier function and p1db_compare benches were not run
-again; their last measured wall times were about 13 and 15 minutes.
+again, and their last measured wall times were about 13 and 15 minutes.
 
 3 Settled P1dB
 ==============
@@ -95,7 +95,9 @@ search and the onset run side by side, two simulations at a time.
 The figures of the new search at each corner are given in the next table.
 Every run is ``signoff sim signoff/leota.toml p1db --corner CORNER``. The
 run at tt took ten runs of 40 ns: one at 0 dBm, two for the onset and seven
-for the 1 dB point.
+for the 1 dB point. At the other four corners the two searches ran one after
+the other, to keep two simulations at a time beside a mode bench, which
+leaves their CPU time unchanged.
 
 ============  ==========  ============  ========  ===========  =====
 Corner        P1dB        Junction      vb shift  Lowest txi   CPU
@@ -217,9 +219,9 @@ bbm.bbm_ns, 10 samples    8.506    8.525    1.0     7.506   0.751   0.019
 
 Only hot.lowest_txi_v moved by more than a tenth of its margin, and it rose.
 The solver settings moved it by 1 mV (previous table), so the 19 mV comes
-from the holds: at reltol 1e-3 vb drifted down over the earlier 850 ns run
-and took txi with it, and the new run is 312.5 ns long with no such drift.
-With the new holds the lowest txi at 14 dBm is -0.297, -0.419, -0.416,
--0.176 and -0.166 V at tt, ss_cold, ss_hot, sf_cold and ff_cold, above
-the -0.45 V of hot_junction at every corner, where the earlier one-instance
-schematic had given -0.68 V at ss_hot.
+from the holds. The earlier run was 850 ns long at reltol 1e-3, where vb
+drifts (Leota design review, R16), against 312.5 ns now, and the cause was
+not separated further. With the new holds the lowest txi at 14 dBm is
+-0.297, -0.419, -0.416, -0.176 and -0.166 V at tt, ss_cold, ss_hot,
+sf_cold and ff_cold, above the -0.45 V of hot_junction at every corner,
+where an earlier run had given -0.68 V at ss_hot.
