@@ -33,7 +33,7 @@ rrx   rx      0    50
 set xtrtol=70
 set wr_singlescale
 set wr_vecnames
-save mode1 mode0 rst_n ant vb xdut.xcore.txi xdut.xcore.anti xdut.xcore.rxi xdut.xcore.tss xdut.xcore.rss
+save mode1 mode0 rst_n ant vb vddh xdut.dts xdut.dtsh xdut.drs xdut.drsh xdut.xcore.txi xdut.xcore.anti xdut.xcore.rxi xdut.xcore.tss xdut.xcore.rss
 + xdut.xcore.g_ts xdut.xcore.g_tsh xdut.xcore.g_rs xdut.xcore.g_rsh
 run
 let txi = v(xdut.xcore.txi)
@@ -45,6 +45,10 @@ let g_ts = v(xdut.xcore.g_ts)
 let g_tsh = v(xdut.xcore.g_tsh)
 let g_rs = v(xdut.xcore.g_rs)
 let g_rsh = v(xdut.xcore.g_rsh)
-wrdata hot.txt mode1 mode0 rst_n ant vb txi anti rxi tss rss g_ts g_tsh g_rs g_rsh
+let dts = v(xdut.dts)
+let dtsh = v(xdut.dtsh)
+let drs = v(xdut.drs)
+let drsh = v(xdut.drsh)
+wrdata hot.txt mode1 mode0 rst_n ant vb vddh txi anti rxi tss rss g_ts g_tsh g_rs g_rsh dts dtsh drs drsh
 .endc
 .end

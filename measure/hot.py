@@ -24,6 +24,26 @@ def stress(table):
     return found
 
 
+# Level-shifter outputs, ahead of R_G
+DRIVERS = ("dts", "dtsh", "drs", "drsh")
+
+
+def oxide(table, switch_stress):
+    """Largest gate-oxide voltage of any device of the IP.
+
+    Every inner node of the level shifters swings between VSS and VDDH, so
+    their devices see at most VDDH across the oxide. The driver outputs are
+    taken from the run, because the switch gates can couple them past a rail,
+    where an output device sees the output against its gate at the other
+    rail."""
+    supply = wrdata.column(table, "vddh")
+    found = max(switch_stress, float(np.max(supply)))
+    for name in DRIVERS:
+        wave = wrdata.column(table, name)
+        found = max(found, float(np.max(wave)), float(np.max(supply - wave)))
+    return found
+
+
 def tx_settle(table, guard=1e-9):
     """Settling of the TX to ANT envelope after each edge into TX."""
     time = wrdata.column(table, "time")
@@ -46,6 +66,7 @@ def main():
     for device, value in found.items():
         wrdata.emit(f"stress_{device}_v", value)
     wrdata.emit("stress_v", max(found.values()))
+    wrdata.emit("oxide_v", oxide(table, max(found.values())))
     wrdata.emit("settle_ns", tx_settle(table) * 1e9)
     wrdata.emit("drift_mv", abs(bias_drift(table)) * 1e3)
     for node in ("txi", "anti"):

@@ -38,3 +38,38 @@ def test_missing_node_fails():
     del data["rss"]
     with pytest.raises(MeasureError):
         hot.stress({key: value for key, value in data.items()})
+
+
+def drivers(data, overshoot=0.0, undershoot=0.0):
+    time = data["time"]
+    data = dict(data)
+    data["vddh"] = np.full_like(time, 3.3)
+    data["dts"] = np.where(time > 5e-9, 3.3 + overshoot, 0.0)
+    data["dtsh"] = np.where(time > 5e-9, 0.0 - undershoot, 3.3)
+    data["drs"] = np.zeros_like(time)
+    data["drsh"] = np.full_like(time, 3.3)
+    return data
+
+
+def test_oxide_is_the_supply_when_outputs_stay_inside():
+    data = drivers(nodes())
+    assert hot.oxide(data, 2.0) == pytest.approx(3.3, abs=1e-6)
+
+
+def test_oxide_takes_the_switch_when_it_is_larger():
+    data = drivers(nodes())
+    assert hot.oxide(data, 3.5) == pytest.approx(3.5, abs=1e-6)
+
+
+def test_oxide_sees_an_output_past_either_rail():
+    above = hot.oxide(drivers(nodes(), overshoot=0.4), 2.0)
+    below = hot.oxide(drivers(nodes(), undershoot=0.2), 2.0)
+    assert above == pytest.approx(3.7, abs=1e-6)
+    assert below == pytest.approx(3.5, abs=1e-6)
+
+
+def test_oxide_without_supply_fails():
+    data = drivers(nodes())
+    del data["vddh"]
+    with pytest.raises(MeasureError):
+        hot.oxide(data, 2.0)
