@@ -49,6 +49,7 @@ LARGEST_STEP_V = 0.15
 
 # Power search
 ABOVE_ONSET_DB = 3.0
+SHIFT_SCALE_DB = 1.2
 COMPRESSION_SLOPE = 0.5
 COMPRESSION_TOLERANCE_DB = 0.1
 SPAN_DB = 1.0
@@ -391,10 +392,19 @@ def interpolate(powers, values, power):
     return float(np.interp(power, np.asarray(powers, float)[order], np.asarray(values, float)[order]))
 
 
-def guess(solved, power_dbm, reference):
-    """Start of the bias search: the nearest solved bias, moved along the shift's trend with power."""
+def guess(solved, power_dbm, reference, onset_dbm=None):
+    """Start of the bias search: the nearest solved bias, moved along the shift's trend with power.
+
+    Given the junction onset and only one solved run above it, the shift is
+    taken to grow e-fold every SHIFT_SCALE_DB above the onset and is scaled
+    from that run, since a straight line from the reference falls far short."""
     known = sorted(solved, key=lambda run: abs(run.power_dbm - power_dbm))[:2]
     nearest = known[0]
+    alone = len(known) < 2 or known[1] is reference or known[1].power_dbm <= (onset_dbm or 0.0)
+    if onset_dbm is not None and nearest is not reference and nearest.power_dbm > onset_dbm and alone:
+        growth = lambda power: np.expm1(max(power - onset_dbm, 0.0) / SHIFT_SCALE_DB)
+        vb0 = reference.vb + (nearest.vb - reference.vb) * growth(power_dbm) / growth(nearest.power_dbm)
+        return max(float(vb0), reference.vb), nearest.offsets
     if len(known) < 2 or known[1].power_dbm == nearest.power_dbm:
         return nearest.vb, nearest.offsets
     trend = (nearest.vb - known[1].vb) / (nearest.power_dbm - known[1].power_dbm)
@@ -417,7 +427,7 @@ def next_power(near, reference, where):
     return last.power_dbm + step
 
 
-def search(steady, reference, start_dbm, powers=POWERS):
+def search(steady, reference, start_dbm, powers=POWERS, onset_dbm=None):
     """Settled runs from a first guess until the 1 dB point is bracketed closely, by a secant on compression.
 
     The answer is interpolated between the two runs either side of 1 dB,
@@ -428,7 +438,7 @@ def search(steady, reference, start_dbm, powers=POWERS):
     for _ in range(powers):
         if power > HIGHEST_DBM:
             break
-        vb0, offsets = guess(solved, power, reference)
+        vb0, offsets = guess(solved, power, reference, onset_dbm)
         run, slope = steady(power, vb0, offsets, slope)
         solved.append(run)
         near.append(run)
@@ -490,7 +500,7 @@ def main():
             # The copy starts where the switch does, since its own onset lies near 0 dBm.
             reference = biased_reference.result()
             start = first_guess(reference)
-            biased = pool.submit(search, bench.steady, reference, start)
+            biased = pool.submit(search, bench.steady, reference, start, onset_dbm=onset_step(reference))
             copy = grounded_reference.result()
             found_grounded, near_grounded = pool.submit(search, grounded.steady, copy, start).result()
             found, near = biased.result()
@@ -503,7 +513,8 @@ def main():
             reference = bench.small_signal()
             onset = pool.submit(junction_onset, lambda power: bench.run_point(power, reference.vb, reference.offsets),
                                 reference)
-            settled = pool.submit(search, bench.steady, reference, first_guess(reference))
+            settled = pool.submit(search, bench.steady, reference, first_guess(reference),
+                                  onset_dbm=onset_step(reference))
             found, near = settled.result()
             onset_dbm, _ = onset.result()
             report("", found, near, reference)

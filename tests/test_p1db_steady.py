@@ -416,3 +416,24 @@ def test_search_above_highest_power_fails():
     with pytest.raises(MeasureError):
         steady.search(steady_run, run(0.0, -1.0), steady.HIGHEST_DBM + 1)
     assert powers == []
+
+
+def test_guess_grows_above_onset():
+    reference = run(0.0, -1.0, vb=1.3867)
+    solved = [reference, run(16.88, -1.6, vb=1.5645)]
+    expected = 1.3867 + 0.1778 * np.expm1(3.46 / steady.SHIFT_SCALE_DB) / np.expm1(2.24 / steady.SHIFT_SCALE_DB)
+    assert steady.guess(solved, 18.10, reference, onset_dbm=14.64)[0] == pytest.approx(expected, abs=1e-6)
+    assert expected > 1.9
+
+
+def test_guess_above_onset_follows_two_runs_either_order():
+    reference = run(0.0, -1.0, vb=1.5128)
+    lower, upper = run(17.55, -1.18, vb=1.6174), run(19.26, -1.9, vb=2.0886)
+    for solved in ([reference, lower, upper], [reference, upper, lower]):
+        vb0, _ = steady.guess(solved, 19.58, reference, onset_dbm=15.29)
+        assert vb0 == pytest.approx(2.0886 + 0.4712 / 1.71 * 0.32, abs=1e-6)
+
+
+def test_guess_from_reference_alone_keeps_its_bias():
+    reference = run(0.0, -1.0, vb=1.3867)
+    assert steady.guess([reference], 18.0, reference, onset_dbm=14.64)[0] == pytest.approx(1.3867)
