@@ -208,6 +208,6 @@ bias within 3 mV, because the drift falls steeply just below the settled
 level and hardly at all above it, and the whole search took 27.9
 CPU-minutes with its ramp. The search now works on the log of the junction
 charging over the divider's pull, takes each drift at the level the run
-reaches, and settles to 10 mV, which took ten runs of 40 ns in all at tt.
+reaches, and settles to 10 mV, which took eight runs of 40 ns in all at tt.
 It starts from the junction onset instead of a ramp, so the ramp of 4.8 and
 4.9 is no longer run.

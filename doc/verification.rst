@@ -40,27 +40,28 @@ this change, measured the same way at tt. The benches left unchanged
 Bench          Earlier   tt     ss_cold  ss_hot  sf_cold  ff_cold  Total  Budget
 =============  ========  =====  =======  ======  =======  =======  =====  ======
 sparam                   0.09   0.10     0.10    0.10     0.09     0.48   1
-p1db           27.9      4.07   4.30     3.27    5.02     6.84     23.50  20
+p1db           27.9      3.12   4.04     2.53    3.98     4.78     18.46  20
 switching      10.8      4.30   3.61     3.57    4.52     5.01     21.01  20
 hot            9.58      2.81   3.66     3.54    2.98     3.05     16.04  15
 function                 6.96                                      6.96   6
 bbm            5.86      4.87   0.48     0.44    0.39     0.38     6.56   7.5
 powerup        0.54      0.54   0.48     0.58    0.52     0.65     2.78   5
 idle                     0.32                                      0.32   1
-p1db_compare             6.11                                      6.11   5
-Total                                                              83.76  80.5
+p1db_compare             5.10                                      5.10   5
+Total                                                              77.71  80.5
 =============  ========  =====  =======  ======  =======  =======  =====  ======
 
-The simulation benches come to 83.8 CPU-minutes, against about 250 before.
+The simulation benches come to 77.7 CPU-minutes, against about 250 before.
 With the measurement tests (about 0.5 CPU-minutes) and the drawn cells'
 layout checks and extraction, CI stays under 95 CPU-minutes, and leaves
 room for the model (7.5 CPU-minutes), the faults and the flow within the
-120 CPU-minutes of the budget. p1db at ff_cold is the largest overrun: its
-bias took six runs to settle at 19.26 dBm, where vb rises by 0.6 V. The
-earlier switching and hot runs held 187.5 ns per state at reltol 1e-3, and
-the earlier p1db ran a 1.28 us ramp (10 CPU-minutes by itself) and 18
-runs of 100 ns. The earlier function and p1db_compare benches were not run
-again, and their last measured wall times were about 13 and 15 minutes.
+120 CPU-minutes of the budget. Three benches stay about 1 CPU-minute
+over their own budgets: switching, hot and function, whose TX hold around
+the reset is twice as long. The earlier switching and
+hot runs held 187.5 ns per state at reltol 1e-3, and the earlier p1db ran a
+1.28 us ramp (10 CPU-minutes by itself) and 18 runs of 100 ns. The
+earlier function and p1db_compare benches were not run again, and their
+last measured wall times were about 13 and 15 minutes.
 
 3 Settled P1dB
 ==============
@@ -78,7 +79,10 @@ quantity is nearly straight in vb, since the junction current falls
 exponentially as vb rises, where the drift itself is not. Far from the
 settled level vb moves by a few tenths of a volt within one run, so each
 drift is taken at the level the run reaches, not at its preset. A power is
-settled once the next step is under 10 mV.
+settled once the next step is under 10 mV. Each new power starts from a
+guessed bias. With one settled power above the onset, the shift of vb is
+taken to grow e-fold every 1.2 dB above the onset, and with two the guess
+follows the straight line through them.
 
 The power search starts 3 dB above the linear junction onset of the 0 dBm
 run, and steps by a secant on compression. It ends when two settled powers
@@ -94,34 +98,32 @@ search and the onset run side by side, two simulations at a time.
 
 The figures of the new search at each corner are given in the next table.
 Every run is ``signoff sim signoff/leota.toml p1db --corner CORNER``. The
-run at tt took ten runs of 40 ns: one at 0 dBm, two for the onset and seven
-for the 1 dB point. At the other four corners the two searches ran one after
-the other, to keep two simulations at a time beside a mode bench, which
-leaves their CPU time unchanged.
+run at tt took eight runs of 40 ns: one at 0 dBm, two for the onset and five
+for the 1 dB point.
 
 ============  ==========  ============  ========  ===========  =====
 Corner        P1dB        Junction      vb shift  Lowest txi   CPU
               (dBm)       onset (dBm)   (mV)      (V)          (min)
 ============  ==========  ============  ========  ===========  =====
-tt            17.90       14.64         430.6     -0.759       4.07
-ss_cold       17.15       13.90         230.0     -0.829       4.30
-ss_hot        16.20       13.98         254.7     -0.625       3.27
-sf_cold       18.97       15.15         500.1     -0.863       5.02
-ff_cold       19.44       15.29         632.1     -0.878       6.84
+tt            17.89       14.64         431.6     -0.756       3.12
+ss_cold       17.16       13.90         244.3     -0.829       4.04
+ss_hot        16.21       13.98         254.5     -0.628       2.53
+sf_cold       18.92       15.15         488.0     -0.852       3.98
+ff_cold       19.45       15.29         631.4     -0.881       4.78
 ============  ==========  ============  ========  ===========  =====
 
 The earlier search (a 1.28 us ramp, then 100 ns runs settled to 3 mV at
 three powers) gave 17.90 dBm at tt in 27.9 CPU-minutes, with vb 430.6 mV
 above its small-signal level and txi at -0.762 V at the 1 dB point. The new
-search gives 17.90 dBm, 430.6 mV and -0.759 V in 4.1 CPU-minutes. The
+search gives 17.89 dBm, 431.6 mV and -0.756 V in 3.1 CPU-minutes. The
 junction onset lies 2.2 to 4.2 dB below P1dB, so the junctions conduct at
 every P1dB figure in the table.
 
 The p1db_compare bench runs the same search on the switch and on a copy
 whose VB port is held at ground. The copy has no slow bias, so at each power
 it only carries its RF node offsets from run to run until they move less
-than 10 mV. At tt the copy compresses 1 dB at 18.83 dBm against 17.90 dBm
-for the biased switch, so p1db_gain_db is -0.93 dB, against the stretch
+than 10 mV. At tt the copy compresses 1 dB at 18.83 dBm against 17.89 dBm
+for the biased switch, so p1db_gain_db is -0.94 dB, against the stretch
 row's 1.5 dB. The biased switch loses more as its bias rises 0.43 V with
 power, while the copy's nodes start at ground and its small-signal loss is
 0.22 dB higher (1.557 dB against 1.339 dB).
@@ -207,7 +209,7 @@ change.
 ========================  =======  =======  ======  ======  ======  ======
 Figure at tt              Before   After    Limit   Margin  Tenth   Moved
 ========================  =======  =======  ======  ======  ======  ======
-p1db.p1db_in_dbm          17.90    17.90    14      3.90    0.39    0.00
+p1db.p1db_in_dbm          17.90    17.89    14      3.89    0.39    0.01
 switching.settle_ns       31.45    31.45    50      18.55   1.86    0
 switching.il_tx_ant_db    1.338    1.361    2.0     0.662   0.066   0.023
 switching.iso_tx_rx_db    35.51    35.44    20      15.51   1.55    0.07

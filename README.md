@@ -83,7 +83,7 @@ first falls below -0.45 V, and the junctions stay reverse-biased under full
 swing only below it (13.9 to 15.3 dBm over the corners, 2.2 to 4.2 dB
 below P1dB, from the runs in Leota verification, Section 3). The
 grounded copy of the stretch row compresses 1 dB at 18.83 dBm at tt, above
-the switch's 17.90 dBm, so that row is not met. The sequencer's self-checking
+the switch's 17.89 dBm, so that row is not met. The sequencer's self-checking
 bench, its reset test and its OpenROAD flow are not built yet, and neither is
 the layout. Every open item is listed in
 signoff/pending.
