@@ -243,3 +243,57 @@ charging over the divider's pull, takes each drift at the level the run
 reaches, and settles to 10 mV, which took eight runs of 40 ns in all at tt.
 It starts from the junction onset instead of a ramp, so the ramp of 4.8 and
 4.9 is no longer run.
+
+4.13 A fault that stops the switch gave no figure
+-------------------------------------------------
+
+With the latch pull-downs at 0.15 um the level shifter never flips, so
+neither series gate leaves 0 V. The bbm measurement then found no crossing
+and raised an error, which sign-off counts as a bench that could not run and
+not as a caught fault. The bbm bench now prints missed_edges, the number of
+TX and RX edges at which a series gate never crosses its RF node bias before
+the next edge, held at 0 by the row bbm_edges, and bbm_ns from the edges that
+did switch.
+
+4.14 The switching bench reads more loss than sparam
+----------------------------------------------------
+
+With the core and level shifters extracted, the switching bench at ss_hot
+read TX to ANT loss of 2.00 and 2.02 dB in its two TX holds, two state errors
+against 2.0 dB, where sparam gives 1.893 dB at the same corner. At tt the two
+benches differ by about 0.08 dB on the schematic. Part of the gap is the
+integration's damping at the 6 ps step (Leota verification, Section 4). A
+4 ps step stopped with "timestep too small" at 12.5 ns, the trap of 1.1, and
+``method=trap`` in the deck also stopped. Retuning the spirals on the
+extraction gave no more than 0.001 dB (1.924, 1.894 and 1.920 dB at 250,
+270 and 310 um against 1.893 dB at 290 um). The row stays in signoff/pending
+with its figure.
+
+5. Layout
+=========
+
+5.1 The generator's gate strap broke Metal2 spacing
+---------------------------------------------------
+
+``conn_gates 1`` on the HV NMOS generator gave 132 Metal2 spacing errors in
+the core and broke the spacing rule in the level shifter's multi-finger
+devices. Both scripts leave the gates unjoined and strap the gate pads on
+Metal2 of their own, 0.21 um clear of the finger tops.
+
+5.2 Drain and source columns coupled the series device
+------------------------------------------------------
+
+With the generator's default vias every finger carried a Metal2 column on
+both its drain and its source, side by side, and the extraction gave 70 fF
+from drain to source of a series device. Each finger now carries its drain
+vias on one half of its width and its source vias on the other, which gave
+34 fF.
+
+5.3 Extraction detuned the spirals
+----------------------------------
+
+The drawn core adds wiring and bottom-plate capacitance that the schematic's
+wire loads did not hold, and ANT return loss at ss_hot fell from 22.7 dB on
+the schematic to 14.5 dB extracted, while the loss rose from 1.714 to
+1.893 dB. The spiral size that gives the least loss did not move (Section
+4.14), so the 290 um spiral is kept.
