@@ -265,7 +265,7 @@ benches differ by about 0.08 dB on the schematic. Part of the gap is the
 integration's damping at the 6 ps step (Leota verification, Section 4). A
 4 ps step stopped with "timestep too small" at 12.5 ns, the trap of 1.1, and
 ``method=trap`` in the deck also stopped. Retuning the spirals on the
-extraction gave no more than 0.001 dB (1.924, 1.894 and 1.920 dB at 250,
+extraction did not lower the loss (1.924, 1.894 and 1.920 dB at 250,
 270 and 310 um against 1.893 dB at 290 um). The row stays in signoff/pending
 with its figure.
 

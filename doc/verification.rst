@@ -227,3 +227,27 @@ not separated further. With the new holds the lowest txi at 14 dBm is
 -0.297, -0.419, -0.416, -0.176 and -0.166 V at tt, ss_cold, ss_hot,
 sf_cold and ff_cold, above the -0.45 V of hot_junction at every corner,
 where an earlier run had given -0.68 V at ss_hot.
+
+6 Extraction
+============
+
+The core and the level shifter are drawn, and every bench of
+signoff/leota.toml simulates them as Magic extracts them (signoff's pex
+check, capacitance only). The extraction of each cell is compared with its
+schematic in the next table. The CPU times are single runs of
+``signoff sim signoff/leota.toml BENCH --corner CORNER``, with and without
+``--schematic``, under ``/usr/bin/time``.
+
+=================================  ==========================  ==========================
+Figure                             leota_core                  leota_ls
+=================================  ==========================  ==========================
+Devices in the schematic           77 (60 switch fingers)      53 (59 with fingers apart)
+Devices extracted                  96 (divider in pieces)      77 (fingers apart)
+Parasitic capacitors               334                         183 (553 fF of wiring)
+sparam at tt, CPU                  7.3 s against 5.3 s         schematic in both runs
+hot at ss_hot, CPU                 888 s against 706 s         schematic in both runs
+=================================  ==========================  ==========================
+
+The hot runs of the table used the earlier 187.5 ns holds. With the 62.5 ns
+holds and both cells extracted, hot took 4.4 CPU-minutes and p1db
+5.6 CPU-minutes at ss_hot, single runs on the shared machine.
