@@ -19,12 +19,13 @@ one thread, except the two P1dB benches, which run at most two at a time.
 ``.ci/run`` prints its own wall time and the user and system time of
 everything it ran as its last two lines.
 
-Every figure in this document is a schematic figure with estimated wire
-loads. CPU times are the user and system time of
+The figures of Sections 2 to 5 are schematic figures with estimated wire
+loads, taken before the core and the level shifter were drawn. Section 6
+compares the extraction with the schematic, and Section 7 gives the CI run
+with both cells extracted. CPU times are the user and system time of
 ``signoff sim signoff/leota.toml BENCH --corner CORNER`` under
 ``/usr/bin/time``, one corner at a time, on the shared eight-core machine
-with other runs beside them, so they scatter by about 10%. These runs will
-be replaced by the CPU times of the final CI run.
+with other runs beside them, so they scatter by about 10%.
 
 2 Simulation time
 =================
