@@ -252,3 +252,41 @@ hot at ss_hot, CPU                 888 s against 706 s         schematic in both
 The hot runs of the table used the earlier 187.5 ns holds. With the 62.5 ns
 holds and both cells extracted, hot took 4.4 CPU-minutes and p1db
 5.6 CPU-minutes at ss_hot, single runs on the shared machine.
+
+7 CI run
+========
+
+``bash .ci/run`` on a clean clone, with an empty HOME and CI=true on the
+eight-core machine, ended green with SIGNOFF OPEN on signoff/leota.toml and
+SIGNOFF PASS on signoff/leota_core.toml and signoff/leota_ls.toml. It printed
+a wall time of 26.0 minutes and a CPU time of 154.5 minutes (user and system
+of all children). That is over the 95 CPU-minutes set for this stage and the
+120 CPU-minutes of the whole budget, and it stands in signoff/pending.
+
+sign-off reports no CPU time per run, so the next table gives the wall time
+of each run from the times of the files in its run folder (from the first
+command file to the last file written). Each run is one ngspice process on
+one thread, except p1db and p1db_compare, which run two at a time, so the
+wall time of a run is close to its CPU time while the machine has a free
+core. The eight cores were all busy during most of the run, so these times
+read higher than the single runs of Section 2. bbm at tt holds the nominal
+run and its ten mismatch samples.
+
+=============  =====  =======  ======  =======  =======  =====
+Run (min)      tt     ss_cold  ss_hot  sf_cold  ff_cold  Total
+=============  =====  =======  ======  =======  =======  =====
+sparam         0.21   0.20     0.11    0.13     0.20     0.85
+p1db           4.30   10.32    4.95    4.84     5.62     30.03
+switching      6.48   9.42     6.44    8.26     12.59    43.20
+hot            5.37   8.14     5.37    6.57     9.45     34.91
+function       10.79                                     10.79
+bbm            7.75   1.38     0.94    1.32     2.06     13.45
+powerup        1.19   1.94     1.48    1.76     1.51     7.87
+idle           0.44                                      0.44
+p1db_compare   6.83                                      6.83
+core_il        0.01   0.01     0.01    0.01     0.01     0.06
+ls_overlap     1.49                                      1.49
+=============  =====  =======  ======  =======  =======  =====
+
+The mode benches take about twice their schematic time of Section 2 with
+both cells extracted, and they are where the budget must be found next.

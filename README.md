@@ -69,7 +69,7 @@ with wire loads.
 | Core loss TX to ANT with pads and spirals | at most 2.0 dB | 1.894 dB | ss_hot | extracted | yes | leota_core.toml, core_il |
 | Isolation TX to RX, 5.8 GHz | at least 20 dB | 31.4 dB | ss_hot | extracted | yes | leota.toml, sparam |
 | ANT return loss, 5 to 6 GHz | at least 10 dB | 14.5 dB | ss_hot | extracted | yes | leota.toml, sparam |
-| Input P1dB TX to ANT, settled bias | at least 14 dBm | 16.0 dBm | ss_hot | extracted | yes | leota.toml, p1db |
+| Input P1dB TX to ANT, settled bias | at least 14 dBm | 16.05 dBm | ss_hot | extracted | yes | leota.toml, p1db |
 | Break-before-make | at least 1 ns | 6.25 ns | sf_cold | extracted | yes | leota.toml, bbm |
 | Break-before-make, 10 mismatch samples | at least 1 ns | 7.27 ns | tt | extracted | yes | leota.toml, bbm |
 | Envelope settling after each edge | at most 50 ns | 37.5 ns | ss_hot | extracted | yes | leota.toml, switching |
@@ -78,8 +78,8 @@ with wire loads.
 | Static current, VDDH and VDDL | at most 20 uA | 7.90 uA | tt | extracted | yes | leota.toml, idle |
 | Model loss against transistors | within 0.3 dB | not built | | | no | |
 | Isolation TX to RX, 2.4 GHz (stretch) | at least 30 dB | 39.1 dB | ss_hot | extracted | yes | leota.toml, sparam |
-| P1dB over grounded copy (stretch) | at least 1.5 dB | -1.12 dB | tt | extracted | no | leota.toml, p1db_compare |
-| Level-shifter overlap, 10 mismatch samples (own row) | at least 1 ns | LS_OVERLAP | tt | extracted | yes | leota_ls.toml, ls_overlap |
+| P1dB over grounded copy (stretch) | at least 1.5 dB | -1.14 dB | tt | extracted | no | leota.toml, p1db_compare |
+| Level-shifter overlap, 10 mismatch samples (own row) | at least 1 ns | 4.30 ns | tt | extracted | yes | leota_ls.toml, ls_overlap |
 | Edges with a gate that never crosses (own row) | 0 | 0 | all | extracted | yes | leota.toml, bbm |
 | Power-up state errors (own row) | 0 | 0 | all | extracted | yes | leota.toml, powerup |
 | Gate stress, 14 dBm at TX (own row) | at most 3.3 V | 3.286 V | ss_hot | extracted | yes | leota.toml, hot |
@@ -95,11 +95,16 @@ figure. The following figures are printed by the benches without a row.
 
 | Figure | Value | Corner | Run |
 |---|---|---|---|
-| Junction onset (txi or anti first below -0.45 V) | JUNCTION_ONSET | | leota.toml, p1db |
-| Largest gate-oxide voltage of any device, 14 dBm at TX | OXIDE_MAX | | leota.toml, hot |
-| Wake time, VDDH at 90% to V_B within 1% | WAKE_MAX | | leota.toml, powerup |
+| Junction onset (txi or anti first below -0.45 V), settled bias | 13.94 dBm | ss_cold | leota.toml, p1db |
+| Largest gate-oxide voltage of any device, 14 dBm at TX | 3.69 V | ff_cold | leota.toml, hot |
+| Wake time, VDDH at 90% to V_B within 1% | 20.9 us | ss_cold | leota.toml, powerup |
 
-The P1dB lies above the junction onset at every corner, so between the two
+The junction onset is 14.64, 13.94, 14.05, 15.14 and 15.23 dBm at tt,
+ss_cold, ss_hot, sf_cold and ff_cold, and P1dB is 17.64, 16.88, 16.05, 18.69
+and 19.16 dBm. With the bias settled, txi therefore reaches -0.45 V just
+below 14 dBm at ss_cold, while the hot bench, whose holds are 62.5 ns and
+whose bias has not settled, keeps txi at -0.40 V there. The P1dB lies above
+the junction onset at every corner, so between the two
 the drain junctions of M_TS and M_TSH conduct on each negative peak and the
 compression figure rests on the kit model's body resistance. The statement
 that off devices keep their junctions reverse-biased therefore holds up to
