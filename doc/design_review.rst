@@ -168,8 +168,9 @@ given.
        specification's 3.3 V.
      - moderate
      - None in the circuit. The hot bench prints the largest gate-oxide
-       voltage of any device (hot.oxide_v), and the README states the
-       excursion against the 3.3 V maximum.
+       voltage of any device (hot.oxide_v), 3.69 V at ff_cold with the
+       cells extracted, and the README states the excursion against the
+       3.3 V maximum.
      - hot bench, figure oxide_v at every corner
    * - R14
      - A power-up with VDDL back, RST_N high and no clock could leave both
@@ -183,7 +184,7 @@ given.
        power-up meets a low bias.
      - moderate
      - The powerup bench prints the wake time (VDDH at 90% to V_B within
-       1%) at every corner. At sf_cold it is 20.9 us (schematic).
+       1%) at every corner, at most 20.9 us (ss_cold and sf_cold).
      - powerup bench, figure wake_us
    * - R16
      - Mode benches at reltol 1e-3 carried a false bias drift of about
@@ -191,15 +192,18 @@ given.
      - moderate
      - switching, function and hot print their bias drift (vb at the ends
        of two holds of the same state), held under 5 mV by rows of the
-       project's own through their solver settings.
+       project's own through their solver settings (3.37 mV at most, in
+       hot at tt).
      - rows switching_drift, function_drift and hot_drift
    * - R17
      - Area and CI time did not close.
      - moderate
-     - The CPU budget of 120 minutes is kept per bench. CI prints its wall
-       and CPU time. The drawn core is 36,800 um² and each level shifter
-       5,942 um², 0.0487 mm² in all against 0.05 mm². The spirals stay
-       outside that figure.
+     - CI prints its wall and CPU time. The settled P1dB search and the
+       mode benches were cut to 78 CPU-minutes on the schematic, but with
+       both cells extracted CI took 154.5 CPU-minutes, over the budget, and
+       that stands in signoff/pending. The drawn core is 36,800 um² and
+       each level shifter 5,942 um², 0.0487 mm² in all against 0.05 mm².
+       The spirals stay outside that figure.
      - .ci/run, doc/verification.rst
    * - R18
      - The spiral model kept one sheet resistance at every corner.
@@ -210,8 +214,8 @@ given.
      - Junctions conduct at the P1dB figure.
      - moderate
      - The p1db bench prints the junction onset power (txi or anti first
-       below -0.45 V) beside P1dB, and the README's claim is stated with
-       that bound.
+       below -0.45 V) beside P1dB, 13.94 to 15.23 dBm over the corners,
+       and the README's claim is stated with that bound.
      - p1db bench, figure junction_onset_dbm
    * - R20
      - The kit's card scales body resistance per instance, so one instance
@@ -225,6 +229,7 @@ given.
    * - R21
      - The rows were judged on the one-instance form.
      - serious
-     - As R20. Every row was run again on the per-finger schematic and the
-       RF rows on the extracted core.
+     - As R20. Every row was run again on the per-finger schematic and
+       then with both cells extracted. Extracted at ss_hot the loss is
+       1.893 dB, isolation 31.4 dB and ANT return loss 14.5 dB.
      - signoff run on every configuration

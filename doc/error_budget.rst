@@ -95,10 +95,12 @@ Schematic, Section 3                   1.71
 Extraction allowance                   0.20
 Expected extracted                     1.91
 Specification limit, extracted         2.00
+Extracted, sparam at ss_hot            1.89
 =====================================  =========
 
 The allowance covers the wiring capacitance and resistance of the drawn
-core, which the extracted rows measure directly.
+core. The extraction cost 0.18 dB, within it, and left 0.11 dB to the
+limit (``signoff run signoff/leota.toml``, row il_tx_ant).
 
 4 Return loss
 =============
