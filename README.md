@@ -56,11 +56,13 @@ The blocks and their files are listed below.
 ## 2 Results
 
 The figures below are the worst over the five corners (tt, ss_cold, ss_hot,
-sf_cold, ff_cold) from `signoff run` on each configuration in CI, with the
-core and both level shifters simulated as Magic extracts them (marked
-extracted) and the spirals, pads and top-level wiring as their models. A row
-marked schematic has no extracted netlist in it. P1dB is judged on the same
-extracted netlists, although the specification asks only for the schematic
+sf_cold, ff_cold) from `signoff run` on each configuration in the
+clean-clone CI run of the verification record (Section 7), with the core and
+both level shifters simulated as Magic extracts them and the spirals, pads
+and top-level wiring as their models. signoff's own table calls these rows
+met on the schematic, because signoff/leota.toml is of kind models, but the
+netlists of the drawn cells in it are the extracted ones. P1dB is judged on
+the same netlists, although the specification asks only for the schematic
 with wire loads.
 
 | Row | Limit | Worst figure | Corner | Netlist | Met | Run |
