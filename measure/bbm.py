@@ -34,7 +34,7 @@ def edges(table):
     for index, (before, after) in enumerate(zip(parts, parts[1:])):
         if {before.state, after.state} != {TX, RX}:
             continue
-        window = time < parts[index + 2].start if index + 2 < len(parts) else time <= time[-1]
+        window = time < (parts[index + 2].start if index + 2 < len(parts) else np.inf)
         try:
             off = crossing(time[window], wrdata.column(table, GATES[before.state])[window], bias[window],
                            after.start, rising=False)
@@ -46,15 +46,6 @@ def edges(table):
         found.append((after.start, before.state, on - off))
     if not found:
         raise MeasureError("the run has no edge between TX and RX")
-    return found
-
-
-def intervals(table):
-    """(edge time, outgoing state, interval) for each edge; every gate must cross."""
-    found = edges(table)
-    for edge, state, interval in found:
-        if interval is None:
-            raise MeasureError(f"a series gate does not cross the bias after the edge at {edge * 1e9:.1f} ns")
     return found
 
 

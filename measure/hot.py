@@ -6,6 +6,9 @@ import numpy as np
 from . import tones, wrdata
 from .switching import MIN_HOLD, STEP, TX, TX_TONE, WINDOW, bias_drift, segments, settle_time, value_at
 
+# Level-shifter outputs, ahead of R_G
+DRIVERS = ("dts", "dtsh", "drs", "drsh")
+
 # Gate and its two channel nodes, per switch device
 DEVICES = {
     "m_ts": ("g_ts", "txi", "anti"),
@@ -22,10 +25,6 @@ def stress(table):
         gate_wave = wrdata.column(table, gate)
         found[device] = max(float(np.max(np.abs(gate_wave - wrdata.column(table, node)))) for node in nodes)
     return found
-
-
-# Level-shifter outputs, ahead of R_G
-DRIVERS = ("dts", "dtsh", "drs", "drsh")
 
 
 def oxide(table, switch_stress):

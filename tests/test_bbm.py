@@ -34,15 +34,15 @@ def table(table_file, first_off=1e-9, first_on=8e-9, second_off=2e-9, second_on=
     return wrdata.read(table_file("bbm.txt", columns))
 
 
-def test_intervals_are_on_minus_off(table_file):
-    found = bbm.intervals(table(table_file, first_off=1e-9, first_on=8e-9, second_off=2e-9, second_on=4e-9))
+def test_edges_are_on_minus_off(table_file):
+    found = bbm.edges(table(table_file, first_off=1e-9, first_on=8e-9, second_off=2e-9, second_on=4e-9))
     assert [state for _, state, _ in found] == ["tx", "rx"]
     assert found[0][2] == pytest.approx(7e-9, abs=0.05e-9)
     assert found[1][2] == pytest.approx(2e-9, abs=0.05e-9)
 
 
 def test_overlap_is_negative(table_file):
-    found = bbm.intervals(table(table_file, first_off=6e-9, first_on=3e-9))
+    found = bbm.edges(table(table_file, first_off=6e-9, first_on=3e-9))
     assert found[0][2] == pytest.approx(-3e-9, abs=0.05e-9)
 
 
@@ -51,14 +51,13 @@ def test_no_tx_rx_edge_fails(table_file):
     columns = {name: np.zeros_like(time) for name in ("mode1", "g_ts", "g_rs", "anti")}
     columns |= {"time": time, "mode0": np.where(time > 50e-9, VDDL, 0.0), "rst_n": np.full_like(time, VDDL)}
     with pytest.raises(MeasureError):
-        bbm.intervals(wrdata.read(table_file("iso.txt", columns)))
+        bbm.edges(wrdata.read(table_file("iso.txt", columns)))
 
 
-def test_gate_that_never_falls_fails(table_file):
+def test_gate_that_never_falls_is_a_missed_edge(table_file):
     data = table(table_file)
     data["g_ts"] = np.full_like(data["time"], VDDH)
-    with pytest.raises(MeasureError):
-        bbm.intervals(data)
+    assert bbm.edges(data)[0][2] is None
 
 
 def test_stuck_gate_counts_missed_edges(table_file):
