@@ -266,8 +266,28 @@ integration's damping at the 6 ps step (Leota verification, Section 4). A
 4 ps step stopped with "timestep too small" at 12.5 ns, the trap of 1.1, and
 ``method=trap`` in the deck also stopped. Retuning the spirals on the
 extraction did not lower the loss (1.924, 1.894 and 1.920 dB at 250,
-270 and 310 um against 1.893 dB at 290 um). The row stays in signoff/pending
-with its figure.
+270 and 310 um against 1.893 dB at 290 um). The row stood in
+signoff/pending with its figure until the fix of 4.15.
+
+4.15 Gear's damping was read as loss
+------------------------------------
+
+Cause: the gear integration damps a 5.8 GHz tone by an amount that grows
+with the step, and at 6 ps the switching bench read TX to ANT loss about
+0.09 dB above sparam at tt and 0.12 dB above at ss_hot (4.14), which cost
+the function row its margin. Fix: the switching and function benches now
+run ``method=trap`` with a 12.5 ps maximum step, which has no such damping.
+At tt on the extracted cells the loss read 1.500 dB with gear at 6 ps,
+1.435 dB with trap at 6 ps and 1.457 dB with trap at 12.5 ps, against
+1.413 dB from sparam, and at ss_hot 1.974 dB against 1.893 dB, inside the
+2.0 dB of the row. A step of 12 ps stopped with "timestep too small" at a
+CLK edge (162.5 ns) with either method, so the step is kept a divisor of the
+12.5 ns clock period. An earlier deck with ``method=trap`` had also stopped
+(4.14); the present decks ran to the end at all five corners. hot keeps
+gear at 6 ps, because it takes the peaks of the raw samples, which a longer
+step would miss by up to 1 - cos(pi f h) of the swing (2.6% at 12.5 ps), and
+p1db keeps it because its fit resamples the wave linearly, which read the
+source 0.15 dB low at 12.5 ps.
 
 5. Layout
 =========

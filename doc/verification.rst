@@ -160,6 +160,37 @@ reltol 1e-4, xtrtol 70, 10 ps               44          1.525
 reltol 1e-4, xtrtol 70, 14 ps               37          1.830
 ==========================================  ==========  ==============
 
+That table was run on the schematic before the cells were drawn. On the
+extracted cells, the switching deck now runs ``method=trap``, whose
+trapezoidal rule has none of gear's damping, at a maximum step of 12.5 ps,
+and so does function. The next table compares the settings over the whole
+switching deck at tt on the extracted cells (TX to ANT loss of the first TX
+hold, with sparam at 1.413 dB at the same corner), each run beside seven
+others on the eight cores. KLU, now the solver of every bench through
+the configurations' spice options, gave the same figures as Sparse to the
+last digit printed in 0.8 of its time, in a 187.5 ns run at tt.
+
+==========================================  ==========  ==============  ==========
+Settings, switching deck at tt, extracted   CPU (s)     TX to ANT (dB)  settle_ns
+==========================================  ==========  ==============  ==========
+gear, 6 ps (before)                         235         1.500           34.45
+trap, 6 ps                                  231         1.435           34.45
+trap, 8 ps                                  181         1.440           34.45
+trap, 10 ps                                 147         1.447           34.45
+trap, 12.5 ps (now)                         124         1.457           34.44
+==========================================  ==========  ==============  ==========
+
+The step from 6 ps to 12.5 ps under trap moves the loss by 0.022 dB, under a
+tenth of the row's 0.54 dB margin at tt, and settling by 0.01 ns. The change
+of method moves the loss toward the S-parameter figure by 0.04 dB at tt and
+by 0.04 and 0.05 dB at ss_hot, where gear's 2.00 and 2.02 dB had broken the
+state-error row; that move is the removal of a numerical error and larger
+than a tenth of the 0.107 dB margin that sparam leaves there. A 12 ps step
+stopped with "timestep too small" at a CLK edge with either method, so the
+step divides the 12.5 ns clock period. hot and the P1dB point runs keep gear
+at 6 ps: hot takes its peaks from the raw samples, and the P1dB fit
+resamples the wave linearly, which read the source 0.15 dB low at 12.5 ps.
+
 Each mode bench prints its bias drift (drift_mv): the largest change of vb
 between the ends of two successive holds of the same state, taken from a
 5 ns fit at the end of each hold. The edges between two such holds inject

@@ -74,8 +74,8 @@ with wire loads.
 | Input P1dB TX to ANT, settled bias | at least 14 dBm | 16.05 dBm | ss_hot | extracted | yes | leota.toml, p1db |
 | Break-before-make | at least 1 ns | 6.25 ns | sf_cold | extracted | yes | leota.toml, bbm |
 | Break-before-make, 10 mismatch samples | at least 1 ns | 7.27 ns | tt | extracted | yes | leota.toml, bbm |
-| Envelope settling after each edge | at most 50 ns | 37.5 ns | ss_hot | extracted | yes | leota.toml, switching |
-| State errors, six edges | 0 | 2 | ss_hot | extracted | no | leota.toml, switching |
+| Envelope settling after each edge | at most 50 ns | 37.4 ns | ss_hot | extracted | yes | leota.toml, switching |
+| State errors, six edges | 0 | 0 | all | extracted | yes | leota.toml, switching |
 | State errors, long sequence | 0 | 0 | tt | extracted | yes | leota.toml, function |
 | Static current, VDDH and VDDL | at most 20 uA | 7.90 uA | tt | extracted | yes | leota.toml, idle |
 | Model loss against transistors | within 0.3 dB | not built | | | no | |
@@ -86,14 +86,14 @@ with wire loads.
 | Power-up state errors (own row) | 0 | 0 | all | extracted | yes | leota.toml, powerup |
 | Gate stress, 14 dBm at TX (own row) | at most 3.3 V | 3.286 V | ss_hot | extracted | yes | leota.toml, hot |
 | Lowest txi, 14 dBm at TX (own row) | at least -0.45 V | -0.404 V | ss_cold | extracted | yes | leota.toml, hot |
-| Bias drift, six edges (own row) | at most 5 mV | 2.34 mV | ff_cold | extracted | yes | leota.toml, switching |
-| Bias drift, long sequence (own row) | at most 5 mV | 2.28 mV | tt | extracted | yes | leota.toml, function |
+| Bias drift, six edges (own row) | at most 5 mV | 2.31 mV | ff_cold | extracted | yes | leota.toml, switching |
+| Bias drift, long sequence (own row) | at most 5 mV | 2.35 mV | tt | extracted | yes | leota.toml, function |
 | Bias drift, 14 dBm at TX (own row) | at most 5 mV | 3.37 mV | tt | extracted | yes | leota.toml, hot |
 
-The two state errors at ss_hot are the TX holds of the switching bench,
-which read TX to ANT loss of 2.00 and 2.02 dB where the S-parameter run at
-the same corner gives 1.893 dB. The row stands in signoff/pending with that
-figure. The following figures are printed by the benches without a row.
+The switching bench reads TX to ANT loss of at most 1.974 dB in its TX holds
+at ss_hot, where the S-parameter run at the same corner gives 1.893 dB, so
+the state-error row holds there with 0.026 dB to spare. The following
+figures are printed by the benches without a row.
 
 | Figure | Value | Corner | Run |
 |---|---|---|---|
