@@ -200,8 +200,10 @@ given.
      - moderate
      - CI prints its wall and CPU time. The settled P1dB search and the
        mode benches were cut to 78 CPU-minutes on the schematic, but with
-       both cells extracted CI took 154.5 CPU-minutes, over the budget, and
-       that stands in signoff/pending. The drawn core is 36,800 um² and
+       both cells extracted CI took 154.5 CPU-minutes. Trapezoidal
+       integration at 12.5 ps in switching and function and KLU in every
+       bench brought the clean-clone CI to 89.0 CPU-minutes and 14.2
+       minutes of wall time, within 95. The drawn core is 36,800 um² and
        each level shifter 5,942 um², 0.0487 mm² in all against 0.05 mm².
        The spirals stay outside that figure.
      - .ci/run, doc/verification.rst

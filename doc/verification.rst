@@ -290,34 +290,37 @@ holds and both cells extracted, hot took 4.4 CPU-minutes and p1db
 ``bash .ci/run`` on a clean clone, with an empty HOME and CI=true on the
 eight-core machine, ended green with SIGNOFF OPEN on signoff/leota.toml and
 SIGNOFF PASS on signoff/leota_core.toml and signoff/leota_ls.toml. It printed
-a wall time of 26.0 minutes and a CPU time of 154.5 minutes (user and system
-of all children). That is over the 95 CPU-minutes set for this stage and the
-120 CPU-minutes of the whole budget, and it stands in signoff/pending.
+a wall time of 14.2 minutes and a CPU time of 89.0 minutes (user and system
+of all children), within the 95 CPU-minutes set for this stage. The run
+before the change of Section 4 took 26.0 minutes and 154.5 CPU-minutes.
 
 sign-off reports no CPU time per run, so the next table gives the wall time
 of each run from the times of the files in its run folder (from the first
 command file to the last file written). Each run is one ngspice process on
 one thread, except p1db and p1db_compare, which run two at a time, so the
 wall time of a run is close to its CPU time while the machine has a free
-core. The eight cores were all busy during most of the run, so these times
-read higher than the single runs of Section 2. bbm at tt holds the nominal
-run and its ten mismatch samples.
+core. bbm at tt holds the nominal run and its ten mismatch samples. The
+earlier column is the total of the CI run before the change, measured the
+same way. The runs add up to 85.5 minutes; the rest of the 89.0 CPU-minutes
+is the layout, the extraction, LVS, DRC, the planted fault and the tests.
 
-=============  =====  =======  ======  =======  =======  =====
-Run (min)      tt     ss_cold  ss_hot  sf_cold  ff_cold  Total
-=============  =====  =======  ======  =======  =======  =====
-sparam         0.21   0.20     0.11    0.13     0.20     0.85
-p1db           4.30   10.32    4.95    4.84     5.62     30.03
-switching      6.48   9.42     6.44    8.26     12.59    43.20
-hot            5.37   8.14     5.37    6.57     9.45     34.91
-function       10.79                                     10.79
-bbm            7.75   1.38     0.94    1.32     2.06     13.45
-powerup        1.19   1.94     1.48    1.76     1.51     7.87
-idle           0.44                                      0.44
-p1db_compare   6.83                                      6.83
-core_il        0.01   0.01     0.01    0.01     0.01     0.06
-ls_overlap     1.49                                      1.49
-=============  =====  =======  ======  =======  =======  =====
+=============  =====  =======  ======  =======  =======  =====  =======
+Run (min)      tt     ss_cold  ss_hot  sf_cold  ff_cold  Total  Earlier
+=============  =====  =======  ======  =======  =======  =====  =======
+sparam         0.07   0.06     0.05    0.05     0.05     0.28   0.85
+p1db           3.64   6.05     4.14    3.59     4.13     21.55  30.03
+switching      2.55   2.68     2.60    2.48     2.53     12.84  43.20
+hot            4.25   4.54     4.42    4.32     4.26     21.79  34.91
+function       4.49                                      4.49   10.79
+bbm            6.74   0.79     1.07    1.10     1.21     10.91  13.45
+powerup        1.08   1.13     1.08    1.21     1.19     5.69   7.87
+idle           0.33                                      0.33   0.44
+p1db_compare   5.99                                      5.99   6.83
+core_il        0.01   0.01     0.01    0.01     0.01     0.06   0.06
+ls_overlap     1.53                                      1.53   1.49
+=============  =====  =======  ======  =======  =======  =====  =======
 
-The mode benches take about twice their schematic time of Section 2 with
-both cells extracted, and they are where the budget must be found next.
+switching and function now run trapezoidal integration at 12.5 ps, and
+every bench runs KLU (Section 4). hot, p1db and p1db_compare keep gear at
+6 ps and gained from KLU. They also ran beside shorter switching runs, so
+part of their drop may be the machine's load, which was not separated.
