@@ -24,8 +24,9 @@ rrx   rx      0    50
 
 * reltol 1e-3 let vb drift by tens of mV over the run. reltol stays at 1e-4
 * with trtol 70, which ngspice cuts to 1 when XSPICE devices are present
-* unless xtrtol is set. The 6 ps step holds: 10 ps added 0.17 dB of TX to
-* ANT loss at tt through the integration's damping.
+* unless xtrtol is set. hot keeps gear at 6 ps, unlike trap.inc, because
+* stress and lowest txi are the extremes of the raw samples, which a 12.5 ps
+* step would miss by up to 2.6% of the swing.
 .options reltol=1e-4 trtol=70
 .tran 5p {tstop} 0 6p
 
