@@ -300,11 +300,35 @@ def gate_timing(table, vdd, vddl):
 # ==============================================================================
 # Model run
 # ==============================================================================
+PARAMETER_GROUPS = (
+    ("Supply and bias", ("VDDH", "V_BIAS", "V_TH")),
+    ("Outer plates and blocking capacitors", ("C_PLATE_TX", "G_PLATE_TX", "C_BLOCK_TX", "R_BLOCK_TX",
+                                              "C_PLATE_ANT", "G_PLATE_ANT", "C_BLOCK_ANT", "R_BLOCK_ANT",
+                                              "C_PLATE_RX", "G_PLATE_RX", "C_BLOCK_RX", "R_BLOCK_RX")),
+    ("Series devices", ("R_ON_TX", "C_ON_TX", "C_OFF_TX", "G_OFF_TX",
+                        "R_ON_RX", "C_ON_RX", "C_OFF_RX", "G_OFF_RX")),
+    ("RF nodes", ("C_NODE_TX", "G_NODE_TX", "R_SHUNT_TX", "C_SHUNT_TX", "C_CHANNEL_TX", "G_CHANNEL_TX",
+                  "C_NODE_RX", "G_NODE_RX", "R_SHUNT_RX", "C_SHUNT_RX", "C_CHANNEL_RX", "G_CHANNEL_RX",
+                  "C_ANTI", "G_ANTI")),
+    ("Spirals, pads and wiring", ("L_SPIRAL", "R_SPIRAL", "C_SPIRAL_OUTER", "G_SPIRAL_OUTER",
+                                  "C_SPIRAL_INNER", "G_SPIRAL_INNER", "C_PAD", "C_WIRE")),
+    ("Compression", ("RAPP_SAT", "RAPP_P")),
+    ("Gate drive", ("DELAY_SERIES_RISE", "TAU_SERIES_RISE", "DELAY_SERIES_FALL", "TAU_SERIES_FALL",
+                    "DELAY_SHUNT_RISE", "TAU_SHUNT_RISE", "DELAY_SHUNT_FALL", "TAU_SHUNT_FALL")),
+)
+
+
 def parameter_file(path, values, source):
-    """The fitted values as SystemVerilog parameters, for LEOTA_MODEL_PARAMS."""
-    width = max(len(name) for name in values)
-    lines = [f"// Model parameters fitted by {source}"]
-    lines += [f"parameter real {name:<{width}} = {value:.6e};" for name, value in values.items()]
+    """The fitted values as SystemVerilog parameters in labelled groups, for LEOTA_MODEL_PARAMS."""
+    listed = [name for _, names in PARAMETER_GROUPS for name in names]
+    if sorted(listed) != sorted(values):
+        missing, extra = set(listed) - set(values), set(values) - set(listed)
+        raise MeasureError(f"the fit gives {sorted(extra) or 'no extra'} and lacks {sorted(missing) or 'nothing'}")
+    width = max(len(name) for name in listed)
+    lines = [f"// Fitted by {source}"]
+    for label, names in PARAMETER_GROUPS:
+        lines += ["", f"// {label}"]
+        lines += [f"parameter real {name:<{width}} = {values[name]:.6e};" for name in names]
     path.write_text("\n".join(lines) + "\n")
     return path
 
@@ -398,6 +422,8 @@ def main():
             excitations = [excitation(wrdata.read(core_folder / f"core_{state}_{port}.txt"), port,
                                       f"core_{state}_{port}.txt") for port in SOURCES]
             fits[state], residual = fit_branches(excitations)
+            if residual > LARGEST_RESIDUAL:
+                raise MeasureError(f"the lumped network leaves {residual:.2e} of the {state} currents unexplained")
             residuals.append(residual)
         values = core_elements(fits, vdd, bias, gate_low)
         values |= spiral_elements([(f"spiral_{port}.txt", wrdata.read(core_folder / f"spiral_{port}.txt"))
@@ -419,7 +445,8 @@ def main():
 
     corner = os.environ.get("SIGNOFF_CORNER", "this corner")
     parameters = parameter_file(folder / "leota_model_params.svh", values,
-                                f"signoff sim signoff/leota.toml model --corner {corner}")
+                                f"signoff sim signoff/leota.toml model --corner {corner}, extracted core "
+                                f"and level shifter")
     model = run_model(folder / "icarus", parameters)
 
     wrdata.emit("il_error_db", abs(model["loss_tx_ant_db"] - top_figures["il"]))

@@ -29,8 +29,77 @@ module leota_model (
 `ifdef LEOTA_MODEL_PARAMS
     `include `LEOTA_MODEL_PARAMS
 `else
-    // Fit of signoff sim signoff/leota.toml model --corner tt
-    `include "leota_model_tt.svh"
+    // Typical fit, written by signoff sim signoff/leota.toml model --corner tt on the
+    // extracted core and level shifter
+
+    // Supply and bias
+    parameter real VDDH              = 3.300000e+00;
+    parameter real V_BIAS            = 1.386440e+00;
+    parameter real V_TH              = 8.422813e-01;
+
+    // Outer plates and blocking capacitors
+    parameter real C_PLATE_TX        = 2.937749e-14;
+    parameter real G_PLATE_TX        = -1.446924e-06;
+    parameter real C_BLOCK_TX        = 4.007725e-12;
+    parameter real R_BLOCK_TX        = 5.495895e-02;
+    parameter real C_PLATE_ANT       = 2.938009e-14;
+    parameter real G_PLATE_ANT       = -1.407304e-08;
+    parameter real C_BLOCK_ANT       = 4.007854e-12;
+    parameter real R_BLOCK_ANT       = 5.484520e-02;
+    parameter real C_PLATE_RX        = 2.937750e-14;
+    parameter real G_PLATE_RX        = -1.450987e-06;
+    parameter real C_BLOCK_RX        = 4.007725e-12;
+    parameter real R_BLOCK_RX        = 5.495942e-02;
+
+    // Series devices
+    parameter real R_ON_TX           = 6.770655e+00;
+    parameter real C_ON_TX           = 1.212751e-13;
+    parameter real C_OFF_TX          = 5.471701e-14;
+    parameter real G_OFF_TX          = -8.864383e-05;
+    parameter real R_ON_RX           = 6.770655e+00;
+    parameter real C_ON_RX           = 1.210946e-13;
+    parameter real C_OFF_RX          = 5.454687e-14;
+    parameter real G_OFF_RX          = -8.859873e-05;
+
+    // RF nodes
+    parameter real C_NODE_TX         = 2.279724e-13;
+    parameter real G_NODE_TX         = 5.642858e-04;
+    parameter real R_SHUNT_TX        = 1.237140e+01;
+    parameter real C_SHUNT_TX        = 4.145491e-12;
+    parameter real C_CHANNEL_TX      = 1.346979e-14;
+    parameter real G_CHANNEL_TX      = 1.057004e-04;
+    parameter real C_NODE_RX         = 2.282200e-13;
+    parameter real G_NODE_RX         = 5.642902e-04;
+    parameter real R_SHUNT_RX        = 1.236983e+01;
+    parameter real C_SHUNT_RX        = 4.144840e-12;
+    parameter real C_CHANNEL_RX      = 1.352733e-14;
+    parameter real G_CHANNEL_RX      = 1.058652e-04;
+    parameter real C_ANTI            = 2.296603e-13;
+    parameter real G_ANTI            = 5.876573e-04;
+
+    // Spirals, pads and wiring
+    parameter real L_SPIRAL          = 1.211197e-09;
+    parameter real R_SPIRAL          = 1.951544e+00;
+    parameter real C_SPIRAL_OUTER    = 6.059601e-15;
+    parameter real G_SPIRAL_OUTER    = 1.006430e-04;
+    parameter real C_SPIRAL_INNER    = 6.059601e-15;
+    parameter real G_SPIRAL_INNER    = 1.006430e-04;
+    parameter real C_PAD             = 3.000000e-14;
+    parameter real C_WIRE            = 1.500000e-14;
+
+    // Compression
+    parameter real RAPP_SAT          = 2.506479e+00;
+    parameter real RAPP_P            = 2.605580e+00;
+
+    // Gate drive
+    parameter real DELAY_SERIES_RISE = 5.233937e-01;
+    parameter real TAU_SERIES_RISE   = 3.132248e+00;
+    parameter real DELAY_SERIES_FALL = 5.868334e+00;
+    parameter real TAU_SERIES_FALL   = 1.777583e+00;
+    parameter real DELAY_SHUNT_RISE  = 9.938110e-01;
+    parameter real TAU_SHUNT_RISE    = 3.331446e+00;
+    parameter real DELAY_SHUNT_FALL  = 7.944709e+00;
+    parameter real TAU_SHUNT_FALL    = 1.752914e+00;
 `endif
 
     localparam real FREQUENCY      = 5.8e9;
