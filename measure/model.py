@@ -297,6 +297,11 @@ def gate_timing(table, vdd, vddl):
     return values, extras
 
 
+def gate_tau(values):
+    """The slower of the series gate's two time constants, in ns."""
+    return max(values["TAU_SERIES_RISE"], values["TAU_SERIES_FALL"])
+
+
 # ==============================================================================
 # Model run
 # ==============================================================================
@@ -471,7 +476,7 @@ def main():
     wrdata.emit("ls_delay_ns", delays["ls_series_fall_ns"])
     for name, value in delays.items():
         wrdata.emit(name, value)
-    wrdata.emit("gate_tau_ns", max(values["TAU_SERIES_RISE"], values["TAU_SERIES_FALL"]))
+    wrdata.emit("gate_tau_ns", gate_tau(values))
     used = os.times()
     print(f"# {used.children_user + used.children_system:.1f} s of ngspice and Icarus CPU", file=sys.stderr)
 
