@@ -13,7 +13,7 @@ MAGICRC      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 # puts the project's environment first.
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all rtl rtl-test venv tt test device crossings layout png
+.PHONY: all rtl rtl-test venv tt test device model crossings layout png
 
 all: rtl
 
@@ -75,6 +75,12 @@ test: rtl rtl-test venv layout
 # ==============================================================================
 device: venv layout
 	for corner in $(CORNERS); do signoff sim signoff/leota.toml device --corner $$corner || exit 1; done
+
+# ==============================================================================
+# Timed model fitted and checked at the typical corner
+# ==============================================================================
+model: rtl venv layout
+	signoff sim signoff/leota.toml model --corner tt
 
 # ==============================================================================
 # Layout, drawn by Magic Tcl scripts
