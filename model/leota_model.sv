@@ -25,7 +25,11 @@ module leota_model (
     // Parameters
     // ==========================================================================
     // Capacitances in F, resistances in ohm, conductances in S, voltages in V,
-    // delays and time constants in ns.
+    // delays and time constants in ns. C_NODE and G_NODE are an RF node with
+    // its series device on and its shunt off. R_SHUNT and C_SHUNT are the same
+    // node with the shunt on, as one series RC. C_CHANNEL and G_CHANNEL are
+    // what an on series channel adds at each of its nodes. A gate delay is the
+    // start of its fitted exponential after the enable edge.
 `ifdef LEOTA_MODEL_PARAMS
     `include `LEOTA_MODEL_PARAMS
 `else
@@ -176,8 +180,8 @@ module leota_model (
         return (x > 20.0 * SUBTHRESHOLD_V) ? x : SUBTHRESHOLD_V * $ln(1.0 + $exp(x / SUBTHRESHOLD_V));
     endfunction
 
-    function automatic real channel(input real gate);
-        return softplus(gate - V_BIAS - V_TH) / softplus(VDDH - V_BIAS - V_TH);
+    function automatic real channel(input real voltage);
+        return softplus(voltage - V_BIAS - V_TH) / softplus(VDDH - V_BIAS - V_TH);
     endfunction
 
     // ==========================================================================
@@ -223,9 +227,9 @@ module leota_model (
     // ==========================================================================
     // Switch at the present gate voltages
     // ==========================================================================
-    // Each chain runs from anti out to its port: series device, RF node,
-    // blocking capacitor, outer plate with wiring, spiral, pad. It is built
-    // from the port inward.
+    // Chains run from anti out to a port and are built from the port inward.
+    // A port chain holds the blocking capacitor, the outer plate with its
+    // wiring, the spiral and the pad. An arm adds its RF node and series device.
     function automatic abcd_t port_chain(input real c_plate, input real g_plate, input real r_block,
                                          input real c_block);
         abcd_t chain;
@@ -260,7 +264,8 @@ module leota_model (
     endfunction
 
     // Transmission from one chain's port to another's, with the admittance
-    // that loads anti besides the driving chain
+    // that loads anti besides the driving chain. The driving chain is read
+    // from its port, which for a reciprocal chain swaps A and D.
     function automatic complex_t transmission(input abcd_t from, input abcd_t to, input complex_t load);
         complex_t anti;
         anti = cinv(cadd(cadd(abcd_d(from), cmul(abcd_b(from), load)),
