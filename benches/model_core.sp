@@ -8,8 +8,8 @@ Leota core admittances at 5.8 GHz for the model fit
 * ==============================================================================
 * Core with gate drives held
 * ==============================================================================
-* The model bench sets vg_low after the template, a series gate level a
-* little above threshold, from which the on-resistance slope is fitted.
+* The model bench sets vg_low after the template: the TX series gate 0.3 V
+* below VDDH, where the fall in channel conductance gives the threshold.
 .param vg_low = {vdd - 0.3}
 .csparam vhigh = {vdd}
 .csparam vlow  = {vg_low}

@@ -11,6 +11,7 @@ module model_tb;
     localparam real CHECK_NS    = 50.0;
     localparam real STEP_NS     = 0.05;
     localparam real STEP_DB     = 0.02;
+    localparam real LIMIT_NS    = 20000.0;
 
     logic       CLK   = 1'b0;
     logic       RST_N = 1'b0;
@@ -25,6 +26,12 @@ module model_tb;
     leota_model dut (.*);
 
     always #(HALF_PERIOD) CLK = ~CLK;
+
+    // A gate that never crosses the bias would hold the sequence forever.
+    initial begin
+        #(LIMIT_NS);
+        $fatal(1, "model_tb: the sequence did not end within %.0f ns", LIMIT_NS);
+    end
 
     // ==========================================================================
     // Figures
