@@ -53,9 +53,10 @@ BRANCHES = (
 GATE_STEP_V = 0.3
 LARGEST_RESIDUAL = 1e-3
 
-# Top-level wire loads and pads, as in the top netlist
-PAD_F = 30e-15
-WIRE_F = 15e-15
+# Pads and outer-plate wiring, read from the top netlist
+TOP_NETLIST = ROOT / "spice" / "leota.spice"
+TOP_LOADS = {"C_PAD": ("cpad_tx", "cpad_ant", "cpad_rx"), "C_WIRE": ("cw_txp", "cw_antp", "cw_rxp")}
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9}
 
 # Ramp fit
 RAMP_START = 2e-9
@@ -297,6 +298,26 @@ def gate_timing(table, vdd, vddl):
     return values, extras
 
 
+def top_loads(text, source="top netlist"):
+    """Pad and wiring capacitance of the top netlist, each the same at all three ports."""
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 4 and words[0].lower().startswith("c"):
+            match = re.fullmatch(r"([0-9.]+(?:e-?[0-9]+)?)([fpn]?)", words[3].lower())
+            if match:
+                found[words[0].lower()] = float(match[1]) * SUFFIXES.get(match[2], 1.0)
+    values = {}
+    for name, elements in TOP_LOADS.items():
+        missing = [element for element in elements if element not in found]
+        if missing:
+            raise MeasureError(f"{source}: no {', '.join(missing)}")
+        if len({found[element] for element in elements}) != 1:
+            raise MeasureError(f"{source}: {', '.join(elements)} differ")
+        values[name] = found[elements[0]]
+    return values
+
+
 def gate_tau(values):
     """The slower of the series gate's two time constants, in ns."""
     return max(values["TAU_SERIES_RISE"], values["TAU_SERIES_FALL"])
@@ -433,7 +454,7 @@ def main():
         values = core_elements(fits, vdd, bias, gate_low)
         values |= spiral_elements([(f"spiral_{port}.txt", wrdata.read(core_folder / f"spiral_{port}.txt"))
                                    for port in ("si", "so")])
-        values |= {"C_PAD": PAD_F, "C_WIRE": WIRE_F}
+        values |= top_loads(TOP_NETLIST.read_text(), TOP_NETLIST.name)
 
         incident, outgoing = ramp_points(ramp.result())
         ramp_gain, saturation, smoothness, ramp_rms = fit_rapp(incident, outgoing)

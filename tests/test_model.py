@@ -317,3 +317,33 @@ def test_parameter_file_needs_every_value(tmp_path):
     del values["R_ON_TX"]
     with pytest.raises(MeasureError):
         model.parameter_file(tmp_path / "short.svh", values, "a test")
+
+
+TOP = """xcore  txp rxp antp dts dtsh drs drsh VB VDDH VSS  leota_core
+cpad_tx   TX   VSS  30f
+cpad_rx   RX   VSS  30f
+cpad_ant  ANT  VSS  30f
+cw_txp    txp   VSS  15f
+cw_rxp    rxp   VSS  15f
+cw_antp   antp  VSS  15f
+cw_dts    dts   VSS  10f
+"""
+
+
+def test_top_loads_known_answer():
+    assert model.top_loads(TOP) == {"C_PAD": pytest.approx(30e-15), "C_WIRE": pytest.approx(15e-15)}
+
+
+def test_top_loads_must_agree():
+    with pytest.raises(MeasureError):
+        model.top_loads(TOP.replace("cw_rxp    rxp   VSS  15f", "cw_rxp    rxp   VSS  1.5p"))
+
+
+def test_top_loads_missing_pad_fails():
+    with pytest.raises(MeasureError):
+        model.top_loads(TOP.replace("cpad_ant", "* cpad_ant"))
+
+
+def test_top_loads_read_the_real_netlist():
+    values = model.top_loads(model.TOP_NETLIST.read_text())
+    assert values["C_PAD"] == pytest.approx(30e-15)
