@@ -317,3 +317,35 @@ wire loads did not hold, and ANT return loss at ss_hot fell from 22.7 dB on
 the schematic to 14.5 dB extracted, while the loss rose from 1.714 to
 1.893 dB. The spiral size that gives the least loss did not move (Section
 4.14), so the 290 um spiral is kept.
+
+6. Model
+========
+
+6.1 The model's isolation loaded the wrong arm
+----------------------------------------------
+
+The model's TX to RX transmission first loaded anti with the TX arm's own
+admittance instead of the RX arm's, and its isolation read 36.9 dB against
+33.6 dB on the transistors at tt. The load at anti is now the ANT and RX
+chains.
+
+6.2 The model solved its network at every step
+----------------------------------------------
+
+Solving the network every 50 ps took 132 s of vvp CPU time for a 1.6 us
+sequence. The port chains are now computed once, and the network is solved
+again only when a gate has moved by more than 1 mV, which took 4.5 s.
+
+6.3 Icarus refused the first model
+----------------------------------
+
+Icarus 13 refuses unpacked structs of reals, so each complex value is two
+reals packed into a 128-bit vector. The names ``edge`` and ``solve`` are
+SystemVerilog keywords and gave syntax errors.
+
+6.4 ngspice control variables
+-----------------------------
+
+``.csparam`` makes a vector, not a variable, so ``$vhigh`` failed in the
+core deck and ``$&vhigh`` is used. A loop variable inside a wrdata file name
+needs braces (``{$port}``).
