@@ -14,6 +14,7 @@ MAGICRC      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 .PHONY: all rtl rtl-test venv tt test device crossings layout png
+.PHONY: sweeps sweep-compression sweep-sparam sweep-spiral plots
 
 all: rtl
 
@@ -111,3 +112,37 @@ doc/%.png: $(BUILD)/gds/%.gds layout/png.py
 # ==============================================================================
 crossings: rtl venv layout
 	signoff run crossings/leota_crossings.toml
+
+# ==============================================================================
+# Sweeps, outside CI
+# ==============================================================================
+# Each sweep keeps its table in doc/records, failed runs included. The
+# compression bench runs two ngspice processes itself, so its corners run one
+# after the other.
+SWEEPS        := sweeps/leota_sweeps.toml
+RECORDS       := doc/records
+SWEEP         := python3 sweeps/sweep.py
+CURVE_CORNERS := tt ss_hot
+SPIRAL_RSH    := 0.0075,0.011,0.0145,0.022,0.033,0.044
+
+sweeps: sweep-compression sweep-sparam sweep-spiral
+
+sweep-compression: rtl venv layout
+	status=0; for corner in $(CURVE_CORNERS); do \
+	    $(SWEEP) $(RECORDS)/compression_$$corner.csv curve.csv "measure/p1db_steady.py --curve 0:20:1" -- \
+	        signoff sim $(SWEEPS) compression --corner $$corner -j 1 || status=1; \
+	done; exit $$status
+
+sweep-sparam: rtl venv layout
+	$(SWEEP) $(RECORDS)/sparam_wide.csv wide.csv "benches/sparam_wide.sp and measure/sparam_wide.py" -- \
+	    signoff sim $(SWEEPS) sparam_wide --corner tt,ss_hot -j 2
+
+sweep-spiral: rtl venv layout
+	$(SWEEP) $(RECORDS)/spiral_q.csv summary.csv "benches/sparam_wide.sp and measure/sparam_wide.py" -- \
+	    signoff sim $(SWEEPS) sparam_wide --corner tt --at tm2_rsh=$(SPIRAL_RSH) -j 2
+
+# ==============================================================================
+# Plots of the records
+# ==============================================================================
+plots: venv
+	python3 doc/plots.py

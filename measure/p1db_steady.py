@@ -8,6 +8,7 @@ offsets. The bias is searched until it no longer drifts, since the divider
 behind vb settles in microseconds, far longer than any run."""
 
 import argparse
+import csv
 import itertools
 import os
 import re
@@ -61,6 +62,12 @@ POWERS = 6
 ONSET_V = -0.45
 ONSET_TOLERANCE_V = 25e-3
 ONSET_RUNS = 4
+
+# Compression curve
+CURVE_TABLE = "curve.csv"
+CURVE_AHEAD_DB = 2.0
+CURVE_COLUMNS = ("power_dbm", "kind", "bias", "status", "gain_db", "compression_db", "vb_shift_mv",
+                 "lowest_txi_v", "lowest_anti_v", "runs")
 
 
 # ==============================================================================
@@ -219,6 +226,10 @@ def analyse(table, power_dbm, vb0):
 # ==============================================================================
 # Bias search
 # ==============================================================================
+class NotSettled(MeasureError):
+    """A bias search that ran out of runs, as opposed to a run that failed."""
+
+
 def balance(drift, vb, reference_vb, time_constant=BIAS_TIME_CONSTANT, floor=1e-3):
     """The drift recast as the log of junction charging over the divider's pull, nearly straight in vb.
 
@@ -272,7 +283,7 @@ def secant(drift, start, slope, tolerance=TOLERANCE_V, iterations=ITERATIONS, la
             target = below[0] - below[1] * (above[0] - below[0]) / (above[1] - below[1])
         previous = (x, value)
         x = target
-    raise MeasureError(f"the bias search did not settle in {iterations} runs (last step {step * 1e3:.1f} mV)")
+    raise NotSettled(f"the bias search did not settle in {iterations} runs (last step {step * 1e3:.1f} mV)")
 
 
 def settle_offsets(point, offsets, tolerance=TOLERANCE_V, iterations=ITERATIONS):
@@ -462,6 +473,87 @@ def search(steady, reference, start_dbm, powers=POWERS, onset_dbm=None):
                        f"and {max(run.power_dbm for run in near):.2f} dBm, or not closely enough")
 
 
+
+# ==============================================================================
+# Compression curve
+# ==============================================================================
+def curve_powers(text, highest=HIGHEST_DBM):
+    """Powers in dBm from START:STOP:STEP, both ends included."""
+    try:
+        start, stop, step = (float(word) for word in text.split(":"))
+    except ValueError:
+        raise MeasureError(f"the curve takes START:STOP:STEP in dBm, not {text!r}") from None
+    if not step > 0 or stop < start or stop > highest:
+        raise MeasureError(f"the curve {text!r} needs a positive step, a stop above its start and at most {highest} dBm")
+    count = int(np.floor((stop - start) / step + 1e-9)) + 1
+    return [round(start + index * step, 6) for index in range(count)]
+
+
+def settled_at_reference(run, tolerance=TOLERANCE_V, time_constant=BIAS_TIME_CONSTANT):
+    """Whether a run from the small-signal bias stays there, as it does until the junctions conduct.
+
+    Only a rise counts. Below the onset vb falls by up to about 15 mV/us
+    while the node offsets of the small-signal run relax within R_B*C_B, and
+    with nothing conducting the settled bias is the small-signal one."""
+    return run.drift * time_constant <= tolerance
+
+
+def curve_row(run, reference, kind, bias, runs):
+    return {"power_dbm": run.power_dbm, "kind": kind, "bias": bias, "status": "settled", "gain_db": run.gain_db,
+            "compression_db": reference.gain_db - run.gain_db, "vb_shift_mv": 1e3 * (run.vb - reference.vb),
+            "lowest_txi_v": run.lowest["txi"], "lowest_anti_v": run.lowest["anti"], "runs": runs}
+
+
+def curve(at_reference, steady, reference, powers, onset_dbm=None, count=lambda: 0):
+    """Settled rows over the powers in rising order, ending at the first power whose bias search does not settle.
+
+    Each power is first run from the small-signal bias, which is its settled
+    bias while nothing conducts. From the first power where that run drifts,
+    every higher power is searched like a P1dB point."""
+    rows, solved, slope, searching = [], [reference], BALANCE_SLOPE, False
+    for power in sorted(powers):
+        if not searching:
+            run = at_reference(power)
+            if settled_at_reference(run):
+                rows.append(curve_row(run, reference, "curve", "small-signal", 1))
+                continue
+            searching = True
+        vb0, offsets = guess(solved, power, reference, onset_dbm)
+        before = count()
+        try:
+            run, slope = steady(power, vb0, offsets, slope)
+        except NotSettled as error:
+            rows.append({name: "" for name in CURVE_COLUMNS} | {"power_dbm": power, "kind": "curve", "bias": "searched",
+                                                                "status": f"not settled: {error}",
+                                                                "runs": count() - before})
+            break
+        solved.append(run)
+        rows.append(curve_row(run, reference, "curve", "searched", count() - before))
+    return rows
+
+
+def write_curve(path, rows):
+    """The rows as CSV, numbers to four decimals, a failed row's figures left empty."""
+    with open(path, "w", newline="") as stream:
+        writer = csv.writer(stream, lineterminator="\n")
+        writer.writerow(CURVE_COLUMNS)
+        for row in rows:
+            writer.writerow([f"{row[name]:.4f}" if isinstance(row[name], float) else row[name] for name in CURVE_COLUMNS])
+
+
+def curve_figures(rows, reference):
+    """The figures a curve prints: its 1 dB point where it reaches one, and the last settled power."""
+    settled = [row for row in rows if row["kind"] == "curve" and row["status"] == "settled"]
+    if not settled:
+        raise MeasureError("no power of the curve settled")
+    figures = {"small_signal_loss_db": -reference.gain_db,
+               "curve_settled_points": float(len(settled)),
+               "curve_highest_settled_dbm": max(row["power_dbm"] for row in settled)}
+    found, _ = crossing([row["power_dbm"] for row in settled], [row["gain_db"] for row in settled], reference.gain_db)
+    if found is not None:
+        figures["curve_p1db_in_dbm"] = found
+    return figures
+
 # ==============================================================================
 # Bench
 # ==============================================================================
@@ -480,10 +572,35 @@ def report(prefix, found, near, reference):
         wrdata.emit(f"{prefix}lowest_{node}_v", pick([run.lowest[node] for run in near]))
 
 
+def run_curve(bench, pool, powers, folder):
+    """The compression curve and the junction onset, written to the run folder and printed."""
+    reference = bench.small_signal()
+    estimate = onset_step(reference)
+    at_reference = lambda power: bench.run_point(power, reference.vb, reference.offsets)
+
+    # The onset and the runs expected to stay at the small-signal bias go
+    # first, two at a time. The searches above them then run one at a time,
+    # since each starts from the bias of the last.
+    onset = pool.submit(junction_onset, at_reference, reference)
+    ahead = {power: pool.submit(at_reference, power) for power in powers if power <= estimate + CURVE_AHEAD_DB}
+    onset_dbm, onset_run = onset.result()
+    ahead = {power: future.result() for power, future in ahead.items()}
+
+    rows = curve(lambda power: ahead[power] if power in ahead else at_reference(power), bench.steady, reference,
+                 powers, onset_dbm=estimate, count=lambda: bench.count)
+    rows.append(curve_row(onset_run, reference, "onset", "small-signal", "") | {"power_dbm": onset_dbm})
+    write_curve(folder / CURVE_TABLE, sorted(rows, key=lambda row: row["power_dbm"]))
+    for name, value in curve_figures(rows, reference).items():
+        wrdata.emit(name, value)
+    wrdata.emit("junction_onset_dbm", onset_dbm)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--compare", action="store_true", help="also the copy with VB at ground, and the difference")
+    parser.add_argument("--curve", metavar="START:STOP:STEP", help=f"settled runs over these powers in dBm, to {CURVE_TABLE}")
     arguments = parser.parse_args()
+    powers = curve_powers(arguments.curve) if arguments.curve else None
     folder = wrdata.run_folder()
     header, netlist = (os.environ.get(name) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
     if not header or not netlist:
@@ -494,7 +611,9 @@ def main():
     # Searches that share nothing run side by side.
     pool = ThreadPoolExecutor(max_workers=PROCESSES)
     try:
-        if arguments.compare:
+        if powers:
+            run_curve(bench, pool, powers, folder)
+        elif arguments.compare:
             biased_reference = pool.submit(bench.small_signal)
             grounded_reference = pool.submit(grounded.run_point, SMALL_SIGNAL_DBM, 0.0, {})
             # The copy starts where the switch does, since its own onset lies near 0 dBm.

@@ -437,3 +437,104 @@ def test_guess_above_onset_follows_two_runs_either_order():
 def test_guess_from_reference_alone_keeps_its_bias():
     reference = run(0.0, -1.0, vb=1.3867)
     assert steady.guess([reference], 18.0, reference, onset_dbm=14.64)[0] == pytest.approx(1.3867)
+
+
+# ==============================================================================
+# Compression curve
+# ==============================================================================
+def test_curve_powers_include_both_ends():
+    assert steady.curve_powers("0:20:1") == [float(power) for power in range(21)]
+    assert steady.curve_powers("10:15:2.5") == [10.0, 12.5, 15.0]
+
+
+@pytest.mark.parametrize("text", ["0-20-1", "0:20", "0:20:0", "20:0:1", "0:40:1", "a:b:c"])
+def test_curve_powers_garbled_fail(text):
+    with pytest.raises(MeasureError):
+        steady.curve_powers(text)
+
+
+def drifting(power, knee, rate=2e4):
+    found = run(power, -1.0)
+    found.drift = rate if power > knee else -1.5e4
+    return found
+
+
+def test_settled_at_reference_counts_only_a_rise():
+    assert steady.settled_at_reference(drifting(13.0, knee=14.0))
+    assert not steady.settled_at_reference(drifting(15.0, knee=14.0))
+    assert steady.settled_at_reference(drifting(15.0, knee=14.0, rate=0.9 * steady.TOLERANCE_V / TAU))
+
+
+def fake_curve(knee=14.0, slope=0.5, fails_at=None):
+    """A switch whose bias rises and gain falls by slope dB per dB above the knee."""
+    searched = []
+
+    def at_reference(power):
+        found = drifting(power, knee)
+        found.gain_db = -1.0
+        return found
+
+    def steady_run(power, vb0, offsets, first_slope):
+        searched.append(power)
+        if fails_at is not None and power >= fails_at:
+            raise steady.NotSettled("the bias search did not settle in 8 runs")
+        return run(power, -1.0 - slope * (power - knee), vb=1.30 + 0.05 * (power - knee), lowest=-0.5), first_slope
+    return at_reference, steady_run, searched
+
+
+def test_curve_known_answer():
+    at_reference, steady_run, searched = fake_curve(knee=14.0, slope=0.5)
+    rows = steady.curve(at_reference, steady_run, run(0.0, -1.0), steady.curve_powers("10:20:1"))
+    assert [row["bias"] for row in rows] == ["small-signal"] * 5 + ["searched"] * 6
+    assert searched == [15.0, 16.0, 17.0, 18.0, 19.0, 20.0]
+    assert rows[-1]["compression_db"] == pytest.approx(3.0)
+    assert rows[-1]["vb_shift_mv"] == pytest.approx(1e3 * (0.30 - 0.0), abs=1e-6)
+    figures = steady.curve_figures(rows, run(0.0, -1.0))
+    assert figures["curve_p1db_in_dbm"] == pytest.approx(16.0)
+    assert figures["curve_highest_settled_dbm"] == 20.0
+
+
+def test_curve_steeper_compression_comes_earlier():
+    # A factor of 2 in the slope moves the 1 dB point by a whole dB.
+    at_reference, steady_run, _ = fake_curve(knee=14.0, slope=1.0)
+    rows = steady.curve(at_reference, steady_run, run(0.0, -1.0), steady.curve_powers("10:20:1"))
+    assert steady.curve_figures(rows, run(0.0, -1.0))["curve_p1db_in_dbm"] == pytest.approx(15.0)
+
+
+def test_curve_powers_in_either_order():
+    at_reference, steady_run, _ = fake_curve()
+    rows = steady.curve(at_reference, steady_run, run(0.0, -1.0), [20.0, 12.0, 16.0, 14.0, 18.0])
+    assert [row["power_dbm"] for row in rows] == [12.0, 14.0, 16.0, 18.0, 20.0]
+
+
+def test_curve_ends_at_first_unsettled_power():
+    at_reference, steady_run, searched = fake_curve(fails_at=18.0)
+    rows = steady.curve(at_reference, steady_run, run(0.0, -1.0), steady.curve_powers("12:20:1"))
+    assert rows[-1]["power_dbm"] == 18.0 and rows[-1]["status"].startswith("not settled")
+    assert rows[-1]["gain_db"] == "" and max(searched) == 18.0
+    assert steady.curve_figures(rows, run(0.0, -1.0))["curve_highest_settled_dbm"] == 17.0
+
+
+def test_curve_failed_simulation_is_raised():
+    at_reference, _, _ = fake_curve()
+
+    def broken(power, vb0, offsets, slope):
+        raise MeasureError("point12: ngspice exit status 1")
+    with pytest.raises(MeasureError, match="ngspice"):
+        steady.curve(at_reference, broken, run(0.0, -1.0), steady.curve_powers("12:20:1"))
+
+
+def test_curve_without_settled_power_fails():
+    with pytest.raises(MeasureError):
+        steady.curve_figures([], run(0.0, -1.0))
+
+
+def test_write_curve_keeps_failed_row(tmp_path):
+    at_reference, steady_run, _ = fake_curve(fails_at=16.0)
+    rows = steady.curve(at_reference, steady_run, run(0.0, -1.0), steady.curve_powers("14:17:1"))
+    path = tmp_path / "curve.csv"
+    steady.write_curve(path, rows)
+    lines = path.read_text().splitlines()
+    assert lines[0].split(",") == list(steady.CURVE_COLUMNS)
+    assert len(lines) == 4 and lines[-1].startswith("16.0000,curve,searched,not settled")
+    assert lines[2].split(",")[4] == "-1.5000"
