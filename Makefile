@@ -14,7 +14,7 @@ MAGICRC      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 .PHONY: all rtl rtl-test venv tt test device crossings layout png
-.PHONY: sweeps sweep-compression sweep-sparam sweep-spiral plots
+.PHONY: sweeps sweep-compression sweep-sparam sweep-spiral sweep-switching plots
 
 all: rtl
 
@@ -125,7 +125,7 @@ SWEEP         := python3 sweeps/sweep.py
 CURVE_CORNERS := tt ss_hot
 SPIRAL_RSH    := 0.0075,0.011,0.0145,0.022,0.033,0.044
 
-sweeps: sweep-compression sweep-sparam sweep-spiral
+sweeps: sweep-compression sweep-sparam sweep-spiral sweep-switching
 
 sweep-compression: rtl venv layout
 	status=0; for corner in $(CURVE_CORNERS); do \
@@ -140,6 +140,12 @@ sweep-sparam: rtl venv layout
 sweep-spiral: rtl venv layout
 	$(SWEEP) $(RECORDS)/spiral_q.csv summary.csv "benches/sparam_wide.sp and measure/sparam_wide.py" -- \
 	    signoff sim $(SWEEPS) sparam_wide --corner tt --at tm2_rsh=$(SPIRAL_RSH) -j 2
+
+# The switching bench is the sign-off's own, and its envelope is decimated into
+# the record.
+sweep-switching: rtl venv layout
+	$(SWEEP) $(RECORDS)/switching_tt.csv envelope.csv "benches/switching.sp and sweeps/envelope.py" \
+	    --post "python3 sweeps/envelope.py" -- signoff sim signoff/leota.toml switching --corner tt -j 1
 
 # ==============================================================================
 # Plots of the records

@@ -12,9 +12,10 @@ import sys
 import time
 from pathlib import Path
 
-NETLISTS = ("leota_core and both leota_ls extracted by Magic (capacitance only); "
-            "spirals, pads and top-level wiring as their models")
+DRAWN = ("leota_core", "leota_ls")
+MODELS = "spirals, pads and top-level wiring as their models"
 RUNS_IN = re.compile(r"runs in (\S+)\s*$", re.MULTILINE)
+NETLIST_LINE = re.compile(r"Not a sign-off\. (.*?); runs in", re.MULTILINE)
 
 
 class RecordError(Exception):
@@ -68,10 +69,21 @@ def failure_lines(output, count=6):
     return (errors or lines)[-count:]
 
 
+def netlists(output):
+    """The netlists of the run, from the line in which signoff sim names the cells it kept as schematics."""
+    found = NETLIST_LINE.search(output)
+    if not found:
+        return "not named by signoff sim"
+    schematic = [cell for cell in DRAWN if re.search(rf"\b{cell}\b", found[1])]
+    if schematic:
+        return f"schematic of {' and '.join(schematic)}, {MODELS}"
+    return f"leota_core and both leota_ls extracted by Magic (capacitance only), {MODELS}"
+
+
 def header_lines(name, generator, command, status, output, cpu_s, wall_s, missing):
     lines = [f"{name}   written by sweeps/sweep.py from the tables of {generator}",
              f"command: {command}",
-             f"netlists: {NETLISTS}",
+             f"netlists: {netlists(output)}",
              f"cpu: {cpu_s / 60:.1f} min of CPU, {wall_s / 60:.1f} min of wall time"]
     if status == 0 and not missing:
         lines.append("status: every run passed")

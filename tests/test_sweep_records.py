@@ -71,3 +71,11 @@ def test_state_at_takes_segment_of_time():
     assert envelope.state_at(parts, 5e-9) == "isolate"
     assert envelope.state_at(parts, 15e-9) == "tx"
     assert envelope.state_at(parts, 20e-9) == "tx"
+
+
+def test_netlists_from_signoff_line():
+    extracted = "Not a sign-off. Schematic of sg13g2_buf_1; runs in build/x/spec\n"
+    schematic = "Not a sign-off. Schematic of sg13g2_buf_1, leota_ls; runs in build/x/spec\n"
+    assert sweep.netlists(extracted).startswith("leota_core and both leota_ls extracted")
+    assert sweep.netlists(schematic).startswith("schematic of leota_ls")
+    assert sweep.netlists("Traceback\n") == "not named by signoff sim"
