@@ -35,11 +35,12 @@ The main features are listed below.
 * No negative supply and no external DC blocking.
 
 Unless a figure names another run, it comes from the CI run at f804ea0,
-extracted core and level shifters: ``signoff run`` on the configurations
-of signoff/ at the five corners of Section 4, with leota_core and both
-leota_ls simulated as Magic extracts them (capacitance only) and the
-spirals, pads and top-level wiring as their models. Figures of the sweeps
-are from the records in doc/records, each of which names its command.
+extracted core and level shifters. That run is ``signoff run`` on every
+configuration of signoff/ at the five corners of Section 4, with leota_core
+and both leota_ls simulated as Magic extracts them (capacitance only) and
+the spirals, pads and top-level wiring as their models. Figures of the
+sweeps are from the records in doc/records, each of which names its
+command and netlists.
 
 2 Block diagram
 ===============
@@ -127,6 +128,9 @@ Port impedance, TX, RX and ANT           50            ohm
 Available power at TX, any state                14     dBm
 ================================  =====  =====  =====  =====
 
+The gate stress and junction rows of Section 5.3 are held at 14 dBm
+available at TX in the TX, RX and isolate states and across each edge.
+
 The five sign-off corners combine these ranges as the next table shows. The
 spiral's TopMetal2 sheet resistance follows the corner.
 
@@ -148,7 +152,7 @@ every settled inverter of the level shifters holds 3.6 V across its gate
 oxide. With 14 dBm at TX the largest gate-oxide voltage of any device is
 3.69 V at ff_cold (hot bench, extracted). During a 1 us VDDH ramp with VDDL
 absent the shunt gates are forced to VDDH while vb is still low, and a
-power-up deck of the Leota design review record (R13) gave 3.36 V on M_TSH
+power-up deck of the design review (Leota design review record, R13) gave 3.36 V on M_TSH
 and M_RSH at sf_cold on the schematic.
 
 After VDDH rises, vb needs a wake time of 20.9 us (VDDH at 90% to vb within
@@ -181,34 +185,52 @@ Model loss against transistors           ≤ 0.3 dB    [model]     [model]  [mod
 5.1 Typical RF figures
 ----------------------
 
-The figures at tt are given in the next table, from the wide-band record
-(doc/records/sparam_wide.csv, ``make sweep-sparam``, extracted core and
-level shifters) and the compression record (doc/records/compression_tt.csv,
-``make sweep-compression``, extracted).
+The figures at tt and ss_hot are given in the next table, from the
+wide-band record (doc/records/sparam_wide.csv, ``make sweep-sparam``) and
+the compression records (doc/records/compression_tt.csv and
+compression_ss_hot.csv, ``make sweep-compression``), all with the core and
+level shifters extracted. At 5.8 GHz the wide-band run gives the same
+loss, isolation and return loss as the sparam figures of the CI run at
+ss_hot.
 
-=======================================  ========  ========
-Parameter at 5.8 GHz                     tt        ss_hot
-=======================================  ========  ========
-Insertion loss TX to ANT, TX state       @IL_TT@   @IL_SS@
-Insertion loss ANT to RX, RX state       @ILR_TT@  @ILR_SS@
-Isolation TX to RX, TX state             @ISO_TT@  @ISO_SS@
-Isolation TX to ANT, isolate state       @OFF_TT@  @OFF_SS@
-ANT return loss, TX state                @RLT_TT@  @RLT_SS@
-ANT return loss, RX state                @RLR_TT@  @RLR_SS@
-Input P1dB, settled bias (curve)         @P1_TT@   @P1_SS@
-Junction onset                           @ON_TT@   @ON_SS@
-=======================================  ========  ========
+===========================================  ======  ======
+Parameter                                    tt      ss_hot
+===========================================  ======  ======
+Insertion loss TX to ANT, TX state (dB)      1.413   1.893
+Insertion loss ANT to RX, RX state (dB)      1.414   1.894
+Insertion loss TX to ANT at 6 GHz (dB)       1.470   1.962
+Isolation TX to RX, TX state (dB)            33.63   31.36
+Isolation TX to ANT, isolate state (dB)      27.59   25.16
+ANT return loss, worst from 5 to 6 GHz (dB)  15.43   14.46
+Port spiral Q                                20.3    14.4
+Input P1dB, settled bias (dBm)               17.65   16.05
+Junction onset (dBm)                         14.64   14.05
+Loss at 0 dBm in the transient runs (dB)     1.487   1.978
+===========================================  ======  ======
+
+Figures are at 5.8 GHz unless a frequency is given. The ANT match is
+centred near 4.5 GHz, where the return loss is 21.0 dB at tt and 19.1 dB
+at ss_hot, so the return loss is lowest at the upper band edge. The
+transient runs of the compression records read about 0.07 dB more loss at
+0 dBm than the S-parameter runs. That is the size of the damping of gear
+integration at a 6 ps step found in the Leota verification record
+(Section 4), and the P1dB figures carry it.
+
+The port spirals cost part of the loss. At tt the TX to ANT loss is
+1.33 dB with a spiral Q of 25.0 and 2.02 dB with a Q of 8.4, so halving the
+typical Q of 20.3 adds 0.42 dB (doc/records/spiral_q.csv,
+``make sweep-spiral``, Section 7).
 
 5.2 Compression and junction onset
 ----------------------------------
 
 The settled P1dB and the junction onset at every corner are given in the
-next table. The junction onset is the available power at which txi or anti
-first falls below -0.45 V with the bias settled. Above it the drain
-junctions of M_TS and M_TSH conduct on each negative peak, so off devices
-keep their junctions reverse-biased up to the junction onset, not up to
-P1dB, and the compression between the two rests on the kit model's body
-resistance.
+next table, from the CI run at f804ea0, extracted core and level shifters.
+The junction onset is the available power at which txi or anti first
+falls below -0.45 V with the bias settled. Above it the drain junctions of
+M_TS and M_TSH conduct on each negative peak, so off devices keep their
+junctions reverse-biased up to the junction onset, not up to P1dB, and the
+compression between the two rests on the kit model's body resistance.
 
 =====================  =====  =======  ======  =======  =======
 Figure (dBm)           tt     ss_cold  ss_hot  sf_cold  ff_cold
@@ -217,27 +239,36 @@ Input P1dB, settled    17.64  16.88    16.05   18.69    19.16
 Junction onset         14.64  13.94    14.05   15.14    15.23
 =====================  =====  =======  ======  =======  =======
 
+The compression curves of Section 7 settle the bias at every power from 0
+to 20 dBm at tt and ss_hot. They reach 1 dB at 17.65 and 16.05 dBm, and
+the junction onset at 14.64 and 14.05 dBm, as the p1db bench does. Each
+power is first run from the small-signal bias, and is searched like a P1dB
+point once that run shows vb rising by more than 10 mV over the divider's
+time constant. At tt the powers of 15 and 16 dBm, just above the onset,
+showed no such rise within a 40 ns run and are taken at the small-signal
+bias. Their settled shift of vb was not resolved. In those runs the node
+offsets relax and lower vb by up to 15 mV/us, which could hide junction
+charging at the same rate, or about 45 mV of settled shift. vb rises
+195 mV at 17 dBm and about 1 V at 20 dBm.
+
 5.3 Supply, stress and bias
 ---------------------------
 
 The project's own rows on stress and bias are given in the next table, from
-the same CI run. The hot bench drives 14 dBm into TX through the TX, RX and
-isolate states and across each edge.
+the same CI run. The hot bench drives 14 dBm available into TX.
 
-=======================================  ==========  ==========  =======  ==========  =========  ========
-Parameter                                Limit       Worst       Corner   Margin      Netlist    Run
-=======================================  ==========  ==========  =======  ==========  =========  ========
-Gate-source or gate-drain voltage of a   ≤ 3.3 V     3.286 V     ss_hot   0.014 V     extracted  hot
-switch device, 14 dBm at TX
-Lowest txi, 14 dBm at TX                 ≥ -0.45 V   -0.4035 V   ss_cold  0.0465 V    extracted  hot
-Largest gate-oxide voltage of any        none        3.69 V      ff_cold              extracted  hot
-device, 14 dBm at TX
-Bias drift, six edges                    ≤ 5 mV      2.31 mV     ff_cold  2.69 mV     extracted  switching
-Bias drift, long sequence                ≤ 5 mV      2.35 mV     tt       2.65 mV     extracted  function
-Bias drift, 14 dBm at TX                 ≤ 5 mV      3.37 mV     tt       1.63 mV     extracted  hot
-Power-up state errors                    0           0           all      0           extracted  powerup
-Wake time, VDDH at 90% to vb within 1%   none        20.9 us     ss_cold              extracted  powerup
-=======================================  ==========  ==========  =======  ==========  =========  ========
+=============================================  =========  =========  =======  ========  =========  =========
+Parameter                                      Limit      Worst      Corner   Margin    Netlist    Run
+=============================================  =========  =========  =======  ========  =========  =========
+Switch device gate-source or gate-drain (V)    ≤ 3.3      3.286      ss_hot   0.014     extracted  hot
+Lowest txi (V)                                 ≥ -0.45    -0.4035    ss_cold  0.0465    extracted  hot
+Largest gate-oxide voltage, any device (V)     none       3.69       ff_cold            extracted  hot
+Bias drift, six edges (mV)                     ≤ 5        2.31       ff_cold  2.69      extracted  switching
+Bias drift, long sequence (mV)                 ≤ 5        2.35       tt       2.65      extracted  function
+Bias drift, 14 dBm at TX (mV)                  ≤ 5        3.37       tt       1.63      extracted  hot
+Power-up state errors                          0          0          all      0         extracted  powerup
+Wake time, VDDH at 90% to vb within 1% (us)    none       20.9       ss_cold            extracted  powerup
+=============================================  =========  =========  =======  ========  =========  =========
 
 5.4 Model
 ---------
@@ -263,18 +294,15 @@ later (DEAD_CYCLES = 1). The latency of each change, counted in rising CLK
 edges from the first edge that samples the new MODE, is given in the next
 table.
 
-=================  ==================  ==================
-Change             Enable falls        Enable rises
-=================  ==================  ==================
-TX to RX           EN_TX, edge 1       EN_RX, edge 2
-RX to TX           EN_RX, edge 1       EN_TX, edge 2
-TX or RX to        EN_TX or EN_RX,     none
-isolate            edge 1
-Isolate to TX or   none                EN_TX or EN_RX,
-RX                                     edge 1
-RST_N released     none                first enable at
-                                       edge 3
-=================  ==================  ==================
+=============================  ===============  ===============
+Change                         Enable falls     Enable rises
+=============================  ===============  ===============
+TX to RX                       EN_TX, edge 1    EN_RX, edge 2
+RX to TX                       EN_RX, edge 1    EN_TX, edge 2
+TX or RX to isolate            edge 1           none
+Isolate to TX or RX            none             edge 1
+RST_N released, MODE 01 or 10  none             edge 3
+=============================  ===============  ===============
 
 RST_N clears both enables asynchronously and is released through a
 two-stage synchroniser, so the first enable can rise at the third CLK edge
@@ -284,13 +312,14 @@ power-up without reset gives isolate, TX or RX. A request that changes
 during the dead time is decided again without a glitch.
 
 The analog timing figures are given in the next table. The control edge is
-the MODE change, launched 1 ns after a CLK rising edge.
+the MODE change, launched 1 ns after a CLK rising edge. The break-before-make
+interval runs from the outgoing series gate falling below its RF node bias
+to the incoming series gate rising above it.
 
 =======================================  ==========  ==========  =======  ==========  =========  ==========
 Parameter                                Limit       Worst       Corner   Margin      Netlist    Run
 =======================================  ==========  ==========  =======  ==========  =========  ==========
-Break-before-make, incoming series gate  ≥ 1 ns      6.245 ns    sf_cold  5.245 ns    extracted  bbm
-above its bias after the outgoing fell
+Break-before-make                        ≥ 1 ns      6.245 ns    sf_cold  5.245 ns    extracted  bbm
 Break-before-make, 10 mismatch samples   ≥ 1 ns      7.27 ns     tt       6.27 ns     extracted  bbm
 Level-shifter overlap, 10 samples        ≥ 1 ns      4.30 ns     tt       3.30 ns     extracted  ls_overlap
 Edges with a gate that never crosses     0           0           all      0           extracted  bbm
@@ -303,7 +332,9 @@ A state error is TX to ANT loss above 2.0 dB in TX, ANT to RX loss above
 2.0 dB in RX, TX to RX isolation below 20 dB in any state, or a blocked
 path less than 10 dB down in isolate. The switching bench reads TX to ANT
 loss of at most 1.974 dB in its TX holds at ss_hot, so the state-error row
-holds there with 0.026 dB to spare.
+holds there with 0.026 dB to spare. At tt the switching run of
+doc/records/switching_tt.csv (``make sweep-switching``, extracted) settles
+within 34.44 ns and reads 1.459 dB from TX to ANT in its TX holds.
 
 The sequencer's self-checking bench, its reset test and its OpenROAD flow
 give the figures in the next table.
@@ -359,14 +390,15 @@ with the spirals, pads and top-level wiring as their models.
 
 The rows below are measured and not met.
 
-================================  ==========  ==========  =======  =========
-Row                               Limit       Figure      Corner   Netlist
-================================  ==========  ==========  =======  =========
-P1dB over grounded copy,          ≥ 1.5 dB    -1.135 dB   tt       extracted
-p1db_over_grounded (stretch)
-================================  ==========  ==========  =======  =========
+=============================================  ========  =========  ======  =========  ============
+Row                                            Limit     Figure     Corner  Netlist    Run
+=============================================  ========  =========  ======  =========  ============
+P1dB over grounded copy (p1db_over_grounded)   ≥ 1.5 dB  -1.135 dB  tt      extracted  p1db_compare
+=============================================  ========  =========  ======  =========  ============
 
-The grounded copy's settled 1 dB point lies above the switch's, whose bias
-rises about 0.43 V with power at its 1 dB point. The copy's nodes start at
-ground, and its small-signal loss is higher. The cause was not separated
-further. The row is a stretch row and gates nothing.
+The stretch row asks for a P1dB at least 1.5 dB above that of an identical
+copy whose RF nodes sit at ground, at tt. The figure is -1.135 dB with the
+core and level shifters extracted, and -0.94 dB on the schematic. The
+grounded copy's settled 1 dB point lies above the switch's, whose bias
+rises about 0.43 V with power at its 1 dB point. The cause was not
+separated further. A stretch row gates nothing.

@@ -79,3 +79,20 @@ def test_netlists_from_signoff_line():
     assert sweep.netlists(extracted).startswith("leota_core and both leota_ls extracted")
     assert sweep.netlists(schematic).startswith("schematic of leota_ls")
     assert sweep.netlists("Traceback\n") == "not named by signoff sim"
+
+
+# ==============================================================================
+# Plots
+# ==============================================================================
+def test_plots_refuse_failed_record(tmp_path):
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "doc"))
+    import plots
+    good = tmp_path / "good.csv"
+    good.write_text("# status: every run passed\npoint,a\ntt,1.5\n")
+    assert plots.numbers(plots.read_record(good), "a") == [1.5]
+    failed = tmp_path / "failed.csv"
+    failed.write_text("# status: FAILED, exit status 1\npoint,a\ntt,1.5\n")
+    with pytest.raises(plots.RecordError):
+        plots.read_record(failed)
+    with pytest.raises(plots.RecordError):
+        plots.numbers(plots.read_record(good), "b")
