@@ -473,7 +473,6 @@ def search(steady, reference, start_dbm, powers=POWERS, onset_dbm=None):
                        f"and {max(run.power_dbm for run in near):.2f} dBm, or not closely enough")
 
 
-
 # ==============================================================================
 # Compression curve
 # ==============================================================================
@@ -554,6 +553,7 @@ def curve_figures(rows, reference):
         figures["curve_p1db_in_dbm"] = found
     return figures
 
+
 # ==============================================================================
 # Bench
 # ==============================================================================
@@ -597,8 +597,9 @@ def run_curve(bench, pool, powers, folder):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--compare", action="store_true", help="also the copy with VB at ground, and the difference")
-    parser.add_argument("--curve", metavar="START:STOP:STEP", help=f"settled runs over these powers in dBm, to {CURVE_TABLE}")
+    choice = parser.add_mutually_exclusive_group()
+    choice.add_argument("--compare", action="store_true", help="also the copy with VB at ground, and the difference")
+    choice.add_argument("--curve", metavar="START:STOP:STEP", help=f"settled runs over these powers in dBm, to {CURVE_TABLE}")
     arguments = parser.parse_args()
     powers = curve_powers(arguments.curve) if arguments.curve else None
     folder = wrdata.run_folder()
