@@ -289,6 +289,17 @@ step would miss by up to 1 - cos(pi f h) of the swing (2.6% at 12.5 ps), and
 p1db keeps it because its fit resamples the wave linearly, which read the
 source 0.15 dB low at 12.5 ps.
 
+4.16 The compression curve walked the bias down below the onset
+---------------------------------------------------------------
+
+Runs of the compression sweep from the small-signal bias at 12 to 16 dBm
+showed vb falling by up to 15 mV/us while the node offsets relaxed within
+R_B·C_B. A drift test on both signs classed them as unsettled, and the bias
+search then walked vb downward, because its balance assumes that junction
+charging dominates. Only a rise of vb now sends a power of the curve to the
+search. Between the junction onset and 17 dBm at tt the settled shift is not
+resolved by a 40 ns run, so those powers are taken at the small-signal bias.
+
 5. Layout
 =========
 
