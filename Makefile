@@ -13,7 +13,7 @@ MAGICRC      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 # puts the project's environment first.
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all rtl rtl-test venv tt test device crossings layout png
+.PHONY: all rtl rtl-test venv tt test device crossings layout png seq flow sweep-model-switching
 
 all: rtl
 
@@ -56,6 +56,18 @@ rtl-test: rtl/leota_seq.sv $(START_TB)
 	    echo "start test missed seq_registered_enables"; exit 1; \
 	fi
 	echo "start test caught seq_registered_enables"
+
+# ==============================================================================
+# Sequencer bench around the model, and the flow with its layout picture
+# ==============================================================================
+FLOW_GDS := $(BUILD)/flow/results/ihp-sg13g2/leota_seq/base/6_final.gds
+
+seq: venv
+	benches/seq.sh
+
+flow: venv
+	flow/run.sh
+	klayout -zz -rd cell=leota_seq -rd gds=$(FLOW_GDS) -rd png=doc/leota_seq_flow.png -rd width=800 -r layout/png.py
 
 # ==============================================================================
 # Main benches at the typical corner

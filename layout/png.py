@@ -1,12 +1,12 @@
 # ------------------------------------------------------------------------------
 # png.py   Layout picture of one cell for the datasheet
 # ------------------------------------------------------------------------------
-# Run by make: klayout -zz -rd cell=NAME -rd gds=FILE -rd png=FILE -r layout/png.py
+# Run by make: klayout -zz -rd cell=NAME -rd gds=FILE -rd png=FILE [-rd width=PIXELS] -r layout/png.py
 import os
 
 import pya
 
-WIDTH = 1600
+WIDTH = int(globals().get("width", 1600))
 LAYERS = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
 
 view = pya.LayoutView()
