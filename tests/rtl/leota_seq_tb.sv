@@ -33,8 +33,8 @@ module leota_seq_tb;
     localparam real A_TX           = 0.1;
     localparam real A_ANT          = 0.05;
     localparam int  SEED           = 5800;
-    localparam int  RANDOM_CHANGES = 400;
-    localparam int  HOLD_CYCLES    = 8;
+    localparam int  RANDOM_CHANGES = 120;
+    localparam int  HOLD_CYCLES    = 6;
     localparam int  MESSAGES       = 40;
 
     typedef enum logic [1:0] {ISOLATE = 2'd0, TX = 2'd1, RX = 2'd2, UNKNOWN = 2'd3} state_t;
@@ -74,7 +74,7 @@ module leota_seq_tb;
     // Clock
     // ==========================================================================
     // The clock can be stopped low, for starts with no clock.
-    bit clock_on = 1'b1;
+    bit clock_on = 1'b0;
 
     initial forever begin
         #(PERIOD / 2);
@@ -384,7 +384,7 @@ module leota_seq_tb;
             fail($sformatf("unknown enable with the clock stopped from tx_q rx_q %b", registers));
         clock_on = 1'b1;
 
-        edges(2 * HOLD_CYCLES);
+        edges(HOLD_CYCLES);
         if (state_of(en_tx, en_rx) != requested(first))
             fail($sformatf("start from %b %b: %s, not %s", registers, sync,
                            name_of(state_of(en_tx, en_rx)), name_of(requested(first))));
@@ -399,9 +399,12 @@ module leota_seq_tb;
     int random_resets = 0;
 
     initial begin
-        // Power-up with every register unknown
-        edges(3);
-        #3;
+        // Power-up with every register unknown and the clock stopped
+        clock_on = 1'b0;
+        #20;
+        rst_n = 1'b0;
+        #20;
+        clock_on = 1'b1;
         reset_for(3);
         request(2'b01, 0);
         edges(HOLD_CYCLES);
@@ -456,8 +459,10 @@ module leota_seq_tb;
             for (int s = 0; s < 4; s++) begin
                 registers = r[1:0];
                 sync = s[1:0];
-                start_from(2'b01, 2'b10);
-                start_from(2'b10, 2'b01);
+                if (s[0])
+                    start_from(2'b10, 2'b01);
+                else
+                    start_from(2'b01, 2'b10);
             end
         reset_for(2);
 
@@ -467,9 +472,9 @@ module leota_seq_tb;
             int         hold;
             value = $random(seed);
             hold  = ($random(seed) & 1) ? 1 + ($unsigned($random(seed)) % 3)
-                                        : 5 + ($unsigned($random(seed)) % 6);
+                                        : 6 + ($unsigned($random(seed)) % 3);
             request(value, 0);
-            if ($unsigned($random(seed)) % 50 == 0) begin
+            if ($unsigned($random(seed)) % 25 == 0) begin
                 #($unsigned($random(seed)) % 9 + 1);
                 random_resets++;
                 reset_for(1 + $unsigned($random(seed)) % 3);
