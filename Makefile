@@ -119,6 +119,19 @@ doc/%.png: $(BUILD)/gds/%.gds layout/png.py
 	klayout -zz -rd cell=$* -rd gds=$< -rd png=$@ -r layout/png.py
 
 # ==============================================================================
+# Long switching record of the model, outside CI
+# ==============================================================================
+SWITCHING_RECORD := doc/records/model_switching.csv
+
+sweep-model-switching:
+	mkdir -p $(BUILD)/record $(dir $(SWITCHING_RECORD))
+	iverilog -g2012 -I model -o $(BUILD)/record/switching.vvp \
+	    rtl/leota_seq.sv model/leota_model.sv tests/rtl/leota_model_switching_tb.sv
+	vvp -n $(BUILD)/record/switching.vvp +record=$(BUILD)/record/switching.csv
+	tail -n 1 $(BUILD)/record/switching.csv | grep -q ' rows, '
+	cp $(BUILD)/record/switching.csv $(SWITCHING_RECORD)
+
+# ==============================================================================
 # Range crossings, outside CI
 # ==============================================================================
 crossings: rtl venv layout

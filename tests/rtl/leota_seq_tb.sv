@@ -13,23 +13,26 @@ module leota_seq_tb;
     // DEAD_CYCLES edges later, and from settled isolate it rises at the first
     // edge. RST_N clears at once and is released through two stages, so an
     // enable can rise at the third edge after RST_N goes high.
-    localparam real PERIOD      = 12.5;
-    localparam real LAUNCH      = 1.0;
-    localparam real SAMPLE      = 0.5;
-    localparam int  DEAD_CYCLES = 1;
-    localparam int  SYNC_STAGES = 2;
+    localparam real PERIOD         = 12.5;
+    localparam real LAUNCH         = 1.0;
+    localparam real SAMPLE         = 0.5;
+    localparam int  DEAD_CYCLES    = 1;
+    localparam int  SYNC_STAGES    = 2;
 
-    // States after settling, and the series-gate overlap rule
+    // States after settling
     localparam real SETTLE_NS      = 50.0;
     localparam real LOSS_MAX_DB    = 2.0;
     localparam real ISOLATION_DB   = 20.0;
     localparam real BLOCKED_DB     = 10.0;
     localparam real GATE_ON_V      = 2.7;
     localparam real GATE_OFF_V     = 0.3;
+
+    // The model does not bring out the RF node bias, so series gates are
+    // compared with its typical value, 0.45 of VDDH at 3.3 V.
     localparam real GATE_BIAS_V    = 1.5;
     localparam real BBM_MIN_NS     = 1.0;
 
-    // Stimulus
+    // Stimulus, both tones far below compression
     localparam real A_TX           = 0.1;
     localparam real A_ANT          = 0.05;
     localparam int  SEED           = 5800;
