@@ -22,13 +22,13 @@ export HOLD_SLACK_MARGIN  = 0.1
 # ==============================================================================
 # Floorplan and placement
 # ==============================================================================
-# The platform's grid puts a TopMetal1 strap 13.6 um into the core and needs
-# about 40 um beyond it, so the core is far larger than the dozen cells.
+# The platform's power grid needs a core over 40 um wide for its TopMetal1
+# straps (PDN-0185), so the core is far larger than the dozen cells.
 export DIE_AREA           = 0 0 100 100
 export CORE_AREA          = 20 20 80 80
 export PLACE_DENSITY      = 0.60
 
-# The platform's tracks miss the cells' grid; these match it and route faster.
+# The platform's tracks miss the cells' grid, so these tracks match it.
 export MAKE_TRACKS        = $(LEOTA_ROOT)/flow/tracks.tcl
 export FASTROUTE_TCL      = $(LEOTA_ROOT)/flow/fastroute.tcl
 
@@ -38,4 +38,6 @@ export FASTROUTE_TCL      = $(LEOTA_ROOT)/flow/fastroute.tcl
 # Liberty's fanout limit of 8 binds the clock tree as well.
 export CTS_CLUSTER_SIZE   = 8
 export CTS_BUF_DISTANCE   = 100
+
+# Plain fill only, since decap cells can break M1.b on this kit.
 export FILL_CELLS         = sg13g2_fill_1 sg13g2_fill_2

@@ -134,6 +134,9 @@ module leota_seq_tb;
     int     since_drop = 0;
     int     sync_edges = 0;
     int     edges_checked = 0;
+    int     edges_since_request = 0;
+    state_t sampled = UNKNOWN;
+    bit     log_latency = 1'b0;
 
     always @(negedge rst_n) begin
         armed      = 1'b1;
@@ -165,6 +168,14 @@ module leota_seq_tb;
             if (state_of(en_tx, en_rx) != expected)
                 fail($sformatf("enables %b%b give %s, reference %s (MODE %b)",
                                en_tx, en_rx, name_of(state_of(en_tx, en_rx)), name_of(expected), mode));
+        end
+
+        // Latency log of the directed changes
+        edges_since_request++;
+        if (state_of(en_tx, en_rx) != sampled) begin
+            sampled = state_of(en_tx, en_rx);
+            if (log_latency)
+                $display("latency: MODE %b gives %s at edge %0d", mode, name_of(sampled), edges_since_request);
         end
     end
 
@@ -206,6 +217,7 @@ module leota_seq_tb;
     real ts_fell = -1.0e9;
     real rs_fell = -1.0e9;
     int  gate_rises = 0;
+    real shortest_bbm = 1.0e9;
 
     always @(gate_ts) begin
         if (ts_high && gate_ts < GATE_BIAS_V) begin
@@ -214,10 +226,15 @@ module leota_seq_tb;
         end else if (!ts_high && gate_ts >= GATE_BIAS_V) begin
             ts_high = 1'b1;
             gate_rises++;
-            if (rs_high)
+            if (rs_high) begin
                 fail("gate_ts rose above the bias with gate_rs still above it");
-            else if ($realtime - rs_fell < BBM_MIN_NS)
-                fail($sformatf("gate_ts rose %0.3f ns after gate_rs fell", $realtime - rs_fell));
+                shortest_bbm = 0.0;
+            end else begin
+                if ($realtime - rs_fell < BBM_MIN_NS)
+                    fail($sformatf("gate_ts rose %0.3f ns after gate_rs fell", $realtime - rs_fell));
+                if ($realtime - rs_fell < shortest_bbm)
+                    shortest_bbm = $realtime - rs_fell;
+            end
         end
     end
 
@@ -228,10 +245,15 @@ module leota_seq_tb;
         end else if (!rs_high && gate_rs >= GATE_BIAS_V) begin
             rs_high = 1'b1;
             gate_rises++;
-            if (ts_high)
+            if (ts_high) begin
                 fail("gate_rs rose above the bias with gate_ts still above it");
-            else if ($realtime - ts_fell < BBM_MIN_NS)
-                fail($sformatf("gate_rs rose %0.3f ns after gate_ts fell", $realtime - ts_fell));
+                shortest_bbm = 0.0;
+            end else begin
+                if ($realtime - ts_fell < BBM_MIN_NS)
+                    fail($sformatf("gate_rs rose %0.3f ns after gate_ts fell", $realtime - ts_fell));
+                if ($realtime - ts_fell < shortest_bbm)
+                    shortest_bbm = $realtime - ts_fell;
+            end
         end
     end
 
@@ -353,6 +375,7 @@ module leota_seq_tb;
         edges(after);
         #(LAUNCH);
         mode = value;
+        edges_since_request = 0;
     endtask
 
     // RST_N low for the given edges, released after an edge
@@ -413,6 +436,7 @@ module leota_seq_tb;
         edges(HOLD_CYCLES);
 
         // Every ordered pair of MODE values
+        log_latency = 1'b1;
         for (int from = 0; from < 4; from++)
             for (int to = 0; to < 4; to++)
                 if (from != to) begin
@@ -420,6 +444,8 @@ module leota_seq_tb;
                     request(to[1:0], HOLD_CYCLES);
                     edges(HOLD_CYCLES);
                 end
+
+        log_latency = 1'b0;
 
         // MODE changed again in the dead time
         request(2'b01, 0);
@@ -497,6 +523,7 @@ module leota_seq_tb;
 
         $display("checked %0d edges, %0d enable rises, %0d series gate rises, %0d settled states, %0d random resets",
                  edges_checked, rises, gate_rises, settled_checks, random_resets);
+        $display("shortest series-gate break-before-make %0.3f ns", shortest_bbm);
         $display("unknown output samples %0d, outputs %b", unknown_samples, unknown_seen);
         $display("failures = %0d", failures);
         $display("unknown_outputs = %0d", $countones(unknown_seen));
