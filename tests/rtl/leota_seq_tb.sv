@@ -28,8 +28,9 @@ module leota_seq_tb;
     localparam real GATE_OFF_V     = 0.3;
 
     // The model does not bring out the RF node bias, so series gates are
-    // compared with its typical value, 0.45 of VDDH at 3.3 V.
-    localparam real GATE_BIAS_V    = 1.5;
+    // compared with its lowest value, 0.42 of VDDH at 3.0 V. That places the
+    // outgoing fall late and the incoming rise early, so the interval is short.
+    localparam real GATE_BIAS_V    = 1.26;
     localparam real BBM_MIN_NS     = 1.0;
 
     // Stimulus, both tones far below compression
