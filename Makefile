@@ -13,8 +13,8 @@ MAGICRC      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 # puts the project's environment first.
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all rtl rtl-test venv tt test device model crossings layout png
-.PHONY: sweeps sweep-compression sweep-sparam sweep-spiral sweep-switching plots
+.PHONY: all rtl rtl-test venv tt test device model seq flow crossings layout png
+.PHONY: sweeps sweep-compression sweep-sparam sweep-spiral sweep-switching sweep-model-switching plots
 
 all: rtl
 
@@ -57,6 +57,18 @@ rtl-test: rtl/leota_seq.sv $(START_TB)
 	    echo "start test missed seq_registered_enables"; exit 1; \
 	fi
 	echo "start test caught seq_registered_enables"
+
+# ==============================================================================
+# Sequencer bench around the model, and the flow with its layout picture
+# ==============================================================================
+FLOW_GDS := $(BUILD)/flow/results/ihp-sg13g2/leota_seq/base/6_final.gds
+
+seq: venv
+	benches/seq.sh
+
+flow: venv
+	flow/run.sh
+	klayout -zz -rd cell=leota_seq -rd gds=$(FLOW_GDS) -rd png=doc/leota_seq_flow.png -rd width=800 -r layout/png.py
 
 # ==============================================================================
 # Main benches at the typical corner
@@ -112,6 +124,19 @@ $(BUILD)/gds/leota_rhigh.gds: layout/rhigh_core.py
 
 doc/%.png: $(BUILD)/gds/%.gds layout/png.py
 	klayout -zz -rd cell=$* -rd gds=$< -rd png=$@ -r layout/png.py
+
+# ==============================================================================
+# Long switching record of the model, outside CI
+# ==============================================================================
+SWITCHING_RECORD := doc/records/model_switching.csv
+
+sweep-model-switching:
+	mkdir -p $(BUILD)/record $(dir $(SWITCHING_RECORD))
+	iverilog -g2012 -I model -o $(BUILD)/record/switching.vvp \
+	    rtl/leota_seq.sv model/leota_model.sv tests/rtl/leota_model_switching_tb.sv
+	vvp -n $(BUILD)/record/switching.vvp +record=$(BUILD)/record/switching.csv
+	tail -n 1 $(BUILD)/record/switching.csv | grep -q ' rows, '
+	cp $(BUILD)/record/switching.csv $(SWITCHING_RECORD)
 
 # ==============================================================================
 # Range crossings, outside CI
