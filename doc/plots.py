@@ -19,6 +19,7 @@ SIZE = (6.4, 4.2)
 DPI = 90
 TONE_GHZ = 5.8
 BAND_GHZ = (5.0, 6.0)
+MODEL_WINDOW_NS = 2000.0
 
 
 class RecordError(Exception):
@@ -161,9 +162,40 @@ def spiral_plot():
     save(figure, "leota_spiral_q.png")
 
 
+def model_switching_plot():
+    """The first microseconds of the model's switching record, whose own last line counts its failures."""
+    path = RECORDS / "model_switching.csv"
+    if not path.is_file():
+        raise RecordError(f"{path}: no such record")
+    lines = path.read_text().splitlines()
+    summary = [line for line in lines if line.startswith("#") and "outside their limits" in line]
+    rows = list(csv.DictReader(io.StringIO("\n".join(line for line in lines if not line.startswith("#")))))
+    if len(summary) != 1 or not rows:
+        raise RecordError(f"{path}: no rows or no summary line")
+    rows = [row for row in rows if float(row["time_ns"]) <= MODEL_WINDOW_NS]
+    figure, (transmission, gates) = plt.subplots(2, 1, figsize=(SIZE[0], 5.6), sharex=True)
+    time = numbers(rows, "time_ns")
+    transmission.plot(time, [-value for value in numbers(rows, "loss_tx_ant_db")], label="TX to ANT", linewidth=1)
+    transmission.plot(time, [-value for value in numbers(rows, "loss_ant_rx_db")], label="ANT to RX", linewidth=1)
+    transmission.plot(time, [-value for value in numbers(rows, "iso_tx_rx_db")], label="TX to RX", linewidth=1)
+    gates.plot(time, numbers(rows, "gate_ts_v"), label="g_ts", linewidth=1)
+    gates.plot(time, numbers(rows, "gate_rs_v"), label="g_rs", linewidth=1)
+    for row in rows:
+        if row["verdict"] not in ("", "ok"):
+            transmission.axvline(float(row["time_ns"]), color="tab:red", linewidth=0.8)
+    transmission.set_title(summary[0].lstrip("# "), fontsize=8)
+    transmission.set_ylabel("Transmission (dB)")
+    gates.set_ylabel("Series gate (V)")
+    gates.set_xlabel("Time (ns)")
+    for axis in (transmission, gates):
+        axis.grid(True, linewidth=0.4)
+        axis.legend(fontsize=7, loc="lower right")
+    save(figure, "leota_model_switching.png")
+
+
 def main():
     failed = []
-    for plot in (sparam_plot, compression_plot, switching_plot, spiral_plot):
+    for plot in (sparam_plot, compression_plot, switching_plot, spiral_plot, model_switching_plot):
         try:
             plot()
         except RecordError as error:
