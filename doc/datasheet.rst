@@ -179,7 +179,7 @@ Input P1dB TX to ANT, settled bias       ≥ 14 dBm    16.05 dBm   ss_hot   2.05
 Isolation TX to RX, 2.4 GHz (stretch)    ≥ 30 dB     39.1 dB     ss_hot   9.1 dB      extracted  sparam
 P1dB over grounded copy (stretch)        ≥ 1.5 dB    -1.135 dB   tt       -2.635 dB   extracted  p1db_compare
 Static current, VDDH and VDDL            ≤ 20 uA     7.90 uA     tt       12.10 uA    extracted  idle
-Model loss against transistors           ≤ 0.3 dB    [model]     [model]  [model]     model      [model, see 5.4]
+Model loss against transistors           ≤ 0.3 dB    0.0011 dB   ss_hot   0.299 dB    model      model (5.4)
 =======================================  ==========  ==========  =======  ==========  =========  ====================
 
 5.1 Typical RF figures
@@ -274,15 +274,42 @@ Wake time, VDDH at 90% to vb within 1% (us)    none       20.9       ss_cold    
 ---------
 
 The timed real-number model (model/leota_model.sv) takes its element values
-from block runs at each corner, and its TX to ANT loss is compared with the
-sparam run at the same corner. Its figures are given in the next table.
+from block runs of the extracted core and level shifter at each corner: AC
+runs of the core in each state, a power ramp of the TX arm for its Rapp
+curve, and a transient of the level shifter driving the core for its gate
+delays and time constants. Its TX to ANT loss is composed from those
+elements and compared with an S-parameter run of the whole switch at the
+same corner. The figures of the model bench at each corner are given in
+the next table (``signoff sim signoff/leota.toml model --corner CORNER``,
+block runs and whole switch on the extracted cells).
 
-==========================================  =============  ======================  ========  =====
-Figure                                      Limit          Worst                   Corner    Run
-==========================================  =============  ======================  ========  =====
-Model loss error, TX to ANT, 5.8 GHz        within 0.3 dB  [model.il_error_db]     [corner]  model
-Model loss TX to ANT, 5.8 GHz               none           [model.il_tx_ant_db]    [corner]  model
-==========================================  =============  ======================  ========  =====
+=======  ========  ===========  =========  =========  ========  =========  ==========
+Corner   Model IL  Transistors  Error      Model iso  Model     Model      Rapp p
+         (dB)      IL (dB)      (dB)       (dB)       bbm (ns)  settle     (ramp)
+                                                                (ns)
+=======  ========  ===========  =========  =========  ========  =========  ==========
+tt       1.414     1.413        0.0010     33.64      7.30      32.70      2.61
+ss_cold  1.364     1.363        0.0006     33.35      5.90      34.35      1.85
+ss_hot   1.894     1.893        0.0011     31.36      6.60      35.45      2.05
+sf_cold  1.179     1.179        0.0001     35.45      5.85      33.60      2.37
+ff_cold  1.069     1.068        0.0005     35.62      8.25      30.75      3.08
+=======  ========  ===========  =========  =========  ========  =========  ==========
+
+The rows on the model are given in the next table.
+
+==========================================  =============  ==========  =======  ========
+Row                                         Limit          Worst       Corner   Margin
+==========================================  =============  ==========  =======  ========
+Model loss error, TX to ANT, 5.8 GHz        within 0.3 dB  0.0011 dB   ss_hot   0.299 dB
+Model loss TX to ANT, 5.8 GHz (own row)     ≤ 2.0 dB       1.894 dB    ss_hot   0.106 dB
+==========================================  =============  ==========  =======  ========
+
+The model's compression curve is fitted to a 40 ns ramp from the
+small-signal bias, because the bias divider needs microseconds to follow
+the power. It is therefore the curve at the start of a burst, and its 1 dB
+point (19.07 dBm at tt, 17.21 dBm at ss_hot) lies above the settled P1dB of
+Section 5.2. The model does not hold the gate edge's kick to the RF bias or
+compression on the RX path.
 
 6 Timing
 ========
@@ -337,20 +364,32 @@ doc/records/switching_tt.csv (``make sweep-switching``, extracted) settles
 within 34.44 ns and reads 1.459 dB from TX to ANT in its TX holds.
 
 The sequencer's self-checking bench, its reset test and its OpenROAD flow
-give the figures in the next table.
+give the figures in the next table (``signoff sim signoff/leota.toml seq``
+and ``signoff sim signoff/leota.toml flow``).
 
-=======================================  ==========  =====================  ===========
-Figure                                   Limit       Value                  Run
-=======================================  ==========  =====================  ===========
-Sequencer bench failures                 0           [seq.failures]         seq
-Unknown outputs after reset              0           [seq.unknown_outputs]  seq
-Routing violations                       0           [flow.violations]      flow
-Setup slack, slow and fast, 5% derate    ≥ 0 ns      [flow.setup_slack_ns]  flow
-Hold slack, slow and fast, 5% derate     ≥ 0 ns      [flow.hold_slack_ns]   flow
-=======================================  ==========  =====================  ===========
+=======================================  ==========  ========================  ===========
+Figure                                   Limit       Value                     Run
+=======================================  ==========  ========================  ===========
+Sequencer bench failures                 0           0                         seq
+Unknown outputs after reset              0           0                         seq
+Routing, DRC and antenna violations      0           0                         flow
+Setup slack, slow and fast, 5% derate    ≥ 0 ns      8.986 ns (slow)           flow
+Hold slack, slow and fast, 5% derate     ≥ 0 ns      0.196 ns (fast)           flow
+=======================================  ==========  ========================  ===========
 
-[The layout of the sequencer from the flow, doc/leota_seq_flow.png, is
-placed here.]
+The sequencer bench runs rtl/leota_seq.sv inside the timed model with its
+typical parameters. It compares both enables at every CLK edge with a cycle
+reference of the latencies above, over directed and seeded random MODE
+sequences, MODE 00 and 11, resets during a transition and during the dead
+time, and a start from each register state. Each state is judged 50 ns
+after its edge from the model's loss and isolation. The flow's KLayout deck
+also reports 15 markers of the kit's global density rules, which apply to
+the whole chip. The sequencer block carries no fill, so these are printed
+apart (flow.density_markers) and are not counted as violations.
+
+.. figure:: leota_seq_flow.png
+
+   leota_seq routed by OpenROAD-flow-scripts (flow/run.sh), 100 x 100 um.
 
 7 Plots
 =======
@@ -376,8 +415,14 @@ with the spirals, pads and top-level wiring as their models.
 
    Transmission of each path over the six mode edges at tt, from 5 ns
    windows of the switching bench (doc/records/switching_tt.csv,
-   ``make sweep-switching``). [The model's switching record is overlaid
-   here once it is in doc/records.]
+   ``make sweep-switching``).
+
+.. figure:: leota_model_switching.png
+
+   Transmission of each path and the two series gates over the first 2 us
+   of the model's switching record, 400 seeded MODE changes at typical
+   parameters (doc/records/model_switching.csv,
+   ``make sweep-model-switching``).
 
 .. figure:: leota_spiral_q.png
 

@@ -28,16 +28,16 @@ that form and not of the per-finger switch. Its on-resistance and
 capacitances do not depend on the form, and are given in the following
 table (command ``make device``).
 
-==========================================  ======  =======  ======  =======  =======
+===========================================  ======  =======  ======  =======  =======
 Figure, k = 0.42, per um of width            tt      ss_cold  ss_hot  sf_cold  ff_cold
-==========================================  ======  =======  ======  =======  =======
+===========================================  ======  =======  ======  =======  =======
 R_on·W, gate at VDDH (ohm·um)                2661    2589     4303    1883     1634
 C_off, gate floating (fF)                    0.119   0.122    0.124   0.116    0.114
 Off-device shunt per side, floating (fF)     0.138   0.140    0.140   0.139    0.135
 C_j drain side (fF)                          0.078   0.083    0.083   0.080    0.074
 C_j source side (fF)                         0.085   0.090    0.089   0.086    0.080
 Channel to body, on (fF)                     0.115   0.109    0.111   0.114    0.119
-==========================================  ======  =======  ======  =======  =======
+===========================================  ======  =======  ======  =======  =======
 
 The bias ratio moves the on-resistance far more than the capacitances, as
 the next table shows for ss_hot.
@@ -106,10 +106,10 @@ limit (``signoff run signoff/leota.toml``, row il_tx_ant).
 =============
 
 Reflections at ANT are added as amplitudes in the table below. The
-specification's limit is 10 dB (|Γ| ≤ 0.316) extracted.
+specification's limit is 10 dB (\|Γ\| ≤ 0.316) extracted.
 
 ==============================================  ======  =================================
-Contribution                                    |Γ|     Run
+Contribution                                    \|Γ\|   Run
 ==============================================  ======  =================================
 Design, worst over 5 to 6 GHz, TX and RX,       0.074   sparam, ss_hot (22.7 dB)
 worst corner
