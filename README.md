@@ -78,7 +78,12 @@ with wire loads.
 | State errors, six edges | 0 | 0 | all | extracted | yes | leota.toml, switching |
 | State errors, long sequence | 0 | 0 | tt | extracted | yes | leota.toml, function |
 | Static current, VDDH and VDDL | at most 20 uA | 7.90 uA | tt | extracted | yes | leota.toml, idle |
-| Model loss against transistors | within 0.3 dB | not built | | | no | |
+| Model loss against transistors, TX to ANT | within 0.3 dB | 0.0011 dB | ss_hot | model and extracted | yes | leota.toml, model |
+| Sequencer bench failures | 0 | 0 | | logic and model | yes | leota.toml, seq |
+| Unknown outputs after reset | 0 | 0 | | logic and model | yes | leota.toml, seq |
+| Sequencer flow violations (route, DRC, antenna) | 0 | 0 | | routed | yes | leota.toml, flow |
+| Sequencer setup slack, slow and fast, 5% derate | at least 0 | 8.986 ns | slow | routed | yes | leota.toml, flow |
+| Sequencer hold slack, slow and fast, 5% derate | at least 0 | 0.196 ns | fast | routed | yes | leota.toml, flow |
 | Isolation TX to RX, 2.4 GHz (stretch) | at least 30 dB | 39.1 dB | ss_hot | extracted | yes | leota.toml, sparam |
 | P1dB over grounded copy (stretch) | at least 1.5 dB | -1.14 dB | tt | extracted | no | leota.toml, p1db_compare |
 | Level-shifter overlap, 10 mismatch samples (own row) | at least 1 ns | 4.30 ns | tt | extracted | yes | leota_ls.toml, ls_overlap |
@@ -89,6 +94,7 @@ with wire loads.
 | Bias drift, six edges (own row) | at most 5 mV | 2.31 mV | ff_cold | extracted | yes | leota.toml, switching |
 | Bias drift, long sequence (own row) | at most 5 mV | 2.35 mV | tt | extracted | yes | leota.toml, function |
 | Bias drift, 14 dBm at TX (own row) | at most 5 mV | 3.37 mV | tt | extracted | yes | leota.toml, hot |
+| Model's own loss TX to ANT (own row) | at most 2.0 dB | 1.894 dB | ss_hot | model | yes | leota.toml, model |
 
 The switching bench reads TX to ANT loss of at most 1.974 dB in its TX holds
 at ss_hot, where the S-parameter run at the same corner gives 1.893 dB, so
@@ -112,15 +118,24 @@ compression figure rests on the kit model's body resistance. The statement
 that off devices keep their junctions reverse-biased therefore holds up to
 the junction onset power, not up to P1dB. The grounded copy reaches its 1 dB point
 later than the biased switch, whose vb rises by about 0.43 V near its own
-1 dB point. The cause was not separated. The sequencer's self-checking bench, its reset test,
-its OpenROAD flow and the timed model are not built yet. Every open item is
-listed in signoff/pending, which CI prints.
+1 dB point. The cause was not separated. Every open item is listed in signoff/pending,
+which CI prints.
+
+The timed model (model/leota_model.sv) composes each state's transmission
+from a lumped network whose elements the model bench fits, at each corner,
+to AC runs of the extracted core, a power ramp of the TX arm and a
+transient of the extracted level shifter driving the core. Its TX to ANT
+loss agrees with the S-parameter run of the whole switch within 0.0012 dB
+at every corner, and its break-before-make interval (5.85 to 8.25 ns) and
+settling (30.75 to 35.45 ns) come out of the fitted gate delays and time
+constants. The datasheet (doc/datasheet.rst) gives every figure with its
+corner, margin and run, and ends with what is not met.
 
 ## 3 Setting up and running
 
 The kit is found through $PDK_ROOT, and ngspice, Icarus Verilog, Magic,
 KLayout and signoff must be on PATH. The make targets create build/venv with
-the Python packages of requirements.txt (numpy, scikit-rf and pytest) and put
+the Python packages of requirements.txt (numpy, scikit-rf, matplotlib and pytest) and put
 it first on PATH, so the two commands below need nothing else on a fresh
 clone.
 
@@ -134,6 +149,27 @@ crossings of doc/crossings.rst. `make rtl-test` starts the sequencer from
 each of its four register states with the clock stopped and fails if both
 enables are ever high, and checks that the test fails on a planted copy.
 
+`make model` runs the model bench at tt, `make seq` the sequencer's
+testbench and reset test around the model, and `make flow` the kit's stock
+OpenROAD flow on the sequencer (flow/run.sh), which also redraws
+doc/leota_seq_flow.png. The model's defaults are the tt fit. A testbench
+takes the fit of another corner with
+`-DLEOTA_MODEL_PARAMS='"leota_model_params.svh"'`, the file that the model
+bench writes in its run folder.
+
+The sweeps run outside CI through sweeps/leota_sweeps.toml, which
+`make test` never reads, and each keeps its record in doc/records, failures
+included. They are shown in the next table, and `make plots` redraws the
+datasheet's plots from the records.
+
+| Target | Record | CPU time |
+|---|---|---|
+| make sweep-compression | compression curve with settled bias, tt and ss_hot | 29 min |
+| make sweep-sparam | S-parameters from 1 to 12 GHz in every state, tt and ss_hot | 0.3 min |
+| make sweep-spiral | loss against spiral Q at tt | 0.8 min |
+| make sweep-switching | envelope of the switching bench at tt | 3 min |
+| make sweep-model-switching | 400 seeded MODE changes through the model | 2.6 min |
+
 ## 4 Sign-off
 
 The project needs the `signoff` command, which judges every row of the
@@ -143,13 +179,24 @@ extraction and one row each). Only a run whose last line is SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is listed in
 signoff/pending, the single list of what is not yet met or not yet built.
 
-Three planted faults are caught. fault_swapped_gate_wires exchanges the TX
+Five planted faults are caught. fault_swapped_gate_wires exchanges the TX
 arm's series and shunt gate wires in the core's layout script and fails LVS.
 ls_min_pulldown puts the latch pull-downs of the level shifter at 0.15 um in
 its schematic and layout alike, so LVS still matches, and fails the bbm_edges
 row because the latch no longer flips. A copy of the sequencer with its
 enables taken straight from the registers fails the start test of
-`make rtl-test`.
+`make rtl-test`. fault_halved_series_width halves M_TS and M_RS in the
+schematic and in the core's layout script, so LVS still matches, and the
+model's own loss fails its row at ss_hot (2.108 dB against 2.0 dB).
+fault_zero_dead_time sets DEAD_CYCLES to 0 and fails the sequencer bench
+(115 failures).
+
+The sequencer's flow counts routing DRC, antenna and design-rule
+violations, and the markers of the flow's KLayout DRC. That deck also
+reports 15 markers of the kit's global density rules (Activ, GatPoly and
+the metals), which are judged over the whole chip. The sequencer block
+carries no fill, so the flow prints these apart as flow.density_markers
+and leaves them out of flow.violations. They are not checked on this block.
 
 The specification asks for a script of the project's own that measures the
 latch-up rule LU.b (every part of an N+ area outside a well within 20 um of a
