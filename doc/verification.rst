@@ -324,3 +324,87 @@ switching and function now run trapezoidal integration at 12.5 ps, and
 every bench runs KLU (Section 4). hot, p1db and p1db_compare keep gear at
 6 ps and gained from KLU. They also ran beside shorter switching runs, so
 part of their drop may be the machine's load, which was not separated.
+
+8 Model, sequencer and flow
+===========================
+
+The model bench fits the timed model at each corner from block runs of the
+extracted core and level shifter, runs the model in Icarus and compares its
+TX to ANT loss with an S-parameter run of the whole switch at the same
+corner. Its figures are given in the next table, from
+``signoff sim signoff/leota.toml model --corner CORNER``, one corner at a
+time. The CPU time is the bench's own count of its ngspice and Icarus
+children, 43 s at tt and at ss_hot.
+
+=======  ========  ===========  =========  ========  ===========  ============
+Corner   Model IL  Transistors  Error      Model     Model        Fit residual
+         (dB)      IL (dB)      (dB)       bbm (ns)  settle (ns)
+=======  ========  ===========  =========  ========  ===========  ============
+tt       1.414     1.413        0.00097    7.30      32.70        8.2e-6
+ss_cold  1.364     1.363        0.00063    5.90      34.35
+ss_hot   1.894     1.893        0.00114    6.60      35.45
+sf_cold  1.179     1.179        0.00007    5.85      33.60
+ff_cold  1.069     1.068        0.00045    8.25      30.75
+=======  ========  ===========  =========  ========  ===========  ============
+
+The elements come from a least-squares fit of Kirchhoff's current law at
+every node of the core over three port drives, which fails the run if more
+than 1e-3 of the currents is left unexplained. The agreement therefore
+tests the model's composition of those elements with the spirals, pads and
+wiring, and not a fit to the whole switch. The model's break-before-make
+lies inside the bbm bench's range of 6.2 to 11 ns.
+
+The sequencer bench (``signoff sim signoff/leota.toml seq``) runs
+rtl/leota_seq.sv inside the model at its typical parameters. A cycle
+reference predicts both enables at every CLK edge, and each state is judged
+50 ns after its edge from the model's loss, isolation and tone amplitudes,
+with the two series gates required to cross 1.26 V (0.42 of the lowest
+VDDH) at least 1 ns apart. The reset test asserts RST_N with every register
+unknown and the clock stopped, then checks every output of the sequencer
+and of the model for X, Z or a value that is not finite at each clock edge.
+The results are given in the next table.
+
+=======================================  ==============  ========
+Figure                                   Value           CPU time
+=======================================  ==============  ========
+seq.failures                             0               105 s
+seq.unknown_outputs                      0               same run
+CLK edges compared with the reference    769
+Enable rises, series-gate rises          109, 108
+States judged, random resets             114, 7
+Shortest series-gate gap                 6.95 ns
+flow.violations                          0               78 s
+flow.setup_slack_ns (slow, fast)         8.986, 9.518    same run
+flow.hold_slack_ns (slow, fast)          0.6005, 0.1962  same run
+flow.density_markers                     15              same run
+=======================================  ==============  ========
+
+Two planted faults guard these parts. fault_halved_series_width raised the
+model's own loss to 2.108 dB at ss_hot, against the 2.0 dB of its row, and
+to between 1.149 and 1.541 dB at the other corners, so it is caught at
+ss_hot alone. Halving the width also cuts the capacitance that the spirals
+tune out, which offsets part of the doubled on-resistance. The locked
+il_tx_ant row would also fail on it (2.107 dB on the transistors at ss_hot).
+fault_zero_dead_time gave 115 failures in the sequencer bench.
+
+9 Sweeps
+========
+
+The sweeps of the datasheet run outside CI through sweeps/leota_sweeps.toml.
+Their CPU time is given in the next table, from the header of each record
+in doc/records.
+
+==========================  ===============================  ========
+Target                      Run                              CPU min
+==========================  ===============================  ========
+make sweep-compression      compression, tt                  14.0
+make sweep-compression      compression, ss_hot              14.8
+make sweep-sparam           sparam_wide, tt and ss_hot       0.3
+make sweep-spiral           sparam_wide, six tm2_rsh, tt     0.8
+make sweep-switching        switching, tt                    3.0
+make sweep-model-switching  model, 400 MODE changes          2.6
+==========================  ===============================  ========
+
+The p1db bench at tt was run again after the compression curve's option was
+added to its script, and gave 17.64 dBm, 14.64 dBm onset and 1.487 dB of
+small-signal loss, the figures of the CI run of Section 7.
