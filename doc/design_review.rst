@@ -86,7 +86,8 @@ The findings of the first review are listed in the following table.
      - A register stage and a slow gate pushed settling past 50 ns.
      - moderate
      - MODE is decoded straight into the enable registers.
-     - switching row settle
+     - switching row settle; the sequencer bench (row seq_bench) checks
+       the latency of every edge in CLK cycles against its reference
    * - R11
      - Compression onset was taken at the wrong node.
      - moderate
@@ -97,8 +98,9 @@ The findings of the first review are listed in the following table.
      - VDDH of 3.6 V exceeds the gate rating of the HV devices.
      - moderate
      - Every level-shifter device on VDDH is at L of 0.6 um (NMOS) or
-       0.5 um (PMOS), and the README states the excursion.
-     - leota_ls.spice, README
+       0.5 um (PMOS), and the README and the datasheet (Section 4) state
+       the excursion, 3.69 V at ff_cold with 14 dBm at TX.
+     - leota_ls.spice, hot bench figure oxide_v, datasheet
 
 3 Second review
 ===============
@@ -123,7 +125,9 @@ The cases of the second reading are listed in the following table.
        arm's other gate has passed V_B first. In the hot bench at ss_cold,
        txi now stays above 0.03 V through the RX to TX edge. With 14 dBm
        the TX state itself still takes txi to -0.41 V at ss_hot, and the
-       edges out of TX reach -0.68 V, so the own row hot_junction is open.
+       edges out of TX reach -0.68 V, so the own row hot_junction was
+       open. With the holds of 62.5 ns and both cells extracted it is met,
+       at -0.4035 V at ss_cold.
      - ls bench overlap; hot bench rows hot_junction and hot_stress, and
        its printed settle_ns
    * - S2
@@ -133,7 +137,8 @@ The cases of the second reading are listed in the following table.
      - The budget is taken from an ngspice network of the real devices.
        Series R_on is 10.8 ohm at ss_hot and the fingers are 2.5 um, which
        gives 1.74 dB on the schematic core at ss_hot.
-     - sparam row il_tx_ant; the extracted figure waits for the layout
+     - sparam row il_tx_ant, 1.893 dB at ss_hot with the core and level
+       shifters extracted
    * - S3
      - The P1dB ramp is faster than the bias node settles, so it can report
        more than a long packet gets.
@@ -178,14 +183,16 @@ given.
      - serious
      - Each enable is driven only while the other register is low.
      - ``make rtl-test``: the start test from each of the four register
-       states, and its planted copy, which must fail
+       states, and its planted copy, which must fail; the sequencer bench
+       starts the model from each register state; the datasheet asks for
+       RST_N low until VDDL and CLK are stable (Section 6)
    * - R15
      - V_B needs about 20 us after VDDH rises, so a burst soon after
        power-up meets a low bias.
      - moderate
      - The powerup bench prints the wake time (VDDH at 90% to V_B within
        1%) at every corner, at most 20.9 us (ss_cold and sf_cold).
-     - powerup bench, figure wake_us
+     - powerup bench, figure wake_us; datasheet, Section 4
    * - R16
      - Mode benches at reltol 1e-3 carried a false bias drift of about
        -67 mV/us.
