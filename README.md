@@ -51,7 +51,12 @@ The blocks and their files are listed below.
 | Level shifter layout and its rhigh cell | layout/leota_ls.tcl, layout/rhigh_ls.py |
 | Layout pictures | layout/png.py |
 | Sequencer | rtl/leota_seq.sv |
+| Sequencer testbench and reset test | tests/rtl/leota_seq_tb.sv, benches/seq.sh |
+| Sequencer flow (OpenROAD-flow-scripts) | flow/ |
+| Timed real-number model | model/leota_model.sv |
 | Benches and measurement | benches/, measure/ |
+| Sweeps outside CI and their records | sweeps/, doc/records/ |
+| Datasheet | doc/datasheet.rst |
 
 ## 2 Results
 
