@@ -34,7 +34,7 @@ The main features are listed below.
 * Static current 7.9 uA from both supplies at tt.
 * No negative supply and no external DC blocking.
 
-Unless a figure names another run, it comes from the CI run at f804ea0,
+Unless a figure names another run, it comes from the CI run at 645494e,
 extracted core and level shifters. That run is ``signoff run`` on every
 configuration of signoff/ at the five corners of Section 4, with leota_core
 and both leota_ls simulated as Magic extracts them (capacitance only) and
@@ -165,7 +165,7 @@ stable (Section 6).
 
 The figures of the specification's rows are given in the next table. Each
 is the worst of the five corners, and the margin is the distance to the
-limit. Every figure is from the CI run at f804ea0, extracted core and level
+limit. Every figure is from the CI run at 645494e, extracted core and level
 shifters, except where the run column names another.
 
 =======================================  ==========  ==========  =======  ==========  =========  ====================
@@ -225,7 +225,7 @@ typical Q of 20.3 adds 0.42 dB (doc/records/spiral_q.csv,
 ----------------------------------
 
 The settled P1dB and the junction onset at every corner are given in the
-next table, from the CI run at f804ea0, extracted core and level shifters.
+next table, from the CI run at 645494e, extracted core and level shifters.
 The junction onset is the available power at which txi or anti first
 falls below -0.45 V with the bias settled. Above it the drain junctions of
 M_TS and M_TSH conduct on each negative peak, so off devices keep their
@@ -280,8 +280,10 @@ curve, and a transient of the level shifter driving the core for its gate
 delays and time constants. Its TX to ANT loss is composed from those
 elements and compared with an S-parameter run of the whole switch at the
 same corner. The figures of the model bench at each corner are given in
-the next table (``signoff sim signoff/leota.toml model --corner CORNER``,
-block runs and whole switch on the extracted cells).
+the next table, from the CI run at 645494e and, for the bbm, settling and
+Rapp columns that the run prints without a row, from
+``signoff sim signoff/leota.toml model --corner CORNER`` on the same
+netlists. The block runs and the whole switch use the extracted cells.
 
 =======  ========  ===========  =========  =========  ========  =========  ==========
 Corner   Model IL  Transistors  Error      Model iso  Model     Model      Rapp p
@@ -364,8 +366,7 @@ doc/records/switching_tt.csv (``make sweep-switching``, extracted) settles
 within 34.44 ns and reads 1.459 dB from TX to ANT in its TX holds.
 
 The sequencer's self-checking bench, its reset test and its OpenROAD flow
-give the figures in the next table (``signoff sim signoff/leota.toml seq``
-and ``signoff sim signoff/leota.toml flow``).
+give the figures in the next table, from the CI run at 645494e.
 
 =======================================  ==========  ========================  ===========
 Figure                                   Limit       Value                     Run

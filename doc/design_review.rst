@@ -210,7 +210,10 @@ given.
        both cells extracted CI took 154.5 CPU-minutes. Trapezoidal
        integration at 12.5 ps in switching and function and KLU in every
        bench brought the clean-clone CI to 89.0 CPU-minutes and 14.2
-       minutes of wall time, within 95. The drawn core is 36,800 um² and
+       minutes of wall time, within 95. With the model, the sequencer
+       bench, the flow and all planted faults, the clean-clone CI at
+       645494e took 104.6 CPU-minutes and 17.1 minutes of wall time,
+       within 120. The drawn core is 36,800 um² and
        each level shifter 5,942 um², 0.0487 mm² in all against 0.05 mm².
        The spirals stay outside that figure.
      - .ci/run, doc/verification.rst

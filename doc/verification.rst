@@ -287,43 +287,47 @@ holds and both cells extracted, hot took 4.4 CPU-minutes and p1db
 7 CI run
 ========
 
-``bash .ci/run`` on a clean clone, with an empty HOME and CI=true on the
-eight-core machine, ended green with SIGNOFF OPEN on signoff/leota.toml and
-SIGNOFF PASS on signoff/leota_core.toml and signoff/leota_ls.toml. It printed
-a wall time of 14.2 minutes and a CPU time of 89.0 minutes (user and system
-of all children), within the 95 CPU-minutes set for this stage. The run
-before the change of Section 4 took 26.0 minutes and 154.5 CPU-minutes.
+``bash .ci/run`` on a clean clone of 645494e, with an empty HOME and CI=true
+on the eight-core machine, ended green with SIGNOFF PASS on every
+configuration (signoff/leota.toml, signoff/leota_core.toml and
+signoff/leota_ls.toml). It printed a wall time of 17.1 minutes and a CPU
+time of 104.6 minutes (user and system of all children), within the 120
+CPU-minutes of the budget. Its figures are those of every row in the
+README and the datasheet, and they equal those of the earlier run at
+f804ea0 (14.2 minutes and 89.0 CPU-minutes) on every row that both runs
+hold. The new runs are the model at five corners, the sequencer bench, the
+flow and two planted faults.
 
 sign-off reports no CPU time per run, so the next table gives the wall time
 of each run from the times of the files in its run folder (from the first
-command file to the last file written). Each run is one ngspice process on
-one thread, except p1db and p1db_compare, which run two at a time, so the
-wall time of a run is close to its CPU time while the machine has a free
-core. bbm at tt holds the nominal run and its ten mismatch samples. The
-earlier column is the total of the CI run before the change, measured the
-same way. The runs add up to 85.5 minutes; the rest of the 89.0 CPU-minutes
-is the layout, the extraction, LVS, DRC, the planted fault and the tests.
+file written to the last, links left out). Each run is one ngspice process
+on one thread, except p1db and p1db_compare, which run two at a time, so
+the wall time of a run is close to its CPU time while the machine has a
+free core. bbm at tt holds the nominal run and its ten mismatch samples. The
+earlier column is the total of the run at f804ea0, measured the same way.
+The runs add up to 95.3 minutes. The rest of the 104.6 CPU-minutes is the
+layout, the extraction, LVS, DRC, the three planted faults of
+signoff/leota.toml (84 s of wall time together) and the tests.
 
 =============  =====  =======  ======  =======  =======  =====  =======
 Run (min)      tt     ss_cold  ss_hot  sf_cold  ff_cold  Total  Earlier
 =============  =====  =======  ======  =======  =======  =====  =======
-sparam         0.07   0.06     0.05    0.05     0.05     0.28   0.85
-p1db           3.64   6.05     4.14    3.59     4.13     21.55  30.03
-switching      2.55   2.68     2.60    2.48     2.53     12.84  43.20
-hot            4.25   4.54     4.42    4.32     4.26     21.79  34.91
-function       4.49                                      4.49   10.79
-bbm            6.74   0.79     1.07    1.10     1.21     10.91  13.45
-powerup        1.08   1.13     1.08    1.21     1.19     5.69   7.87
-idle           0.33                                      0.33   0.44
-p1db_compare   5.99                                      5.99   6.83
-core_il        0.01   0.01     0.01    0.01     0.01     0.06   0.06
-ls_overlap     1.53                                      1.53   1.49
+sparam         0.07   0.06     0.07    0.08     0.06     0.34   0.28
+p1db           4.08   6.99     4.50    3.67     4.21     23.45  21.55
+switching      2.70   2.73     2.65    2.71     2.76     13.55  12.84
+hot            4.88   5.06     4.91    5.01     4.78     24.63  21.79
+function       5.02                                      5.02   4.49
+bbm            7.28   0.86     0.93    1.30     1.14     11.51  10.91
+powerup        1.21   1.17     1.02    1.23     1.00     5.63   5.69
+idle           0.41                                      0.41   0.33
+p1db_compare   5.91                                      5.91   5.99
+model          0.45   0.40     0.43    0.35     0.37     2.00
+seq            1.61                                      1.61
+flow           1.21                                      1.21
 =============  =====  =======  ======  =======  =======  =====  =======
 
-switching and function now run trapezoidal integration at 12.5 ps, and
-every bench runs KLU (Section 4). hot, p1db and p1db_compare keep gear at
-6 ps and gained from KLU. They also ran beside shorter switching runs, so
-part of their drop may be the machine's load, which was not separated.
+The runs common to both took 8% more wall time than before. More runs
+shared the machine at once, and the cause was not separated further.
 
 8 Model, sequencer and flow
 ===========================
