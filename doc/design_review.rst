@@ -79,9 +79,9 @@ The findings of the first review are listed in the following table.
    * - R9
      - Gate nets vanish after extraction.
      - moderate
-     - Benches probe g_ts, g_rs, txi, anti and rxi by name inside the core.
-       Labelling them on metal waits for the layout.
-     - bbm and hot benches; layout is listed in signoff/pending
+     - Benches probe g_ts, g_rs, txi, anti and rxi by name inside the core,
+       and the core's layout script labels them on metal in its top cell.
+     - bbm and hot benches on the extracted core
    * - R10
      - A register stage and a slow gate pushed settling past 50 ns.
      - moderate

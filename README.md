@@ -183,6 +183,9 @@ drawn cells in signoff/leota_core.toml and signoff/leota_ls.toml (DRC, LVS,
 extraction and one row each). Only a run whose last line is SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is listed in
 signoff/pending, the single list of what is not yet met or not yet built.
+In the CI run of the verification record (Section 7) every configuration
+ended SIGNOFF PASS. signoff/pending then held only the stretch row
+p1db_over_grounded, which is printed and gates nothing.
 
 Five planted faults are caught. fault_swapped_gate_wires exchanges the TX
 arm's series and shunt gate wires in the core's layout script and fails LVS.
