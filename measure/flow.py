@@ -21,9 +21,8 @@ FINISH_METRICS = (
     "finish__timing__drv__max_fanout",
 )
 
-# Chip-level fill rules (global density, 800 um windows) that a block of
-# 100 um can't meet alone; they are counted apart, as sign-off's block DRC
-# leaves them to the chip unless asked.
+# The kit's global density rules hold over the whole chip, and a 100 um block
+# without fill can't meet them alone, so their markers are counted apart.
 DENSITY = re.compile(r"density|coverage ratio", re.IGNORECASE)
 
 
