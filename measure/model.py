@@ -15,6 +15,7 @@ from pathlib import Path
 import numpy as np
 
 from . import tones, wrdata
+from .bbm import crossing
 from .p1db_steady import compose, simulate, stop_running
 from .wrdata import MeasureError
 
@@ -253,23 +254,10 @@ def rapp_p1db(gain, saturation, smoothness):
 # ==============================================================================
 # Gate edges
 # ==============================================================================
-def crossing(time, wave, level, rising, after=0.0):
-    """First time after a given one at which a wave crosses a level in the given direction, interpolated."""
-    above = wave >= level
-    moves = np.flatnonzero((above[1:] & ~above[:-1]) if rising else (~above[1:] & above[:-1]))
-    moves = moves[time[moves + 1] > after]
-    if not len(moves):
-        raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {level:.3f} V after "
-                           f"{after * 1e9:.1f} ns")
-    index = moves[0]
-    share = (level - wave[index]) / (wave[index + 1] - wave[index])
-    return float(time[index] + share * (time[index + 1] - time[index]))
-
-
 def exponential(time, wave, high, rising, after, low_share=EDGE_LOW, high_share=EDGE_HIGH):
     """Start and time constant of an exponential toward high or 0, fitted between two shares of the swing."""
-    start = crossing(time, wave, (low_share if rising else high_share) * high, rising, after)
-    stop = crossing(time, wave, (high_share if rising else low_share) * high, rising, start)
+    start = crossing(time, wave, (low_share if rising else high_share) * high, after, rising)
+    stop = crossing(time, wave, (high_share if rising else low_share) * high, start, rising)
     inside = (time >= start) & (time <= stop)
     if inside.sum() < 4:
         raise MeasureError(f"the edge after {after * 1e9:.1f} ns holds too few points")
@@ -284,13 +272,13 @@ def gate_timing(table, vdd, vddl):
     """Driver delays, and the model's delay and time constant for each gate edge, from the gate run."""
     time = wrdata.column(table, "time")
     enable = wrdata.column(table, "en_tx")
-    rise = crossing(time, enable, vddl / 2, True)
-    fall = crossing(time, enable, vddl / 2, False, rise)
+    rise = crossing(time, enable, vddl / 2, time[0], rising=True)
+    fall = crossing(time, enable, vddl / 2, rise, rising=False)
     values, extras = {}, {}
     for name, driver, gate, on_edge_rising in (("SERIES", "dts", "g_ts", True), ("SHUNT", "dtsh", "g_tsh", False)):
         for edge, start in (("RISE", rise if on_edge_rising else fall), ("FALL", fall if on_edge_rising else rise)):
             rising = edge == "RISE"
-            driven = crossing(time, wrdata.column(table, driver), vdd / 2, rising, start)
+            driven = crossing(time, wrdata.column(table, driver), vdd / 2, start, rising)
             origin, tau = exponential(time, wrdata.column(table, gate), vdd, rising, start)
             extras[f"ls_{name.lower()}_{edge.lower()}_ns"] = (driven - start) * 1e9
             values[f"DELAY_{name}_{edge}"] = max(origin - start, 0.0) * 1e9
