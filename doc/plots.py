@@ -29,17 +29,23 @@ class RecordError(Exception):
 # ==============================================================================
 # Records
 # ==============================================================================
-def read_record(path):
-    """The rows of a record as dicts; a record of a failed sweep is refused."""
+def record_parts(path):
+    """The comment lines and the rows, as dicts, of one record."""
     if not path.is_file():
         raise RecordError(f"{path}: no such record")
     lines = path.read_text().splitlines()
     comments = [line for line in lines if line.startswith("#")]
-    if not any(line.startswith("# status: every run passed") for line in comments):
-        raise RecordError(f"{path}: the sweep did not pass ({next((line for line in comments if 'status' in line), 'no status line')})")
     rows = list(csv.DictReader(io.StringIO("\n".join(line for line in lines if not line.startswith("#")))))
     if not rows:
         raise RecordError(f"{path}: no rows")
+    return comments, rows
+
+
+def read_record(path):
+    """The rows of a sweep record; a record of a failed sweep is refused."""
+    comments, rows = record_parts(path)
+    if not any(line.startswith("# status: every run passed") for line in comments):
+        raise RecordError(f"{path}: the sweep did not pass ({next((line for line in comments if 'status' in line), 'no status line')})")
     return rows
 
 
@@ -165,13 +171,10 @@ def spiral_plot():
 def model_switching_plot():
     """The first microseconds of the model's switching record, whose own last line counts its failures."""
     path = RECORDS / "model_switching.csv"
-    if not path.is_file():
-        raise RecordError(f"{path}: no such record")
-    lines = path.read_text().splitlines()
-    summary = [line for line in lines if line.startswith("#") and "outside their limits" in line]
-    rows = list(csv.DictReader(io.StringIO("\n".join(line for line in lines if not line.startswith("#")))))
-    if len(summary) != 1 or not rows:
-        raise RecordError(f"{path}: no rows or no summary line")
+    comments, rows = record_parts(path)
+    summary = [line for line in comments if "outside their limits" in line]
+    if len(summary) != 1:
+        raise RecordError(f"{path}: no summary line")
     rows = [row for row in rows if float(row["time_ns"]) <= MODEL_WINDOW_NS]
     figure, (transmission, gates) = plt.subplots(2, 1, figsize=(SIZE[0], 5.6), sharex=True)
     time = numbers(rows, "time_ns")
