@@ -297,6 +297,10 @@ README and the datasheet, and they equal those of the earlier run at
 f804ea0 (14.2 minutes and 89.0 CPU-minutes) on every row that both runs
 hold. The new runs are the model at five corners, the sequencer bench, the
 flow and two planted faults.
+A second clean-clone run at 6294095, after the model bench took its edge
+crossings from the bbm measurement, gave the same figure on every row, with
+SIGNOFF PASS on every configuration, in 17.9 minutes of wall time and 108.1
+CPU-minutes.
 
 sign-off reports no CPU time per run, so the next table gives the wall time
 of each run from the times of the files in its run folder (from the first
