@@ -1,93 +1,212 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# arms.py   Types out the per-finger switch arm netlists
+# arms.py   Types out the switch arm netlists from the instance table
 # ------------------------------------------------------------------------------
-"""Writes spice/leota_arm_tx.spice and spice/leota_arm_rx.spice.
+"""Writes spice/leota_arm_tx.spice and spice/leota_arm_rx.spice, one
+sg13_hv_nmos instance per guard ring of spice/leota_devices.tab, and the
+body-margin variant spice/leota_core_margin.spice.
 
-Every finger is its own sg13_hv_nmos instance, as Magic extracts the drawn
-devices, because the kit's card scales body resistance per instance."""
+    python3 spice/arms.py                 the netlists of the project
+    python3 spice/arms.py --check         fails if a written netlist is stale
+"""
 
+import argparse
+import sys
 from pathlib import Path
 
-FINGER_W = 20.0     # um
-LENGTH = 0.45       # um
-END_DIFF = 0.34     # um, outer diffusion of the end fingers
-SHARED_DIFF = 0.19  # um, half of a 0.38 um shared diffusion
+FOLDER = Path(__file__).resolve().parent
+TABLE = FOLDER / "leota_devices.tab"
+
+END_DIFF = 0.34     # um, outer diffusion of a row's end fingers
+SHARED_DIFF = 0.38  # um, diffusion shared by two fingers
+CARD_BODY = 0.002   # ohm*m, rbulko = rwello = 0.002*ng/w of the HV NMOS card
+MARGIN_SPLIT = 3    # body resistance taken three times nearer the loss peak
 
 ARMS = {
-    "tx": {"title": "Transmit", "rf": "TXI", "series": ("M_TS", 20), "shunt": ("M_TSH", 10),
-           "gates": ("GS", "GSH")},
-    "rx": {"title": "Receive", "rf": "RXI", "series": ("M_RS", 20), "shunt": ("M_RSH", 10),
-           "gates": ("GS", "GSH")},
+    "tx": {"title": "Transmit", "rf": "TXI"},
+    "rx": {"title": "Receive", "rf": "RXI"},
 }
 
-SERIES_NOTE = """\
-* 400 um in 20 fingers of 20 um gives R_on 10.8 ohm at ss_hot.  With one
-* instance per finger the body network no longer favours narrow fingers, and
-* 20 um keeps the finger count, and so the CPU time, low."""
+NOTES = {
+    "series": """\
+* Fingers of 0.6 um in one ring give a body resistance of 3.3 kohm, far
+* above the junctions' reactance, so the junctions follow the signal and
+* load the RF nodes little.  504 um sets R_on near 9 ohm at ss_hot.""",
+    "shunt": """\
+* Half the series width sets TX to RX isolation and holds txi below
+* V_B + V_F when a 14 dBm PA drives an isolated or receiving switch.""",
+}
 
-SHUNT_NOTE = """\
-* 200 um in 10 fingers sets TX to RX isolation and keeps a 14 dBm PA into an
-* isolated or receiving switch short of V_B + V_F at txi."""
+
+# ==============================================================================
+# Instance table
+# ==============================================================================
+COLUMNS = ("device", "arm", "role", "finger_w", "length", "fingers", "rows", "rings")
 
 
-def finger_lines(name, fingers, drain, gate, source):
-    """One instance per finger, drain and source alternating as drawn.
+def read_table(path=TABLE):
+    """Rows of the instance table as dicts; a malformed row raises."""
+    devices = []
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        text = line.split("#", 1)[0].split()
+        if not text:
+            continue
+        if len(text) != len(COLUMNS):
+            raise ValueError(f"{path}:{number}: {len(text)} columns, expected {len(COLUMNS)}")
+        row = dict(zip(COLUMNS, text))
+        for key in ("finger_w", "length"):
+            row[key] = float(row[key])
+        for key in ("fingers", "rows", "rings"):
+            row[key] = int(row[key])
+            if row[key] < 1:
+                raise ValueError(f"{path}:{number}: {key} must be at least 1")
+        if row["fingers"] % 2:
+            raise ValueError(f"{path}:{number}: fingers per row must be even")
+        if row["role"] not in NOTES or row["arm"] not in ARMS:
+            raise ValueError(f"{path}:{number}: unknown arm or role")
+        devices.append(row)
+    if not devices:
+        raise ValueError(f"{path}: no devices")
+    return devices
 
-    Finger i lies between diffusions i and i + 1, with its first terminal on
-    diffusion i, so only the outer ends of fingers 0 and n - 1 are unshared."""
+
+# ==============================================================================
+# Junctions of one ring
+# ==============================================================================
+def junctions(finger_w, fingers, rows):
+    """Drain and source area (um2) and perimeter (um) of one ring.
+
+    Each row has fingers + 1 diffusions.  The even ones, both row ends among
+    them, go to the first net and the odd ones to the second.  Perimeters
+    leave out the gate edges, as Magic's extraction does."""
+    half = fingers // 2
+    even_area = finger_w * (2 * END_DIFF + (half - 1) * SHARED_DIFF) * rows
+    even_perim = (2 * (2 * END_DIFF + finger_w) + (half - 1) * 2 * SHARED_DIFF) * rows
+    odd_area = finger_w * half * SHARED_DIFF * rows
+    odd_perim = half * 2 * SHARED_DIFF * rows
+    return (even_area, even_perim), (odd_area, odd_perim)
+
+
+def ring_lines(device, even, gate, odd, margin):
+    """Instances of one device: one per ring, or in the margin variant each
+    ring split into MARGIN_SPLIT parallel instances of the same fingers."""
+    w = device["finger_w"]
+    per_ring = device["fingers"] * device["rows"]
+    (area_e, perim_e), (area_o, perim_o) = junctions(w, device["fingers"], device["rows"])
     lines = []
-    for index in range(fingers):
-        d, s = (drain, source) if index % 2 == 0 else (source, drain)
-        d_side = END_DIFF if index == 0 else SHARED_DIFF
-        s_side = END_DIFF if index == fingers - 1 else SHARED_DIFF
-        area_d = FINGER_W * d_side
-        area_s = FINGER_W * s_side
-        per_d = 2 * d_side + (FINGER_W if d_side == END_DIFF else 0)
-        per_s = 2 * s_side + (FINGER_W if s_side == END_DIFF else 0)
-        lines.append(
-            f"X{name}_{index:<2d} {d:<5s} {gate:<4s} {s:<5s} VSS  sg13_hv_nmos  "
-            f"w={FINGER_W:g}u l={LENGTH:g}u ng=1 "
-            f"ad={area_d:.2f}p as={area_s:.2f}p pd={per_d:.2f}u ps={per_s:.2f}u"
-        )
+    for ring in range(device["rings"]):
+        parts = [per_ring]
+        if margin:
+            base = per_ring // MARGIN_SPLIT
+            parts = [base] * MARGIN_SPLIT
+            parts[-1] += per_ring - base * MARGIN_SPLIT
+        for index, fingers in enumerate(parts):
+            share = fingers / per_ring
+            name = f"X{device['device']}"
+            if device["rings"] > 1:
+                name += f"_{ring}"
+            if len(parts) > 1:
+                name += f"_{chr(ord('a') + index)}"
+            lines.append(
+                f"{name:<10s} {even:<5s} {gate:<4s} {odd:<5s} VSS  sg13_hv_nmos  "
+                f"w={w * fingers:g}u l={device['length']:g}u ng={fingers} "
+                f"ad={area_e * share:.3f}p as={area_o * share:.3f}p "
+                f"pd={perim_e * share:.3f}u ps={perim_o * share:.3f}u"
+            )
     return lines
 
 
-def arm_netlist(key, arm):
-    series, n_series = arm["series"]
-    shunt, n_shunt = arm["shunt"]
-    gate_s, gate_sh = arm["gates"]
-    rf = arm["rf"]
+def terminals(device, rf):
+    """Even (end) diffusions on txi or rxi for a series device, and on the
+    bypassed source for a shunt, so the RF node carries the smaller area."""
+    if device["role"] == "series":
+        return rf, "GS", "ANTI"
+    return "SS", "GSH", rf
+
+
+def arm_netlist(key, devices, margin=False):
+    arm = ARMS[key]
+    suffix = "_margin" if margin else ""
+    form = "each ring split in three" if margin else "one instance per guard ring"
     lines = [
         "* " + "-" * 78,
-        f"* leota_arm_{key}.spice   {arm['title']} series-shunt arm, one instance per finger",
+        f"* leota_arm_{key}{suffix}.spice   {arm['title']} series-shunt arm, {form}",
         "* " + "-" * 78,
-        "* Generated by spice/arms.py; edit that script, not this file.",
+        "* Generated by spice/arms.py from spice/leota_devices.tab; edit those, not",
+        "* this netlist.",
         "",
-        f".subckt leota_arm_{key} {rf} ANTI GS GSH SS VSS",
-        "",
-        "* " + "=" * 78,
-        f"* Series device {series}",
-        "* " + "=" * 78,
-        SERIES_NOTE,
-        *finger_lines(series, n_series, rf, gate_s, "ANTI"),
-        "",
-        "* " + "=" * 78,
-        f"* Shunt device {shunt}",
-        "* " + "=" * 78,
-        SHUNT_NOTE,
-        *finger_lines(shunt, n_shunt, rf, gate_sh, "SS"),
-        "",
-        f".ends leota_arm_{key}",
+        f".subckt leota_arm_{key}{suffix} {arm['rf']} ANTI GS GSH SS VSS",
     ]
+    for device in devices:
+        if device["arm"] != key:
+            continue
+        even, gate, odd = terminals(device, arm["rf"])
+        per_ring = device["fingers"] * device["rows"]
+        body = CARD_BODY / (device["finger_w"] * 1e-6)
+        lines += [
+            "",
+            "* " + "=" * 78,
+            f"* {device['role'].capitalize()} device {device['device']}",
+            "* " + "=" * 78,
+            NOTES[device["role"]],
+            f"* {device['rings']} ring(s) of {per_ring} fingers of {device['finger_w']:g} um, "
+            f"card body resistance {body:.0f} ohm per ring.",
+            *ring_lines(device, even, gate, odd, margin),
+        ]
+    lines += ["", f".ends leota_arm_{key}{suffix}"]
     return "\n".join(lines) + "\n"
 
 
-def main():
-    folder = Path(__file__).resolve().parent
-    for key, arm in ARMS.items():
-        (folder / f"leota_arm_{key}.spice").write_text(arm_netlist(key, arm))
+# ==============================================================================
+# Body-margin core
+# ==============================================================================
+def margin_core(core_text):
+    """The core with the margin arms, under the name leota_core_margin."""
+    text = core_text.replace(".include leota_arm_tx.spice", ".include leota_arm_tx_margin.spice")
+    text = text.replace(".include leota_arm_rx.spice", ".include leota_arm_rx_margin.spice")
+    for old in ("leota_arm_tx", "leota_arm_rx"):
+        text = text.replace(f" {old}\n", f" {old}_margin\n")
+    text = text.replace(".subckt leota_core ", ".subckt leota_core_margin ")
+    text = text.replace(".ends leota_core", ".ends leota_core_margin")
+    banner = "* " + "-" * 78
+    head, _, body = text.partition(".include")
+    return "\n".join([
+        banner,
+        "* leota_core_margin.spice   Core with each ring's body network split in three",
+        banner,
+        "* Generated by spice/arms.py from spice/leota_core.spice; edit that, not this",
+        "* netlist.",
+        "",
+    ]) + ".include" + body
+
+
+def outputs(devices):
+    core = (FOLDER / "leota_core.spice").read_text()
+    files = {}
+    for key in ARMS:
+        files[f"leota_arm_{key}.spice"] = arm_netlist(key, devices)
+        files[f"leota_arm_{key}_margin.spice"] = arm_netlist(key, devices, margin=True)
+    files["leota_core_margin.spice"] = margin_core(core)
+    return files
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--check", action="store_true")
+    args = parser.parse_args(argv)
+    stale = []
+    for name, text in outputs(read_table()).items():
+        path = FOLDER / name
+        if args.check:
+            if not path.exists() or path.read_text() != text:
+                stale.append(name)
+        else:
+            path.write_text(text)
+    if stale:
+        print("stale: " + ", ".join(stale), file=sys.stderr)
+        return 1
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

@@ -32,13 +32,13 @@ XR_BRS  RSS   VB    VSS  rhigh   w=1u  l=2.7u
 * ==============================================================================
 * Gate resistors
 * ==============================================================================
-* Series gates (0.67 pF at 400 um, on): 6.6 kohm at ss_cold keeps R_G*C_G
-* at 4.4 ns, and 4.1 kohm at ff_cold stays above 20/(omega*C_G) = 0.8 kohm.
-XR_GTS  DTS   GTS   VSS  rhigh   w=1u  l=3u               $ 4.5 kohm
-XR_GRS  DRS   GRS   VSS  rhigh   w=1u  l=3u
-* Shunt gates (0.34 pF at 200 um, on): 13 kohm at ss_cold, 4.4 ns.
-XR_GTSH DTSH  GTSH  VSS  rhigh   w=1u  l=6u               $ 9.0 kohm
-XR_GRSH DRSH  GRSH  VSS  rhigh   w=1u  l=6u
+* Series gates (0.84 pF at 504 um, on): 5.2 kohm at ss_cold keeps R_G*C_G
+* at 4.4 ns, and 3.2 kohm at ff_cold stays above 20/(omega*C_G) = 0.65 kohm.
+XR_GTS  DTS   GTS   VSS  rhigh   w=1u  l=2.4u             $ 3.6 kohm
+XR_GRS  DRS   GRS   VSS  rhigh   w=1u  l=2.4u
+* Shunt gates (0.42 pF at 252 um, on): 10.4 kohm at ss_cold, 4.4 ns.
+XR_GTSH DTSH  GTSH  VSS  rhigh   w=1u  l=4.8u             $ 7.2 kohm
+XR_GRSH DRSH  GRSH  VSS  rhigh   w=1u  l=4.8u
 
 * ==============================================================================
 * Shunt source bypass
