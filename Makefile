@@ -13,7 +13,7 @@ MAGICRC      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 # puts the project's environment first.
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all rtl rtl-test venv tt test device model seq flow crossings layout png
+.PHONY: all rtl rtl-test venv netlists tt test device model seq flow crossings layout png
 .PHONY: sweeps sweep-compression sweep-sparam sweep-spiral sweep-switching sweep-model-switching plots
 
 all: rtl
@@ -96,9 +96,20 @@ model: rtl venv layout
 	signoff sim signoff/leota.toml model --corner tt
 
 # ==============================================================================
+# Arm netlists, typed out from the instance table
+# ==============================================================================
+ARM_NETLISTS := $(foreach arm,tx rx,spice/leota_arm_$(arm).spice spice/leota_arm_$(arm)_margin.spice) \
+                spice/leota_core_wired.spice
+
+netlists: $(ARM_NETLISTS)
+
+$(ARM_NETLISTS) &: spice/arms.py spice/leota_devices.tab spice/leota_core.spice
+	python3 spice/arms.py
+
+# ==============================================================================
 # Layout, drawn by Magic Tcl scripts
 # ==============================================================================
-layout: $(LAYOUT_CELLS:%=$(BUILD)/gds/%.gds)
+layout: netlists $(LAYOUT_CELLS:%=$(BUILD)/gds/%.gds)
 
 png: $(LAYOUT_CELLS:%=doc/%.png)
 
@@ -116,7 +127,7 @@ $(BUILD)/layout/leota_rdelay.gds: layout/rhigh_ls.py
 	mkdir -p $(dir $@)
 	klayout -zz -rd output=$@ -r $<
 
-$(BUILD)/gds/leota_core.gds: $(BUILD)/gds/leota_rhigh.gds
+$(BUILD)/gds/leota_core.gds: $(BUILD)/gds/leota_rhigh.gds spice/leota_devices.tab
 
 $(BUILD)/gds/leota_rhigh.gds: layout/rhigh_core.py
 	mkdir -p $(dir $@)

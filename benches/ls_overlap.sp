@@ -21,13 +21,13 @@ xbuf   ctl    en    vddl  0  sg13g2_buf_1
 xdut   ctl  vddl  vddh  0  ser  shu  leota_ls
 
 * ==============================================================================
-* Arm load: R_G into the 20-finger series and 10-finger shunt devices
+* Arm load: R_G into the series and shunt devices
 * ==============================================================================
 * Wire and rhigh as in leota_bias and leota.spice, every RF node at V_B.
 cw_ser   ser    0     10f
 cw_shu   shu    0     10f
-xr_gs    ser    gs    0  rhigh  w=1u  l=3u
-xr_gsh   shu    gsh   0  rhigh  w=1u  l=6u
+xr_gs    ser    gs    0  rhigh  w=1u  l=2.4u
+xr_gsh   shu    gsh   0  rhigh  w=1u  l=4.8u
 xarm     vb  vb  gs  gsh  vb  0  leota_arm_tx
 
 .control

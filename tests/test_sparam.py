@@ -62,3 +62,18 @@ def test_falling_frequencies_fail(tmp_path):
     path = write_table(tmp_path / "x.txt", {"frequency": [3e9, 2e9, 1e9], **columns})
     with pytest.raises(MeasureError):
         sparam.network(wrdata.read(path))
+
+
+def test_core_figures_take_tx_state_loss_and_ant_dip(tmp_path):
+    from measure import core_il
+    net = state(tmp_path, "core.txt", through_db=1.7, return_db=18.0, dip=(5.3e9, 12.5))
+    figures = core_il.figures(net)
+    assert figures["il_tx_ant_db"] == pytest.approx(1.7, abs=1e-6)
+    assert figures["rl_ant_db"] == pytest.approx(12.5, abs=1e-6)
+
+
+def test_core_figures_need_a_table(tmp_path, monkeypatch):
+    from measure import core_il
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasureError):
+        core_il.main()
