@@ -34,7 +34,7 @@ xdut   txp rxp antp dts dtsh drs drsh vb vddh 0  leota_core
 * only the RF nodes follow the rectified junction current, within their own
 * R_B*C_B.  The curve is the one at the start of a burst, not the settled one
 * of the p1db bench, whose bias has risen with power.
-.param p_start=-6 p_stop=24 tramp=40n
+.param p_start=-6 p_stop=30 tramp=40n
 .param a_stop={sqrt(0.4*10**(p_stop/10))}
 .param growth={log(10)*(p_stop - p_start)/20/tramp}
 bsrc  src  0  v = {a_stop}*exp({growth}*(time - {tramp}))*sin(2*3.14159265358979*5.8g*time)

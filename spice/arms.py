@@ -78,12 +78,13 @@ def junctions(finger_w, fingers, rows):
 
     Each row has fingers + 1 diffusions.  The even ones, both row ends among
     them, go to the first net and the odd ones to the second.  Perimeters
-    leave out the gate edges, as Magic's extraction does."""
+    take the gate edges too, as Magic's extraction and the card's own
+    formulas do."""
     half = fingers // 2
     even_area = finger_w * (2 * END_DIFF + (half - 1) * SHARED_DIFF) * rows
-    even_perim = (2 * (2 * END_DIFF + finger_w) + (half - 1) * 2 * SHARED_DIFF) * rows
+    even_perim = 2 * ((2 * END_DIFF + (half - 1) * SHARED_DIFF) + (half + 1) * finger_w) * rows
     odd_area = finger_w * half * SHARED_DIFF * rows
-    odd_perim = half * 2 * SHARED_DIFF * rows
+    odd_perim = 2 * (half * SHARED_DIFF + half * finger_w) * rows
     return (even_area, even_perim), (odd_area, odd_perim)
 
 

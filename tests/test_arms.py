@@ -21,8 +21,8 @@ def test_junctions_of_a_known_ring():
     (even_area, even_perim), (odd_area, odd_perim) = arms.junctions(2.0, 4, 3)
     assert even_area == pytest.approx(2.0 * (0.68 + 0.38) * 3)
     assert odd_area == pytest.approx(2.0 * 2 * 0.38 * 3)
-    assert even_perim == pytest.approx((2 * (0.68 + 2.0) + 0.76) * 3)
-    assert odd_perim == pytest.approx(2 * 0.76 * 3)
+    assert even_perim == pytest.approx(2 * (0.68 + 0.38 + 3 * 2.0) * 3)
+    assert odd_perim == pytest.approx(2 * (2 * 0.38 + 2 * 2.0) * 3)
 
 
 def test_one_instance_per_ring_with_its_fingers(tmp_path):
