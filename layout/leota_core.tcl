@@ -4,13 +4,25 @@
 # Run from the project root, as make layout does:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/leota_core.tcl
 # x = 0 is the ANT axis; the TX arm is drawn at side -1 and the RX arm at +1.
+# The switch devices are read from spice/leota_devices.tab, the table that
+# spice/arms.py writes the arm netlists from: each device is one guard ring
+# holding fingers x rows fingers of finger_w.
 
 set out     build/gds/leota_core.gds
 set rhigh   build/gds/leota_rhigh.gds
+set table   spice/leota_devices.tab
 
 # ==============================================================================
 # Helpers
 # ==============================================================================
+# A failure prints its reason and quits before the GDS is written, so that
+# make stops with the reason in the log's tail.
+proc fail {message} {
+    puts stderr "leota_core.tcl: $message"
+    puts stdout "leota_core.tcl: ERROR: $message"
+    quit -noprompt
+}
+
 proc snap {value} {
     return [format %.3f [expr {round($value * 200.0) / 200.0}]]
 }
@@ -45,6 +57,39 @@ proc stack {x1 y1 x2 y2 low high} {
     }
 }
 
+# An RF node's plate from Metal<low> to TopMetal2 over x1..x2 and y1..y2.
+# The sides named in cut ("n", "s" or both) face another net's plate: there
+# Metal3 to Metal5 stop 0.35 um short of the edge, TopMetal1 0.82 um and
+# TopMetal2 1.0 um, half of each layer's wide spacing.
+proc plate {x1 y1 x2 y2 cut {low 3}} {
+    set shrink {3 0.35 4 0.35 5 0.35 6 0.82 7 1.0}
+    foreach layer {3 4 5 6 7} {
+        if {$layer < $low} {
+            continue
+        }
+        set ya $y1
+        set yb $y2
+        set d [dict get $shrink $layer]
+        if {[string first n $cut] >= 0} {
+            set yb [expr {$y2 - $d}]
+        }
+        if {[string first s $cut] >= 0} {
+            set ya [expr {$y1 + $d}]
+        }
+        dict set edge $layer [list $ya $yb]
+        rect metal$layer $x1 $ya $x2 $yb
+    }
+    set inset {3 0.04 4 0.04 5 0.45 6 0.05}
+    foreach via {3 4 5 6} {
+        if {$via < $low} {
+            continue
+        }
+        lassign [dict get $edge [expr {$via + 1}]] ya yb
+        set d [dict get $inset $via]
+        rect via$via [expr {$x1 + $d}] [expr {$ya + $d}] [expr {$x2 - $d}] [expr {$yb - $d}]
+    }
+}
+
 proc place {cell x y name {orient 0}} {
     box values 0 0 0 0
     if {$orient == 0} {
@@ -76,17 +121,93 @@ proc terminal {x y top} {
 }
 
 # ==============================================================================
+# Instance table
+# ==============================================================================
+# Columns: device arm role finger_w length fingers rows rings.  Every switch
+# device must have its row, and one ring: only one ring per device is drawn.
+proc read_table {path} {
+    if {[catch {open $path} handle]} {
+        fail "cannot read $path: $handle"
+    }
+    set text [read $handle]
+    close $handle
+    set devices [dict create]
+    set number 0
+    foreach line [split $text "\n"] {
+        incr number
+        # Comments run from '#' to the end of the line, as spice/arms.py reads them
+        set line [string trim [lindex [split $line "#"] 0]]
+        if {$line eq ""} {
+            continue
+        }
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 8} {
+            fail "$path:$number: [llength $fields] columns, expected 8"
+        }
+        lassign $fields device arm role finger_w length fingers rows rings
+        foreach key {finger_w length} {
+            if {![string is double -strict [set $key]] || [set $key] <= 0} {
+                fail "$path:$number: $key '[set $key]' is not a positive number"
+            }
+        }
+        foreach key {fingers rows rings} {
+            if {![string is integer -strict [set $key]] || [set $key] < 1} {
+                fail "$path:$number: $key '[set $key]' is not a positive integer"
+            }
+        }
+        if {[dict exists $devices $device]} {
+            fail "$path:$number: $device listed twice"
+        }
+        dict set devices $device [dict create arm $arm role $role finger_w $finger_w \
+            length $length fingers $fingers rows $rows rings $rings]
+    }
+    foreach {device arm role} {M_TS tx series M_TSH tx shunt M_RS rx series M_RSH rx shunt} {
+        if {![dict exists $devices $device]} {
+            fail "$path: no row for $device"
+        }
+        set row [dict get $devices $device]
+        if {[dict get $row arm] ne $arm || [dict get $row role] ne $role} {
+            fail "$path: $device must be the $arm arm's $role device"
+        }
+        if {[dict get $row rings] != 1} {
+            fail "$path: $device has [dict get $row rings] rings; the layout draws one ring per device"
+        }
+        if {[dict get $row fingers] % 2} {
+            fail "$path: $device needs an even number of fingers per row"
+        }
+        if {[dict get $row rows] < 2} {
+            fail "$path: $device needs two rows at least, one under each RF plate"
+        }
+    }
+    return $devices
+}
+
+set devices [read_table $table]
+
+# ==============================================================================
 # Cells
 # ==============================================================================
 gds readonly true
 gds read $rhigh
 
-# Drain vias on one half of each finger and source vias on the other, so
-# that no two Metal2 columns of opposite nets run side by side
-set series [magic::gencell_makecell sg13g2::sg13_hv_nmos \
-    w 20 l 0.45 nf 20 guard 1 conn_gates 0 viasrc -45 viadrn +45]
-set shunt  [magic::gencell_makecell sg13g2::sg13_hv_nmos \
-    w 20 l 0.45 nf 10 guard 1 conn_gates 0 viasrc -45 viadrn +45]
+# Switch devices: rows share their gate contact rows (poverlap), the contacts
+# of each row are joined on Metal1 (conn_gates) and carry no via (viagate 0),
+# so that the source and drain columns run on Metal2 over all rows.  The
+# guard ring stands 0.85 um off the diffusion to leave room for a Metal1 gate
+# bus at each end of the rows.  One cell for each set of sizes.
+set device_cells [dict create]
+
+proc device_cell {w l nf m} {
+    global device_cells
+    set key [list $w $l $nf $m]
+    if {![dict exists $device_cells $key]} {
+        dict set device_cells $key [magic::gencell_makecell sg13g2::sg13_hv_nmos \
+            w $w l $l nf $nf m $m guard 1 conn_gates 1 poverlap 1 viagate 0 \
+            set_x_to_guard 0.85]
+    }
+    return [dict get $device_cells $key]
+}
+
 set blocking [magic::gencell_makecell sg13g2::cap_cmim w 51.6 l 51.6]
 set bypass   [magic::gencell_makecell sg13g2::cap_cmim w 57.7 l 57.7]
 set vbcap    [magic::gencell_makecell sg13g2::cap_cmim w 36.4 l 36.4]
@@ -95,13 +216,111 @@ load leota_core
 box values 0 0 0 0
 
 # ==============================================================================
-# Geometry, um
+# Switch device geometry, um
 # ==============================================================================
-set pitch     0.83      ;# finger pitch of the generator
-set strap_lo  10.18     ;# gate pad strap, 0.21 um clear of the finger tops
-set strap_hi  10.43
-set series_x  30.0      ;# series device centre, from the ANT axis
-set shunt_x   62.0
+# The generator centres a device on its origin.  Diffusion columns (sources
+# and drains) stand length + 0.38 apart, rows finger_w + 0.44 apart, and the
+# Metal1 gate contact rows lie midway between rows and beyond the end rows.
+# The guard ring's Metal1 (0.16 um) stands 1.08 um off the outer columns'
+# centres and 0.97 um off the end rows' centres; the cell reaches 0.35 um
+# further (thick oxide).
+proc geometry {row} {
+    set w  [dict get $row finger_w]
+    set l  [dict get $row length]
+    set nf [dict get $row fingers]
+    set m  [dict get $row rows]
+    set px [expr {$l + 0.38}]
+    set py [expr {$w + 0.44}]
+    set half_x [expr {$nf * $px / 2.0}]
+    set half_y [expr {($m - 1) * $py / 2.0}]
+    return [dict create w $w l $l nf $nf m $m px $px py $py \
+        col0 [expr {-$half_x}] row0 [expr {-$half_y}] \
+        ring_x [expr {$half_x + 1.08}] ring_y [expr {$half_y + 0.97}] \
+        pad [expr {$w / 2.0 - 0.03}] \
+        split [expr {-$half_y + ($m / 2 - 0.5) * $py}]]
+}
+
+# One device at (cx, cy): the generator's cell, a Metal2 column over each
+# diffusion column through all rows, and two plates from Metal5 to
+# TopMetal2.  Even columns (both row ends among them) rise to the lower
+# plate and odd columns to the upper plate, so the lower plate is the
+# netlist's first (even) net and the upper plate the last.  A column rises
+# on Metal3 and Metal4 strips of its own width under its own plate only:
+# no wide metal lies closer than Metal5 over the other net's columns, which
+# takes a tenth off the wiring capacitance between the two nets.  The gate
+# rows are tied at both ends of the rows by Metal1 buses; the bus on side
+# gate_side leaves the ring on Metal2 down from its lower end, to y gate_y.
+# Returns the plates' extents and the gate exit's x.
+proc device {name row cx cy gate_side gate_y} {
+    set g [geometry $row]
+    dict with g {}
+    place [device_cell $w $l $nf $m] $cx $cy $name
+
+    set ybot  [expr {$cy + $row0 - $pad}]
+    set ytop  [expr {$cy - $row0 + $pad}]
+    set ysplit [expr {$cy + $split}]
+    set xl [expr {$cx + $col0 - 0.15}]
+    set xr [expr {$cx - $col0 + 0.15}]
+
+    # Source and drain columns: Metal2 through all rows; under the column's
+    # own plate, Via2 to Via4 and Metal3 and Metal4 strips, the vias 0.05 um
+    # inside the strips' ends
+    for {set k 0} {$k <= $nf} {incr k} {
+        set x [expr {$cx + $col0 + $k * $px}]
+        rect metal2 [expr {$x - 0.15}] $ybot [expr {$x + 0.15}] $ytop
+        if {$k % 2 == 0} {
+            set ya $ybot
+            set yb [expr {$ysplit - 0.35}]
+        } else {
+            set ya [expr {$ysplit + 0.35}]
+            set yb $ytop
+        }
+        rect metal3 [expr {$x - 0.15}] $ya [expr {$x + 0.15}] $yb
+        rect metal4 [expr {$x - 0.15}] $ya [expr {$x + 0.15}] $yb
+        foreach via {via2 via3 via4} {
+            rect $via [expr {$x - 0.145}] [expr {$ya + 0.05}] [expr {$x + 0.145}] [expr {$yb - 0.05}]
+        }
+    }
+    plate $xl $ybot $xr $ysplit n 5
+    plate $xl $ysplit $xr $ytop s 5
+
+    # Gate buses: Metal1 0.21 um outside the outer columns' Metal2, joined to
+    # every gate contact row
+    set ylo [expr {$cy + $row0 - $py / 2.0 - 0.08}]
+    set yhi [expr {$cy - $row0 + $py / 2.0 + 0.08}]
+    foreach side {-1 1} {
+        set edge [expr {$cx - $side * $col0}]
+        set inner [expr {$edge + $side * 0.36}]
+        set outer [expr {$edge + $side * 0.66}]
+        rect metal1 $inner $ylo $outer $yhi
+        for {set r 0} {$r <= $m} {incr r} {
+            set y [expr {$cy + $row0 + ($r - 0.5) * $py}]
+            rect metal1 $inner [expr {$y - 0.08}] $edge [expr {$y + 0.08}]
+        }
+        if {$side == $gate_side} {
+            stack $inner $ylo $outer [expr {$ylo + 0.5}] 1 2
+            rect metal2 $inner $ylo $outer $gate_y
+            set gate_x [expr {($inner + $outer) / 2.0}]
+        }
+    }
+    return [dict create xl $xl xr $xr ybot $ybot ytop $ytop split $ysplit gate_x $gate_x \
+        col0 [expr {$cx + $col0}] px $px \
+        ring_l [expr {$cx - $ring_x}] ring_r [expr {$cx + $ring_x}] \
+        ring_b [expr {$cy - $ring_y}] ring_t [expr {$cy + $ring_y}]]
+}
+
+# x of the even column (lower plate's net) of a drawn device nearest to x
+proc even_column {d x} {
+    set k [expr {2 * round(($x - [dict get $d col0]) / [dict get $d px] / 2.0)}]
+    return [expr {[dict get $d col0] + $k * [dict get $d px]}]
+}
+
+# ==============================================================================
+# Floorplan, um
+# ==============================================================================
+set axis_gap  3.0       ;# series ring's Metal1 from the ANT axis
+set ring_gap  3.0       ;# between the series and shunt rings, at least
+set shunt_x   62.0      ;# shunt device centre, under its blocking capacitor
 set cap_y     45.0      ;# blocking capacitors
 set bypass_y  -50.0
 set row_y     -30.0     ;# gate and RF-node bias resistors, body bottom
@@ -109,6 +328,39 @@ set div_y     -52.5     ;# divider, body bottom
 set vss_y     -57.75    ;# VSS bus centre
 set vb_y      -31.95    ;# VB bus centre
 set bottom    -101.0
+set cap_edge  19.2      ;# blocking capacitors' lower edge
+set bypass_edge -21.15  ;# bypass capacitors' upper edge
+set g_y       -13.0     ;# series gate jog
+set t_y       -14.5     ;# RF node to R_B, Metal3
+set u_y       -16.5     ;# shunt source to R_B, Metal3
+set h_y       -18.0     ;# shunt gate track, Metal2
+
+# rhigh cells of layout/rhigh_core.py and their lengths
+set lengths {leota_rh_3p35 3.35 leota_rh_2p4 2.4 leota_rh_4p8 4.8 leota_rh_2p7 2.7
+             leota_rh_16p5 16.5 leota_rh_16p0 16.0}
+
+# Series devices stand on y = 0 with their lower rows level with the
+# shunt's, whose upper plate meets the series lower plate beside it.
+foreach {arm series shunt} {tx M_TS M_TSH rx M_RS M_RSH} {
+    set gs [geometry [dict get $devices $series]]
+    set gh [geometry [dict get $devices $shunt]]
+    set series_x($arm) [expr {$axis_gap + [dict get $gs ring_x]}]
+    set shunt_y($arm)  [expr {[dict get $gh ring_y] - [dict get $gs ring_y]}]
+    set series_outer [expr {$axis_gap + 2 * [dict get $gs ring_x]}]
+    set shunt_inner  [expr {$shunt_x - [dict get $gh ring_x]}]
+    if {$shunt_inner - $series_outer < $ring_gap} {
+        fail "$series is too wide for the core: its ring ends at [format %.2f $series_outer] um and the ring of $shunt starts at [format %.2f $shunt_inner] um"
+    }
+    if {$shunt_x + [dict get $gh ring_x] > 88.0} {
+        fail "$shunt is too wide for the core"
+    }
+    if {[dict get $gs ring_y] > $cap_edge - 4.0 || [dict get $gs ring_y] > -$g_y - 1.5} {
+        fail "$series is too tall for the core: [expr {2 * [dict get $gs ring_y]}] um"
+    }
+    if {[dict get $gh ring_y] > [dict get $gs ring_y]} {
+        fail "$shunt is taller than $series"
+    }
+}
 
 # ==============================================================================
 # Blocking capacitor at ANT
@@ -119,120 +371,125 @@ place $blocking 0 $cap_y C_BA
 rect  metal5 -5 [expr {$cap_y + 26.0}] 5 [expr {$cap_y + 38.0}]
 stack -5 [expr {$cap_y + 28.0}] 5 [expr {$cap_y + 38.0}] 5 7
 
-# anti on TopMetal1 and TopMetal2 down to both series devices, and to R_BA
-# on Metal3
-foreach s {-1 1} {
-    rect  metal6 [expr {$s * 19.0}] -8.6 [expr {$s * 29.0}] [expr {$cap_y - 24.0}]
-    stack [expr {$s * 19.0}] -8.6 [expr {$s * 29.0}] 17.5 6 7
-}
-rect metal3 -21.6 -10.0 -20.6 -8.6
-rect metal3 -21.6 -10.0 0.3 -9.5
-rect metal3 -0.3 -10.0 0.3 [expr {$row_y + 3.35 + 0.28}]
-
 # ==============================================================================
 # Arms, mirrored about ANT
 # ==============================================================================
-proc arm {s rf series_name shunt_name block_name bypass_name gate_s gate_sh} {
-    global series shunt blocking bypass pitch strap_lo strap_hi series_x shunt_x \
-           cap_y bypass_y row_y
+proc arm {s key rf series_name shunt_name block_name bypass_name gate_s gate_sh} {
+    global devices blocking bypass series_x shunt_x shunt_y cap_y bypass_y row_y \
+           g_y t_y u_y h_y lengths anti_plates
 
-    # Devices: the series one turned so that its fingers point at the ANT
-    # axis, with the even diffusions' vias on the outer half
-    place $series [expr {$s * $series_x}] 0 $series_name [expr {$s < 0 ? 90 : 270}]
-    place $shunt  [expr {$s * $shunt_x}]  0 $shunt_name
     place $blocking [expr {$s * $shunt_x}] $cap_y  $block_name
     place $bypass   [expr {$s * $shunt_x}] $bypass_y $bypass_name
 
-    # Series source and drain straps on Metal3: outer half to the RF node
-    # (even diffusions), inner half to anti (odd diffusions)
-    set xs [expr {$s * $series_x}]
-    for {set i 0} {$i <= 20} {incr i} {
-        set y [expr {-8.3 + $pitch * $i}]
-        if {$i % 2 == 0} {
-            rect via2 [expr {$xs + $s * 1.1}] [expr {$y - 0.145}] \
-                      [expr {$xs + $s * 9.3}] [expr {$y + 0.145}]
-        } else {
-            rect via2 [expr {$xs - $s * 1.1}] [expr {$y - 0.145}] \
-                      [expr {$xs - $s * 9.3}] [expr {$y + 0.145}]
-        }
-    }
-    stack [expr {$xs + $s * 1.0}] -8.6 [expr {$xs + $s * 9.4}] 8.6 3 6
-    stack [expr {$xs - $s * 1.0}] -8.6 [expr {$xs - $s * 9.4}] 8.6 3 6
-
-    # Shunt straps: upper half to the RF node (odd), lower to the source (even)
+    # Series device: lower plate (even columns) on the RF node, upper on
+    # anti; gate out on the side of the ANT axis.  Shunt: lower plate on the
+    # source, upper on the RF node; gate out on the side of the series device.
+    set xs [expr {$s * $series_x($key)}]
     set xh [expr {$s * $shunt_x}]
-    for {set i 0} {$i <= 10} {incr i} {
-        set x [expr {$xh - 4.15 + $pitch * $i}]
-        if {$i % 2 == 1} {
-            rect via2 [expr {$x - 0.145}] 1.1 [expr {$x + 0.145}] 9.3
-        } else {
-            rect via2 [expr {$x - 0.145}] -1.1 [expr {$x + 0.145}] -9.3
-        }
-    }
-    stack [expr {$xh - 4.45}] 1.0 [expr {$xh + 4.45}] 9.4 3 6
-    stack [expr {$xh - 4.45}] -1.0 [expr {$xh + 4.45}] -9.4 3 6
+    set ds [device $series_name [dict get $devices $series_name] $xs 0.0 [expr {-$s}] $g_y]
+    set dh [device $shunt_name [dict get $devices $shunt_name] $xh $shunt_y($key) [expr {-$s}] $h_y]
+    lappend anti_plates $ds
 
-    # RF node on TopMetal1 and TopMetal2, from the blocking capacitor to both
-    # devices. TopMetal2 stops short of the capacitor to keep TopVia2 off the
-    # MIM.
-    rect  metal6 [expr {$s * 57.0}] 1.0 [expr {$s * 67.0}] [expr {$cap_y - 24.0}]
-    rect  metal6 [expr {$s * 31.0}] -8.6 [expr {$s * 41.0}] [expr {$cap_y - 24.0}]
-    stack [expr {$s * 57.0}] 1.0 [expr {$s * 67.0}] 17.5 6 7
-    stack [expr {$s * 31.0}] -8.6 [expr {$s * 41.0}] 17.5 6 7
-    tag $rf metal6 [expr {$s * 36.0}] 14.0
+    # RF node: the series lower plate and the shunt upper plate joined
+    # between the rings, where both overlap in y, from Metal5 up as the
+    # plates are
+    set lo [expr {max([dict get $ds ybot], [dict get $dh split])}]
+    set hi [expr {min([dict get $ds split], [dict get $dh ytop])}]
+    if {$s < 0} {
+        set xa [dict get $dh xr]
+        set xb [dict get $ds xl]
+    } else {
+        set xa [dict get $ds xr]
+        set xb [dict get $dh xl]
+    }
+    plate $xa $lo $xb $hi ns 5
+
+    # RF node on TopMetal1 and TopMetal2 from the shunt's upper plate to the
+    # blocking capacitor. TopMetal2 stops short of the capacitor to keep
+    # TopVia2 off the MIM.
+    set top_lo [expr {[dict get $dh split] + 1.0}]
+    rect  metal6 [expr {$xh - 5.0}] $top_lo [expr {$xh + 5.0}] [expr {$cap_y - 24.0}]
+    stack [expr {$xh - 5.0}] $top_lo [expr {$xh + 5.0}] 17.5 6 7
+    tag $rf metal6 $xh 14.0
 
     # Outer plate: bottom-plate tab to a TopMetal2 pad
     rect  metal5 [expr {$s * 88.0}] [expr {$cap_y - 5.0}] [expr {$s * 100.0}] [expr {$cap_y + 5.0}]
     stack [expr {$s * 90.0}] [expr {$cap_y - 5.0}] [expr {$s * 100.0}] [expr {$cap_y + 5.0}] 5 7
 
-    # Shunt source node on TopMetal1 and TopMetal2 to the bypass capacitor
+    # Shunt source node on TopMetal1 and TopMetal2 from the shunt's lower
+    # plate to the bypass capacitor
     set source [expr {$s > 0 ? "rss" : "tss"}]
-    rect  metal6 [expr {$s * 57.0}] -1.2 [expr {$s * 67.0}] [expr {$bypass_y + 27.0}]
-    stack [expr {$s * 57.0}] -1.2 [expr {$s * 67.0}] [expr {$bypass_y + 30.5}] 6 7
-    tag $source metal6 [expr {$s * 62.0}] -5.0
+    set low_hi [expr {[dict get $dh split] - 1.0}]
+    rect  metal6 [expr {$xh - 5.0}] [expr {$bypass_y + 27.0}] [expr {$xh + 5.0}] $low_hi
+    stack [expr {$xh - 5.0}] [expr {$bypass_y + 30.5}] [expr {$xh + 5.0}] $low_hi 6 7
+    tag $source metal6 $xh -15.0
 
-    # Bypass bottom plate and shunt guard ring to VSS
-    stack [expr {$s * 69.0}] -21.0 [expr {$s * 74.0}] -13.0 1 5
-    rect metal1 [expr {$s * 66.62}] -14.0 [expr {$s * 74.0}] -9.5
-
-    # Series gate: the pads at both finger ends strapped on Metal2 and
-    # taken down to a Metal2 track, then to R_G
-    set g_y -12.5
-    foreach side {-1 1} {
-        set xa [expr {$xs + $side * $strap_lo}]
-        set xb [expr {$xs + $side * $strap_hi}]
-        rect metal2 $xa 8.0 $xb [expr {$g_y - 0.25}]
+    # Bypass bottom plate and both guard rings to VSS: the shunt ring's
+    # outer side out and down to a stack onto Metal5, the series ring to the
+    # shunt ring on Metal1 between them.  Metal1 joins the rings at their
+    # sides, where the gate buses inside stand 0.26 um off, enough for the
+    # wide-metal spacing.
+    set xo [expr {$s > 0 ? [dict get $dh ring_r] : [dict get $dh ring_l]}]
+    stack [expr {$xo + $s * 1.0}] -21.0 [expr {$xo + $s * 6.0}] $g_y 1 5
+    rect metal1 [expr {$xo - $s * 0.1}] [expr {[dict get $dh ring_b] + 0.5}] \
+                [expr {$xo + $s * 6.0}] [expr {[dict get $dh ring_b] + 1.5}]
+    rect metal1 [expr {$xo + $s * 1.0}] [expr {[dict get $dh ring_b] + 1.5}] \
+                [expr {$xo + $s * 6.0}] $g_y
+    if {$s < 0} {
+        set xa [expr {[dict get $dh ring_r] - 0.1}]
+        set xb [expr {[dict get $ds ring_l] + 0.1}]
+    } else {
+        set xa [expr {[dict get $ds ring_r] - 0.1}]
+        set xb [expr {[dict get $dh ring_l] + 0.1}]
     }
-    rect metal2 [expr {$s * 2.2}] [expr {$g_y - 0.25}] [expr {$xs + $s * $strap_hi}] [expr {$g_y + 0.25}]
-    rect metal2 [expr {$s * 2.2}] [expr {$g_y - 0.25}] [expr {$s * 2.8}] [expr {$row_y + 3.0 + 0.28}]
-    tag $gate_s metal2 [expr {$s * 12.0}] $g_y
+    set yb [expr {max([dict get $ds ring_b], [dict get $dh ring_b]) + 0.05}]
+    rect metal1 $xa $yb $xb [expr {$yb + 0.5}]
 
-    # Shunt gate: pads strapped at both ends, the lower strap out toward
-    # ANT, down, and along a Metal2 track
-    set h_y -18.0
-    rect metal2 [expr {$xh - 3.85}] $strap_lo [expr {$xh + 3.85}] $strap_hi
-    rect metal2 [expr {$xh - 3.85}] [expr {-$strap_hi}] [expr {$xh + 3.85}] [expr {-$strap_lo}]
-    rect metal2 $xh [expr {-$strap_hi}] [expr {$s * 54.7}] [expr {-$strap_lo}]
-    rect metal2 [expr {$s * 54.7}] [expr {-$strap_lo}] [expr {$s * 55.3}] [expr {$h_y - 0.25}]
-    rect metal2 [expr {$s * 7.2}] [expr {$h_y - 0.25}] [expr {$s * 55.3}] [expr {$h_y + 0.25}]
-    rect metal2 [expr {$s * 7.2}] [expr {$h_y - 0.25}] [expr {$s * 7.8}] [expr {$row_y + 6.0 + 0.28}]
+    # Series gate: from the bus down to a jog and along to R_G
+    set gx [dict get $ds gate_x]
+    set rx [expr {$s * 2.5}]
+    rect metal2 [expr {$gx - 0.15}] [expr {$g_y - 0.25}] [expr {$rx - $s * 0.3}] [expr {$g_y + 0.25}]
+    rect metal2 [expr {$rx - 0.3}] [expr {$g_y + 0.25}] [expr {$rx + 0.3}] [expr {$row_y + [dict get $lengths leota_rh_2p4] + 0.28}]
+    tag $gate_s metal2 [expr {($gx + $rx) / 2.0}] $g_y
+
+    # Shunt gate: from the bus down to a Metal2 track and along to R_G
+    set gx [dict get $dh gate_x]
+    rect metal2 [expr {$gx - 0.15}] [expr {$h_y - 0.25}] [expr {$s * 7.2}] [expr {$h_y + 0.25}]
+    rect metal2 [expr {$s * 7.2}] [expr {$h_y - 0.25}] [expr {$s * 7.8}] [expr {$row_y + [dict get $lengths leota_rh_4p8] + 0.28}]
     tag $gate_sh metal2 [expr {$s * 30.0}] $h_y
 
-    # RF node to R_B on Metal3
-    set t_y -14.5
-    rect metal3 [expr {$s * 35.0}] -8.6 [expr {$s * 36.0}] [expr {$t_y - 0.25}]
-    rect metal3 [expr {$s * 4.7}] [expr {$t_y - 0.25}] [expr {$s * 36.0}] [expr {$t_y + 0.25}]
-    rect metal3 [expr {$s * 4.7}] [expr {$t_y - 0.25}] [expr {$s * 5.3}] [expr {$row_y + 3.35 + 0.28}]
+    # RF node to R_B on Metal3, down from an even column's strip of the
+    # series device
+    set x [even_column $ds [expr {$s * 35.0}]]
+    rect metal3 [expr {$x - 0.15}] [expr {[dict get $ds ybot] + 0.1}] [expr {$x + 0.15}] [expr {$t_y - 0.25}]
+    rect metal3 [expr {$s * 4.7}] [expr {$t_y - 0.25}] [expr {$x + $s * 0.15}] [expr {$t_y + 0.25}]
+    rect metal3 [expr {$s * 4.7}] [expr {$t_y - 0.25}] [expr {$s * 5.3}] [expr {$row_y + [dict get $lengths leota_rh_3p35] + 0.28}]
 
-    # Shunt source to R_B on Metal3
-    set u_y -16.5
-    rect metal3 [expr {$xh - 0.5}] -9.4 [expr {$xh + 0.5}] [expr {$u_y - 0.25}]
-    rect metal3 [expr {$s * 9.7}] [expr {$u_y - 0.25}] [expr {$xh + $s * 0.5}] [expr {$u_y + 0.25}]
-    rect metal3 [expr {$s * 9.7}] [expr {$u_y - 0.25}] [expr {$s * 10.3}] [expr {$row_y + 2.7 + 0.28}]
+    # Shunt source to R_B on Metal3, down from an even column's strip of the
+    # shunt device
+    set x [even_column $dh $xh]
+    rect metal3 [expr {$x - 0.15}] [expr {[dict get $dh ybot] + 0.1}] [expr {$x + 0.15}] [expr {$u_y - 0.25}]
+    rect metal3 [expr {$s * 9.7}] [expr {$u_y - 0.25}] [expr {$x + $s * 0.15}] [expr {$u_y + 0.25}]
+    rect metal3 [expr {$s * 9.7}] [expr {$u_y - 0.25}] [expr {$s * 10.3}] [expr {$row_y + [dict get $lengths leota_rh_2p7] + 0.28}]
 }
 
-arm -1 txi M_TS M_TSH C_BT C_ST g_ts g_tsh
-arm  1 rxi M_RS M_RSH C_BR C_SR g_rs g_rsh
+set anti_plates {}
+arm -1 tx txi M_TS M_TSH C_BT C_ST g_ts g_tsh
+arm  1 rx rxi M_RS M_RSH C_BR C_SR g_rs g_rsh
+
+# ==============================================================================
+# anti
+# ==============================================================================
+# Both series upper plates joined across the axis, on TopMetal1 and
+# TopMetal2 up to the blocking capacitor, and to R_BA on Metal3
+lassign $anti_plates tx rx
+set lo [expr {max([dict get $tx split], [dict get $rx split])}]
+set hi [expr {min([dict get $tx ytop], [dict get $rx ytop])}]
+plate [dict get $tx xr] $lo [dict get $rx xl] $hi s
+rect  metal6 -12.0 [expr {$lo + 1.0}] 12.0 [expr {$cap_y - 24.0}]
+stack -12.0 [expr {$lo + 1.0}] 12.0 17.5 6 7
+rect metal3 -0.3 [expr {$lo + 0.5}] 0.3 [expr {$row_y + [dict get $lengths leota_rh_3p35] + 0.28}]
+tag anti metal6 0.0 14.0
 
 # ==============================================================================
 # Gate and RF-node bias resistors
@@ -241,17 +498,15 @@ arm  1 rxi M_RS M_RSH C_BR C_SR g_rs g_rsh
 # R_B(source) on each side
 set resistors {
     0.0   leota_rh_3p35  R_BA     vb
-    -2.5  leota_rh_3p0   R_GTS    DTS
-    2.5   leota_rh_3p0   R_GRS    DRS
+    -2.5  leota_rh_2p4   R_GTS    DTS
+    2.5   leota_rh_2p4   R_GRS    DRS
     -5.0  leota_rh_3p35  R_BTX    vb
     5.0   leota_rh_3p35  R_BRX    vb
-    -7.5  leota_rh_6p0   R_GTSH   DTSH
-    7.5   leota_rh_6p0   R_GRSH   DRSH
+    -7.5  leota_rh_4p8   R_GTSH   DTSH
+    7.5   leota_rh_4p8   R_GRSH   DRSH
     -10.0 leota_rh_2p7   R_BTS    vb
     10.0  leota_rh_2p7   R_BRS    vb
 }
-set lengths {leota_rh_3p35 3.35 leota_rh_3p0 3.0 leota_rh_6p0 6.0 leota_rh_2p7 2.7
-             leota_rh_16p5 16.5 leota_rh_16p0 16.0}
 
 foreach {x cell name bottom_net} $resistors {
     place $cell [expr {$x - 0.5}] $row_y $name
@@ -427,7 +682,6 @@ rect  metal6 17.0 -64.0 25.0 -60.5
 tag TXP  metal7 -95.0 $cap_y
 tag RXP  metal7  95.0 $cap_y
 tag ANTP metal7  0.0  [expr {$cap_y + 33.0}]
-tag anti metal6  -24.0  14.0
 
 gds write $out
 quit -noprompt

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# rhigh.py   rhigh cells of the core from the kit's PCell
+# rhigh_core.py   rhigh cells of the core from the kit's PCell
 # ------------------------------------------------------------------------------
 # Run as: klayout -zz -r layout/rhigh_core.py -rd out=build/gds/leota_rhigh.gds
 import os
@@ -16,10 +16,10 @@ import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 CELLS = {
     "leota_rh_16p5": 16.5,
     "leota_rh_16p0": 16.0,
-    "leota_rh_6p0":  6.0,
+    "leota_rh_4p8":  4.8,
     "leota_rh_3p35": 3.35,
-    "leota_rh_3p0":  3.0,
     "leota_rh_2p7":  2.7,
+    "leota_rh_2p4":  2.4,
 }
 
 layout = pya.Layout()
