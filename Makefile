@@ -98,7 +98,7 @@ model: rtl venv layout
 # ==============================================================================
 # Layout, drawn by Magic Tcl scripts
 # ==============================================================================
-layout: $(LAYOUT_CELLS:%=$(BUILD)/gds/%.gds)
+layout: $(LAYOUT_CELLS:%=$(BUILD)/gds/%.gds) $(BUILD)/extracted/leota_core_rings.spice
 
 png: $(LAYOUT_CELLS:%=doc/%.png)
 
@@ -121,6 +121,21 @@ $(BUILD)/gds/leota_core.gds: $(BUILD)/gds/leota_rhigh.gds
 $(BUILD)/gds/leota_rhigh.gds: layout/rhigh_core.py
 	mkdir -p $(dir $@)
 	klayout -zz -r $< -rd out=$@
+
+# ==============================================================================
+# Core extraction with one instance per guard ring
+# ==============================================================================
+# The sign-off simulates this netlist in place of Magic's, whose one instance
+# per finger would give each ring its finger count times less body resistance.
+# Clearing the rings entry makes signoff extract write Magic's own netlist.
+MAGIC_CORE := $(BUILD)/extracted/magic/leota_core.spice
+
+$(BUILD)/extracted/leota_core_rings.spice: $(BUILD)/gds/leota_core.gds layout/merge_rings.py \
+        spice/leota_devices.tab spice/leota_core.spice spice/leota_bias.spice spice/leota_arm_tx.spice \
+        spice/leota_arm_rx.spice
+	rm -f $(MAGIC_CORE) $@
+	signoff extract signoff/leota_core.toml leota_core -D rings= --to $(dir $(MAGIC_CORE))
+	python3 layout/merge_rings.py --extracted $(MAGIC_CORE) --out $@
 
 doc/%.png: $(BUILD)/gds/%.gds layout/png.py
 	klayout -zz -rd cell=$* -rd gds=$< -rd png=$@ -r layout/png.py
