@@ -264,20 +264,48 @@ def merge(text, devices, schematic, name="extraction"):
         raise MergeError(f"{name}: {cells} subcircuits {CELL}, expected 1")
 
     merged = {}
+    wrappers = defaultdict(list)
     for key, device in places.items():
         expected = device["fingers"] * device["rows"] * device["rings"]
         if len(groups[key]) != expected:
             raise MergeError(f"{device['device']}: {len(groups[key])} fingers extracted, expected {expected}")
         if f"x{device['device'].lower()}" in names:
             raise MergeError(f"{name}: an instance is already named X{device['device']}")
-        merged[first[key]] = merged_line(device, groups[key])
+        line = merged_line(device, groups[key])
+        parent = device["path"].rpartition(".")[0]
+        if not parent:
+            merged[first[key]] = line
+            continue
+        if "." in parent:
+            raise MergeError(f"{device['device']}: {device['path']} lies more than one level down")
+        if parent in names:
+            raise MergeError(f"{name}: an instance is already named {parent}")
+        wrappers[parent].append((first[key], line))
+
+    # Each merged device goes back into an instance named as its schematic
+    # parent, so that benches reach its internal nodes by the same path in
+    # the schematic and the extraction.
+    definitions = []
+    for parent, members in wrappers.items():
+        members.sort()
+        ports = []
+        for _, line in members:
+            for net in line.split()[1:5]:
+                if net not in ports:
+                    ports.append(net)
+        cell = f"{CELL}_{parent}"
+        definitions += [f".subckt {cell} {' '.join(ports)}", *[line for _, line in members], f".ends {cell}"]
+        merged[members[0][0]] = f"X{parent[1:]} {' '.join(ports)} {cell}"
+    skipped = {index for members in wrappers.values() for index, _ in members[1:]}
 
     fingers = {f["where"] for group in groups.values() for f in group}
     lines = []
-    for index, (where, physical, _) in enumerate(statements):
+    for index, (where, physical, tokens) in enumerate(statements):
+        if tokens is not None and tokens[0].lower() == ".subckt":
+            lines.extend(definitions)
         if index in merged:
             lines.append(merged[index])
-        elif where not in fingers:
+        elif where not in fingers and index not in skipped:
             lines.extend(physical)
     return "\n".join(lines) + "\n"
 

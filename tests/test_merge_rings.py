@@ -46,11 +46,21 @@ def test_merged_instances():
 
 def test_other_lines_pass_through():
     lines = run().splitlines()
-    assert lines[:2] == ["* leota_core, extracted by Magic", ".subckt leota_core TX ANT G GSH VSS"]
-    assert lines[2].startswith("XM_A ")
-    assert lines[3] == "C0 tx VSS 1.5e-15"
-    assert lines[4].startswith("XM_B ")
-    assert lines[5:] == ["X6 xarm_mid VSS VSS rhigh l=3u w=1u b=0", "Rfloat0 net_1 0 1e15", ".ends"]
+    core = lines.index(".subckt leota_core TX ANT G GSH VSS")
+    assert lines[0] == "* leota_core, extracted by Magic"
+    assert lines[core + 2:] == ["C0 tx VSS 1.5e-15", "X6 xarm_mid VSS VSS rhigh l=3u w=1u b=0",
+                                "Rfloat0 net_1 0 1e15", ".ends"]
+
+
+def test_devices_keep_their_schematic_path():
+    # XM_A and XM_B sit in instance xarm of the schematic, so the merged
+    # devices go into an instance of that name, ahead of the others.
+    lines = run().splitlines()
+    core = lines.index(".subckt leota_core TX ANT G GSH VSS")
+    assert lines[1] == ".subckt leota_core_xarm tx g ant VSS xarm_mid gsh"
+    assert [line.split()[0] for line in lines[2:4]] == ["XM_A", "XM_B"]
+    assert lines[4] == ".ends leota_core_xarm"
+    assert lines[core + 1] == "Xarm tx g ant VSS xarm_mid gsh leota_core_xarm"
 
 
 # ==============================================================================
