@@ -103,7 +103,7 @@ ARM_NETLISTS := $(foreach arm,tx rx,spice/leota_arm_$(arm).spice spice/leota_arm
 
 netlists: $(ARM_NETLISTS)
 
-$(ARM_NETLISTS) &: spice/arms.py spice/leota_devices.tab spice/leota_core.spice
+$(ARM_NETLISTS) &: spice/arms.py spice/leota_devices.tab spice/leota_core.spice spice/leota_wires.spice
 	python3 spice/arms.py
 
 # ==============================================================================

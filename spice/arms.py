@@ -161,11 +161,20 @@ def arm_netlist(key, devices, margin=False):
 # ==============================================================================
 # Cores with the drawn wiring
 # ==============================================================================
-def wired_cores(core_text):
+def wire_ports(wires_text):
+    """Ports of leota_wires, which are named after the core's nets."""
+    for line in wires_text.splitlines():
+        tokens = line.split()
+        if tokens[:2] == [".subckt", "leota_wires"] and len(tokens) > 3:
+            return tokens[2:]
+    raise ValueError("spice/leota_wires.spice: no .subckt leota_wires with ports")
+
+
+def wired_cores(core_text, wires_text):
     """The core as drawn, with the wiring of spice/leota_wires.spice, and its
     body-margin copy, both typed out from spice/leota_core.spice."""
     body = core_text[core_text.index(".subckt leota_core "):]
-    wires = "xwires   txi  anti  rxi  tss  rss  TXP  RXP  ANTP  VSS  leota_wires\n"
+    wires = f"xwires   {' '.join(wire_ports(wires_text))}  leota_wires\n"
     body = body.replace("\n.ends leota_core", "\n" + wires + "\n.ends leota_core")
     plain = body.replace(".subckt leota_core ", ".subckt leota_core_wired ")
     plain = plain.replace(".ends leota_core", ".ends leota_core_wired")
@@ -199,7 +208,7 @@ def outputs(devices):
     for key in ARMS:
         files[f"leota_arm_{key}.spice"] = arm_netlist(key, devices)
         files[f"leota_arm_{key}_margin.spice"] = arm_netlist(key, devices, margin=True)
-    files["leota_core_wired.spice"] = wired_cores(core)
+    files["leota_core_wired.spice"] = wired_cores(core, (FOLDER / "leota_wires.spice").read_text())
     return files
 
 
