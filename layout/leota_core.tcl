@@ -90,6 +90,14 @@ proc plate {x1 y1 x2 y2 cut {low 3}} {
     }
 }
 
+proc list_rows {first last} {
+    set rows {}
+    for {set r $first} {$r < $last} {incr r} {
+        lappend rows $r
+    }
+    return $rows
+}
+
 proc place {cell x y name {orient 0}} {
     box values 0 0 0 0
     if {$orient == 0} {
@@ -190,11 +198,13 @@ set devices [read_table $table]
 gds readonly true
 gds read $rhigh
 
-# Switch devices: rows share their gate contact rows (poverlap), the contacts
-# of each row are joined on Metal1 (conn_gates) and carry no via (viagate 0),
-# so that the source and drain columns run on Metal2 over all rows.  The
-# guard ring stands 0.85 um off the diffusion to leave room for a Metal1 gate
-# bus at each end of the rows.  One cell for each set of sizes.
+# Switch devices: rows share their gate contact rows (poverlap), so each
+# gate finger is one poly line through all rows.  Its contacts are left as
+# single pads (conn_gates 0) with no via (viagate 0), and only the end
+# contact rows are strapped: a Metal1 strap under every source and drain
+# column would couple the gate to both RF nets.  The guard ring stands
+# 0.85 um off the diffusion to leave room for a Metal1 gate bus at each end
+# of the rows.  One cell for each set of sizes.
 set device_cells [dict create]
 
 proc device_cell {w l nf m} {
@@ -202,7 +212,7 @@ proc device_cell {w l nf m} {
     set key [list $w $l $nf $m]
     if {![dict exists $device_cells $key]} {
         dict set device_cells $key [magic::gencell_makecell sg13g2::sg13_hv_nmos \
-            w $w l $l nf $nf m $m guard 1 conn_gates 1 poverlap 1 viagate 0 \
+            w $w l $l nf $nf m $m guard 1 conn_gates 0 poverlap 1 viagate 0 \
             set_x_to_guard 0.85]
     }
     return [dict get $device_cells $key]
@@ -240,16 +250,15 @@ proc geometry {row} {
         split [expr {-$half_y + ($m / 2 - 0.5) * $py}]]
 }
 
-# One device at (cx, cy): the generator's cell, a Metal2 column over each
-# diffusion column through all rows, and two plates from Metal5 to
-# TopMetal2.  Even columns (both row ends among them) rise to the lower
-# plate and odd columns to the upper plate, so the lower plate is the
-# netlist's first (even) net and the upper plate the last.  A column rises
-# on Metal3 and Metal4 strips of its own width under its own plate only:
-# no wide metal lies closer than Metal5 over the other net's columns, which
-# takes a tenth off the wiring capacitance between the two nets.  The gate
-# rows are tied at both ends of the rows by Metal1 buses; the bus on side
-# gate_side leaves the ring on Metal2 down from its lower end, to y gate_y.
+# One device at (cx, cy): the generator's cell, source and drain columns,
+# and two plates from Metal5 to TopMetal2.  Even columns (both row ends
+# among them) rise to the lower plate and odd columns to the upper plate,
+# so the lower plate is the netlist's first (even) net and the upper plate
+# the last.  A column rises on Metal3 and Metal4 strips of its own width
+# under its own plate only, so no wide metal lies closer than Metal5 over
+# the other net's columns.  The end gate contact rows are tied at both ends
+# of the rows by Metal1 buses; the bus on side gate_side leaves the ring on
+# Metal2 down from its lower end, to y gate_y.
 # Returns the plates' extents and the gate exit's x.
 proc device {name row cx cy gate_side gate_y} {
     set g [geometry $row]
@@ -262,30 +271,65 @@ proc device {name row cx cy gate_side gate_y} {
     set xl [expr {$cx + $col0 - 0.15}]
     set xr [expr {$cx - $col0 + 0.15}]
 
-    # Source and drain columns: Metal2 through all rows; under the column's
-    # own plate, Via2 to Via4 and Metal3 and Metal4 strips, the vias 0.05 um
-    # inside the strips' ends
+    # Source and drain columns.  Under its own plate a column rises from
+    # each row's pad on Via2 to Metal3 and Metal4 strips; Metal2 runs only
+    # under the other plate, and reach rows into its own half, where Via2
+    # lines it.  Opposite-net Metal2 thus meets mostly the other net's pads,
+    # which are widened to 0.27 um for M2.d.
+    set half  0.1
+    set reach 2
+    set low_rows [expr {$m / 2}]
     for {set k 0} {$k <= $nf} {incr k} {
         set x [expr {$cx + $col0 + $k * $px}]
-        rect metal2 [expr {$x - 0.15}] $ybot [expr {$x + 0.15}] $ytop
         if {$k % 2 == 0} {
+            set own [list_rows 0 $low_rows]
             set ya $ybot
             set yb [expr {$ysplit - 0.35}]
+            set ma [expr {$cy + $row0 + ($low_rows - $reach) * $py - $pad}]
+            set mb $ytop
+            set va $ma
+            set vb $yb
         } else {
+            set own [list_rows $low_rows $m]
             set ya [expr {$ysplit + 0.35}]
             set yb $ytop
+            set ma $ybot
+            set mb [expr {$cy + $row0 + ($low_rows + $reach - 1) * $py + $pad}]
+            set va $ya
+            set vb $mb
         }
-        rect metal3 [expr {$x - 0.15}] $ya [expr {$x + 0.15}] $yb
-        rect metal4 [expr {$x - 0.15}] $ya [expr {$x + 0.15}] $yb
-        foreach via {via2 via3 via4} {
-            rect $via [expr {$x - 0.145}] [expr {$ya + 0.05}] [expr {$x + 0.145}] [expr {$yb - 0.05}]
+        rect metal2 [expr {$x - $half}] $ma [expr {$x + $half}] $mb
+        rect metal3 [expr {$x - $half}] $ya [expr {$x + $half}] $yb
+        rect metal4 [expr {$x - $half}] $ya [expr {$x + $half}] $yb
+        rect via2 [expr {$x - $half}] [expr {$va + 0.05}] [expr {$x + $half}] [expr {$vb - 0.05}]
+        foreach r $own {
+            set y [expr {$cy + $row0 + $r * $py}]
+            rect metal2 [expr {$x - 0.135}] [expr {$y - 0.27}] [expr {$x + 0.135}] [expr {$y + 0.27}]
+            set y1 [expr {max($y - 0.22, $ya + 0.05)}]
+            set y2 [expr {min($y + 0.22, $yb - 0.05)}]
+            if {$y2 - $y1 >= 0.2} {
+                rect via2 [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+            }
+        }
+        foreach via {via3 via4} {
+            rect $via [expr {$x - $half}] [expr {$ya + 0.05}] [expr {$x + $half}] [expr {$yb - 0.05}]
+        }
+    }
+
+    # Inner gate contacts: the generator's pads are too small for M1.d, so
+    # each is widened along its row, clear of the diffusion pads
+    for {set r 1} {$r < $m} {incr r} {
+        set y [expr {$cy + $row0 + ($r - 0.5) * $py}]
+        for {set k 0} {$k < $nf} {incr k} {
+            set x [expr {$cx + $col0 + ($k + 0.5) * $px}]
+            rect metal1 [expr {$x - 0.285}] [expr {$y - 0.08}] [expr {$x + 0.285}] [expr {$y + 0.08}]
         }
     }
     plate $xl $ybot $xr $ysplit n 5
     plate $xl $ysplit $xr $ytop s 5
 
     # Gate buses: Metal1 0.21 um outside the outer columns' Metal2, joined to
-    # every gate contact row
+    # the end gate contact rows
     set ylo [expr {$cy + $row0 - $py / 2.0 - 0.08}]
     set yhi [expr {$cy - $row0 + $py / 2.0 + 0.08}]
     foreach side {-1 1} {
@@ -293,9 +337,9 @@ proc device {name row cx cy gate_side gate_y} {
         set inner [expr {$edge + $side * 0.36}]
         set outer [expr {$edge + $side * 0.66}]
         rect metal1 $inner $ylo $outer $yhi
-        for {set r 0} {$r <= $m} {incr r} {
+        foreach r [list 0 $m] {
             set y [expr {$cy + $row0 + ($r - 0.5) * $py}]
-            rect metal1 $inner [expr {$y - 0.08}] $edge [expr {$y + 0.08}]
+            rect metal1 $inner [expr {$y - 0.08}] [expr {$cx + $side * $col0}] [expr {$y + 0.08}]
         }
         if {$side == $gate_side} {
             stack $inner $ylo $outer [expr {$ylo + 0.5}] 1 2
