@@ -254,11 +254,10 @@ proc geometry {row} {
 # and two plates from Metal5 to TopMetal2.  Even columns (both row ends
 # among them) rise to the lower plate and odd columns to the upper plate,
 # so the lower plate is the netlist's first (even) net and the upper plate
-# the last.  A column rises on Metal3 and Metal4 strips of its own width
-# under its own plate only, so no wide metal lies closer than Metal5 over
-# the other net's columns.  The end gate contact rows are tied at both ends
-# of the rows by Metal1 buses; the bus on side gate_side leaves the ring on
-# Metal2 down from its lower end, to y gate_y.
+# the last.  A column rises under its own plate only, so no wide metal lies
+# closer than Metal5 over the other net's columns.  The end gate contact
+# rows are tied at both ends of the rows by Metal1 buses; the bus on side
+# gate_side leaves the ring on Metal2 down from its lower end, to y gate_y.
 # Returns the plates' extents and the gate exit's x.
 proc device {name row cx cy gate_side gate_y} {
     set g [geometry $row]
@@ -271,11 +270,11 @@ proc device {name row cx cy gate_side gate_y} {
     set xl [expr {$cx + $col0 - 0.15}]
     set xr [expr {$cx - $col0 + 0.15}]
 
-    # Source and drain columns.  Under its own plate a column rises from
-    # each row's pad on Via2 to Metal3 and Metal4 strips; Metal2 runs only
-    # under the other plate, and reach rows into its own half, where Via2
-    # lines it.  Opposite-net Metal2 thus meets mostly the other net's pads,
-    # which are widened to 0.27 um for M2.d.
+    # Source and drain columns.  Under its own plate a column rises at each
+    # row on a stack of 0.27 um pads (M2.d to M4.d) and Via2 to Via4 to the
+    # plate.  Metal2 runs only under the other plate, and reach rows into
+    # its own half, so opposite-net Metal2 meets mostly the other net's pads.
+    # Pads beside the plates' split are moved off it to keep their area.
     set half  0.1
     set reach 2
     set low_rows [expr {$m / 2}]
@@ -287,32 +286,29 @@ proc device {name row cx cy gate_side gate_y} {
             set yb [expr {$ysplit - 0.35}]
             set ma [expr {$cy + $row0 + ($low_rows - $reach) * $py - $pad}]
             set mb $ytop
-            set va $ma
-            set vb $yb
         } else {
             set own [list_rows $low_rows $m]
             set ya [expr {$ysplit + 0.35}]
             set yb $ytop
             set ma $ybot
             set mb [expr {$cy + $row0 + ($low_rows + $reach - 1) * $py + $pad}]
-            set va $ya
-            set vb $mb
         }
         rect metal2 [expr {$x - $half}] $ma [expr {$x + $half}] $mb
-        rect metal3 [expr {$x - $half}] $ya [expr {$x + $half}] $yb
-        rect metal4 [expr {$x - $half}] $ya [expr {$x + $half}] $yb
-        rect via2 [expr {$x - $half}] [expr {$va + 0.05}] [expr {$x + $half}] [expr {$vb - 0.05}]
         foreach r $own {
             set y [expr {$cy + $row0 + $r * $py}]
-            rect metal2 [expr {$x - 0.135}] [expr {$y - 0.27}] [expr {$x + 0.135}] [expr {$y + 0.27}]
-            set y1 [expr {max($y - 0.22, $ya + 0.05)}]
-            set y2 [expr {min($y + 0.22, $yb - 0.05)}]
-            if {$y2 - $y1 >= 0.2} {
-                rect via2 [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+            set y1 [expr {max($y - 0.27, $ya)}]
+            set y2 [expr {min($y + 0.27, $yb)}]
+            if {$y1 > $y - 0.27} {
+                set y2 [expr {$y1 + 0.54}]
+            } elseif {$y2 < $y + 0.27} {
+                set y1 [expr {$y2 - 0.54}]
             }
-        }
-        foreach via {via3 via4} {
-            rect $via [expr {$x - $half}] [expr {$ya + 0.05}] [expr {$x + $half}] [expr {$yb - 0.05}]
+            foreach layer {metal2 metal3 metal4} {
+                rect $layer [expr {$x - 0.135}] $y1 [expr {$x + 0.135}] $y2
+            }
+            foreach via {via2 via3 via4} {
+                rect $via [expr {$x - 0.1}] [expr {$y1 + 0.05}] [expr {$x + 0.1}] [expr {$y2 - 0.05}]
+            }
         }
     }
 
@@ -502,14 +498,14 @@ proc arm {s key rf series_name shunt_name block_name bypass_name gate_s gate_sh}
     rect metal2 [expr {$s * 7.2}] [expr {$h_y - 0.25}] [expr {$s * 7.8}] [expr {$row_y + [dict get $lengths leota_rh_4p8] + 0.28}]
     tag $gate_sh metal2 [expr {$s * 30.0}] $h_y
 
-    # RF node to R_B on Metal3, down from an even column's strip of the
+    # RF node to R_B on Metal3, down from the bottom pad of an even column of the
     # series device
     set x [even_column $ds [expr {$s * 35.0}]]
     rect metal3 [expr {$x - 0.15}] [expr {[dict get $ds ybot] + 0.1}] [expr {$x + 0.15}] [expr {$t_y - 0.25}]
     rect metal3 [expr {$s * 4.7}] [expr {$t_y - 0.25}] [expr {$x + $s * 0.15}] [expr {$t_y + 0.25}]
     rect metal3 [expr {$s * 4.7}] [expr {$t_y - 0.25}] [expr {$s * 5.3}] [expr {$row_y + [dict get $lengths leota_rh_3p35] + 0.28}]
 
-    # Shunt source to R_B on Metal3, down from an even column's strip of the
+    # Shunt source to R_B on Metal3, down from the bottom pad of an even column of the
     # shunt device
     set x [even_column $dh $xh]
     rect metal3 [expr {$x - 0.15}] [expr {[dict get $dh ybot] + 0.1}] [expr {$x + 0.15}] [expr {$u_y - 0.25}]
