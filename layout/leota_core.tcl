@@ -498,15 +498,15 @@ proc arm {s key rf series_name shunt_name block_name bypass_name gate_s gate_sh}
     rect metal2 [expr {$s * 7.2}] [expr {$h_y - 0.25}] [expr {$s * 7.8}] [expr {$row_y + [dict get $lengths leota_rh_4p8] + 0.28}]
     tag $gate_sh metal2 [expr {$s * 30.0}] $h_y
 
-    # RF node to R_B on Metal3, down from the bottom pad of an even column of the
-    # series device
+    # RF node to R_B on Metal3, down from the bottom
+    # pad of an even column of the series device
     set x [even_column $ds [expr {$s * 35.0}]]
     rect metal3 [expr {$x - 0.15}] [expr {[dict get $ds ybot] + 0.1}] [expr {$x + 0.15}] [expr {$t_y - 0.25}]
     rect metal3 [expr {$s * 4.7}] [expr {$t_y - 0.25}] [expr {$x + $s * 0.15}] [expr {$t_y + 0.25}]
     rect metal3 [expr {$s * 4.7}] [expr {$t_y - 0.25}] [expr {$s * 5.3}] [expr {$row_y + [dict get $lengths leota_rh_3p35] + 0.28}]
 
-    # Shunt source to R_B on Metal3, down from the bottom pad of an even column of the
-    # shunt device
+    # Shunt source to R_B on Metal3, down from the bottom
+    # pad of an even column of the shunt device
     set x [even_column $dh $xh]
     rect metal3 [expr {$x - 0.15}] [expr {[dict get $dh ybot] + 0.1}] [expr {$x + 0.15}] [expr {$u_y - 0.25}]
     rect metal3 [expr {$s * 9.7}] [expr {$u_y - 0.25}] [expr {$x + $s * 0.15}] [expr {$u_y + 0.25}]
