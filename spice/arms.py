@@ -33,8 +33,9 @@ NOTES = {
 * above the junctions' reactance, so the junctions follow the signal and
 * load the RF nodes little.  504 um sets R_on near 9 ohm at ss_hot.""",
     "shunt": """\
-* Half the series width sets TX to RX isolation and holds txi below
-* V_B + V_F when a 14 dBm PA drives an isolated or receiving switch.""",
+* 302 um sets TX to RX isolation against the drawn core's coupling across
+* the off series device, and holds txi below V_B + V_F when a 14 dBm PA
+* drives an isolated or receiving switch.""",
 }
 
 
