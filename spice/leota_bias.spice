@@ -36,7 +36,7 @@ XR_BRS  RSS   VB    VSS  rhigh   w=1u  l=2.7u
 * at 4.4 ns, and 3.2 kohm at ff_cold stays above 20/(omega*C_G) = 0.65 kohm.
 XR_GTS  DTS   GTS   VSS  rhigh   w=1u  l=2.4u             $ 3.6 kohm
 XR_GRS  DRS   GRS   VSS  rhigh   w=1u  l=2.4u
-* Shunt gates (0.42 pF at 252 um, on): 10.4 kohm at ss_cold, 4.4 ns.
+* Shunt gates (0.50 pF at 302 um, on): 10.4 kohm at ss_cold, 5.2 ns.
 XR_GTSH DTSH  GTSH  VSS  rhigh   w=1u  l=4.8u             $ 7.2 kohm
 XR_GRSH DRSH  GRSH  VSS  rhigh   w=1u  l=4.8u
 
