@@ -74,13 +74,20 @@ power. At high power the rectified junction current lifts vb by 0.2 to
 power for 40 ns from a preset vb and preset RF node offsets, and fits the
 drift of vb over the last 20 ns with the tone and two harmonics taken out.
 
-The bias search at one power is a secant on the log of the junction
-charging rate over the divider's pull back to the small-signal level. That
-quantity is nearly straight in vb, since the junction current falls
-exponentially as vb rises, where the drift itself is not. Far from the
-settled level vb moves by a few tenths of a volt within one run, so each
-drift is taken at the level the run reaches, not at its preset. A power is
-settled once the next step is under 10 mV. Each new power starts from a
+The bias search at one power finds the bias at which the drift of vb is
+zero, whether that bias lies above or below the small-signal level. The
+drift is taken as the shift of vb over one divider time constant. The
+divider alone gives it a slope of -1 in vb and the junctions only steepen
+it, so each run places the settled bias on one side of it and within twice
+its drift of it, the factor of two covering the error in the time constant.
+Each step is a secant through the last two runs, kept within the interval
+that the runs leave. A step that would leave the interval, or follows two
+runs that did not halve it, bisects it. Far from the settled level vb
+moves by a few tenths of a volt within one run, so each drift is taken at
+the level the run reaches, not at its preset. A power is settled once its
+drift moves vb by less than 10 mV per time constant, or once runs on both
+sides lie within 10 mV. A search fails after ten runs, or as soon as the
+interval closes without a root. Each new power starts from a
 guessed bias. With one settled power above the onset, the shift of vb is
 taken to grow e-fold every 1.2 dB above the onset, and with two the guess
 follows the straight line through them.

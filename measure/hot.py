@@ -4,6 +4,7 @@
 import numpy as np
 
 from . import tones, wrdata
+from .wrdata import MeasureError
 from .switching import MIN_HOLD, STEP, TX, TX_TONE, WINDOW, bias_drift, segments, settle_time, value_at
 
 # Level-shifter outputs, ahead of R_G
@@ -17,6 +18,17 @@ DEVICES = {
     "m_rsh": ("g_rsh", "rxi", "rss"),
 }
 
+# Drain and source node of each switch device, each against the body under its own junction
+JUNCTIONS = {
+    "m_ts": (("txi", "body_m_ts_d"), ("anti", "body_m_ts_s")),
+    "m_tsh": (("tss", "body_m_tsh_d"), ("txi", "body_m_tsh_s")),
+    "m_rs": (("rxi", "body_m_rs_d"), ("anti", "body_m_rs_s")),
+    "m_rsh": (("rss", "body_m_rsh_d"), ("rxi", "body_m_rsh_s")),
+}
+
+# A body that never leaves VSS by this much is taken as tied to it
+TIED_BODY_V = 1e-6
+
 
 def stress(table):
     """Largest |V_GS| or |V_GD| of each device over the run."""
@@ -24,6 +36,20 @@ def stress(table):
     for device, (gate, *nodes) in DEVICES.items():
         gate_wave = wrdata.column(table, gate)
         found[device] = max(float(np.max(np.abs(gate_wave - wrdata.column(table, node)))) for node in nodes)
+    return found
+
+
+def junctions(table):
+    """Lowest voltage of either n+ node of each device over the body under its junction."""
+    found = {}
+    for device, pairs in JUNCTIONS.items():
+        lowest = []
+        for node, body in pairs:
+            body_wave = wrdata.column(table, body)
+            if np.max(np.abs(body_wave)) < TIED_BODY_V:
+                raise MeasureError(f"{body} never leaves VSS, so it is not the floating body of {device}")
+            lowest.append(float(np.min(wrdata.column(table, node) - body_wave)))
+        found[device] = min(lowest)
     return found
 
 
@@ -70,6 +96,10 @@ def main():
     wrdata.emit("drift_mv", abs(bias_drift(table)) * 1e3)
     for node in ("txi", "anti"):
         wrdata.emit(f"lowest_{node}_v", float(np.min(wrdata.column(table, node))))
+    bodies = junctions(table)
+    for device, value in bodies.items():
+        wrdata.emit(f"junction_{device}_v", value)
+    wrdata.emit("lowest_junction_v", min(bodies.values()))
 
 
 if __name__ == "__main__":

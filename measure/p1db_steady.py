@@ -43,10 +43,12 @@ PROCESSES = 2
 
 # Bias search at one power
 TOLERANCE_V = 10e-3
-ITERATIONS = 8
+ITERATIONS = 10
 BIAS_TIME_CONSTANT = 3e-6
-BALANCE_SLOPE = -35.0
+FIRST_SLOPE = -1.0
 LARGEST_STEP_V = 0.15
+BIAS_RANGE_V = (0.2, 3.3)
+LEAST_SLOPE = -0.5
 
 # Power search
 ABOVE_ONSET_DB = 3.0
@@ -230,60 +232,61 @@ class NotSettled(MeasureError):
     """A bias search that ran out of runs, as opposed to a run that failed."""
 
 
-def balance(drift, vb, reference_vb, time_constant=BIAS_TIME_CONSTANT, floor=1e-3):
-    """The drift recast as the log of junction charging over the divider's pull, nearly straight in vb.
-
-    vb drifts by the rectified junction current, which falls exponentially as
-    vb rises, less the divider's pull back to its small-signal level over its
-    time constant. The log of their ratio is zero where vb is settled. An
-    error of 30% in the time constant moves that root by under 10 mV, since
-    the junction term is exponential. Both terms are held above a floor, so
-    a run without conduction still gives a finite value of the right sign."""
-    pull = max(vb - reference_vb, 1e-3) / time_constant
-    charge = drift + (vb - reference_vb) / time_constant
-    return float(np.log(max(charge, pull * floor) / pull))
-
-
-def secant(drift, start, slope, tolerance=TOLERANCE_V, iterations=ITERATIONS, largest_step=LARGEST_STEP_V):
+def secant(drift, start, slope, tolerance=TOLERANCE_V, iterations=ITERATIONS, largest_step=LARGEST_STEP_V,
+           bounds=BIAS_RANGE_V, least_slope=LEAST_SLOPE):
     """Search x for drift(x)[0] = 0 from a start and a first slope; returns the last x, its result and the slope.
 
-    Each step is a secant through the last two runs, or along the given slope
-    while only one is known or when the two give a slope of the wrong sign.
-    Once runs lie on both sides of the root, a step that would leave them is
-    replaced by false position, with the value of an end that has stood for
-    two runs halved, since the drift is far from linear in the bias. A drift
-    function may return a third item, the x that its value belongs to, where
-    a run has moved away from its start."""
+    The drift is the shift of x per time constant of the divider, which
+    falls with x at least as steeply as least_slope. A run therefore places
+    the root on one side of it and within drift / least_slope of it, so the
+    root lies in an interval that every run narrows, above or below the
+    start. Each step is a secant through the last two runs, or along the
+    given slope while only one is known or when the two give a slope of the
+    wrong sign. A step that would leave the interval, or follows two runs
+    that failed to halve it, goes to its middle instead. A run is settled
+    once its drift is within the tolerance, or once runs of both signs lie
+    within the tolerance of each other. An interval that closes without a
+    root, as from a drift that never crosses zero, fails.
+    A drift function may return a third item, the x that its value belongs
+    to, where a run has moved away from its start."""
     if slope >= 0:
         raise ValueError("the first slope must be negative")
-    x, previous = start, None
+    low, high = bounds
+    x, previous, widths = start, None, [high - low]
     below = above = None
     for _ in range(iterations):
         value, result, *reached = drift(x)
         x = reached[0] if reached else x
+        if abs(value) <= tolerance:
+            return x, result, slope
         if previous is not None and x != previous[0]:
             measured = (value - previous[1]) / (x - previous[0])
             if measured < 0:
                 slope = measured
-        step = -value / slope
-        if abs(step) <= tolerance:
+        previous = (x, value)
+
+        # Runs either side of the root
+        if value > 0 and (below is None or x > below[0]):
+            below = (x, result)
+        if value < 0 and (above is None or x < above[0]):
+            above = (x, result)
+        if below is not None and above is not None and 0 <= above[0] - below[0] <= tolerance:
             return x, result, slope
 
-        # Bracket, with drift above zero below the root
-        if value > 0:
-            if below is not None and above is not None and previous[1] > 0:
-                above = (above[0], above[1] / 2)
-            below = (x, value)
-        else:
-            if below is not None and above is not None and previous[1] <= 0:
-                below = (below[0], below[1] / 2)
-            above = (x, value)
-        target = x + float(np.clip(step, -largest_step, largest_step))
-        if below is not None and above is not None and not min(below[0], above[0]) < target < max(below[0], above[0]):
-            target = below[0] - below[1] * (above[0] - below[0]) / (above[1] - below[1])
-        previous = (x, value)
+        # Interval that holds the root
+        reach = x - value / least_slope
+        low, high = (max(low, x), min(high, reach)) if value > 0 else (max(low, reach), min(high, x))
+        if high - low < tolerance / 2:
+            raise NotSettled(f"no settled bias between {bounds[0]:.2f} and {bounds[1]:.2f} V "
+                             f"(drift {value * 1e3:+.1f} mV per time constant at {x:.3f} V)")
+        widths.append(high - low)
+
+        target = x + float(np.clip(-value / slope, -largest_step, largest_step))
+        stalled = len(widths) > 3 and widths[-1] > widths[-3] / 2
+        if stalled or not low < target < high:
+            target = x + float(np.clip((low + high) / 2 - x, -largest_step, largest_step))
         x = target
-    raise NotSettled(f"the bias search did not settle in {iterations} runs (last step {step * 1e3:.1f} mV)")
+    raise NotSettled(f"the bias search did not settle in {iterations} runs (root between {low:.3f} and {high:.3f} V)")
 
 
 def settle_offsets(point, offsets, tolerance=TOLERANCE_V, iterations=ITERATIONS):
@@ -305,7 +308,6 @@ class Bench:
         self.folder, self.header, self.netlist, self.grounded = folder, header, netlist, grounded
         self.numbers = itertools.count(1)
         self.count = 0
-        self.reference_vb = None
 
     def run_point(self, power_dbm, vb0, offsets):
         number = next(self.numbers)
@@ -335,7 +337,7 @@ class Bench:
         def drift(x):
             run = self.run_point(power_dbm, x, state["offsets"])
             state["offsets"] = run.offsets
-            return balance(run.drift, run.vb, self.reference_vb), run, run.vb
+            return run.drift * BIAS_TIME_CONSTANT, run, run.vb
 
         _, run, slope = secant(drift, vb0, slope)
         return run, slope
@@ -345,7 +347,6 @@ class Bench:
         run = self.run_point(SMALL_SIGNAL_DBM, None, {})
         if abs(run.drift * BIAS_TIME_CONSTANT) > TOLERANCE_V:
             raise MeasureError(f"vb drifts {run.drift * 1e-3:.3f} mV/us at {SMALL_SIGNAL_DBM} dBm")
-        self.reference_vb = run.vb
         return run
 
 
@@ -444,7 +445,7 @@ def search(steady, reference, start_dbm, powers=POWERS, onset_dbm=None):
     The answer is interpolated between the two runs either side of 1 dB,
     once they lie within SPAN_DB or one of them is within
     COMPRESSION_TOLERANCE_DB of 1 dB."""
-    solved, slope, near = [reference], BALANCE_SLOPE, []
+    solved, slope, near = [reference], FIRST_SLOPE, []
     power = start_dbm
     for _ in range(powers):
         if power > HIGHEST_DBM:
@@ -509,7 +510,7 @@ def curve(at_reference, steady, reference, powers, onset_dbm=None, count=lambda:
     Each power is first run from the small-signal bias, which is its settled
     bias while nothing conducts. From the first power where that run drifts,
     every higher power is searched like a P1dB point."""
-    rows, solved, slope, searching = [], [reference], BALANCE_SLOPE, False
+    rows, solved, slope, searching = [], [reference], FIRST_SLOPE, False
     for power in sorted(powers):
         if not searching:
             run = at_reference(power)

@@ -28,42 +28,42 @@ def counted(function):
 
 
 def test_secant_finds_linear_root():
-    drift, calls = counted(lambda x: -(x - 1.52) / TAU)
-    x, result, slope = steady.secant(drift, 1.40, -1 / TAU)
+    drift, calls = counted(lambda x: -(x - 1.52))
+    x, result, slope = steady.secant(drift, 1.40, -1)
     assert x == pytest.approx(1.52, abs=steady.TOLERANCE_V) and result == x
-    assert slope == pytest.approx(-1 / TAU)
+    assert slope == pytest.approx(-1)
     assert len(calls) == 2
 
 
 def test_secant_learns_slope():
     # The first slope is ten times too steep, so the search must measure its own.
-    drift, calls = counted(lambda x: -(x - 1.45) / TAU - 2e5 * (x - 1.45) ** 2)
-    x, _, slope = steady.secant(drift, 1.30, -10 / TAU)
+    drift, calls = counted(lambda x: -(x - 1.45) - 0.6 * (x - 1.45) ** 2)
+    x, _, slope = steady.secant(drift, 1.30, -10)
     assert x == pytest.approx(1.45, abs=steady.TOLERANCE_V)
     assert slope < 0 and len(calls) <= steady.ITERATIONS
 
 
 def test_secant_root_below_start():
-    drift, _ = counted(lambda x: -(x - 1.10) / TAU)
-    assert steady.secant(drift, 1.30, -1 / TAU)[0] == pytest.approx(1.10, abs=steady.TOLERANCE_V)
+    drift, _ = counted(lambda x: -(x - 1.10))
+    assert steady.secant(drift, 1.30, -1)[0] == pytest.approx(1.10, abs=steady.TOLERANCE_V)
 
 
 def test_secant_without_root_fails():
-    drift, calls = counted(lambda x: 5e4)
+    drift, calls = counted(lambda x: 0.15)
     with pytest.raises(MeasureError):
-        steady.secant(drift, 1.30, -1 / TAU)
-    assert len(calls) == steady.ITERATIONS
+        steady.secant(drift, 1.30, -1)
+    assert len(calls) < steady.ITERATIONS
 
 
 def test_secant_rising_drift_fails():
-    drift, _ = counted(lambda x: (x - 1.5) / TAU * 50)
+    drift, _ = counted(lambda x: (x - 1.5) * 50)
     with pytest.raises(MeasureError):
-        steady.secant(drift, 1.30, -1 / TAU)
+        steady.secant(drift, 1.30, -1)
 
 
 def test_secant_wants_falling_slope():
     with pytest.raises(ValueError):
-        steady.secant(counted(lambda x: 0.0)[0], 1.3, 1 / TAU)
+        steady.secant(counted(lambda x: 0.0)[0], 1.3, 1)
 
 
 # ==============================================================================
@@ -274,8 +274,8 @@ def test_secant_convex_drift_within_runs():
     # Drift measured at ss_hot and 20.1 dBm, between the runs taken as straight lines
     biases = [1.2605, 1.3483, 1.4321, 1.5400, 1.7605]
     drifts = [178.8e3, 50.9e3, -12.1e3, -65.6e3, -141.0e3]
-    drift, calls = counted(lambda x: float(np.interp(x, biases, drifts)))
-    x, _, _ = steady.secant(drift, 1.2605, -1 / TAU)
+    drift, calls = counted(lambda x: float(np.interp(x, biases, drifts)) * TAU)
+    x, _, _ = steady.secant(drift, 1.2605, steady.FIRST_SLOPE)
     assert x == pytest.approx(1.4321 - 12.1 / 63.0 * 0.0838, abs=steady.TOLERANCE_V)
     assert len(calls) <= steady.ITERATIONS
 
@@ -365,37 +365,68 @@ def test_offsets_that_never_settle_fail():
 
 
 # ==============================================================================
-# Bias balance
+# Bias drift
 # ==============================================================================
 def junction_drift(vb, settled=1.52, reference=1.3867, scale=0.028):
-    """Drift of a divider of time constant TAU against a junction current that falls e-fold every scale volts."""
-    charge = (settled - reference) / TAU * np.exp(-(vb - settled) / scale)
-    return charge - (vb - reference) / TAU
+    """Shift per time constant of a divider against a junction current that falls e-fold every scale volts."""
+    charge = (settled - reference) * np.exp(-(vb - settled) / scale)
+    return charge - (vb - reference)
 
 
-def test_balance_is_zero_where_settled():
-    assert steady.balance(junction_drift(1.52), 1.52, 1.3867) == pytest.approx(0.0, abs=1e-9)
-    assert steady.balance(2e4, 1.45, 1.3867) > 0 > steady.balance(-2e4, 1.45, 1.3867)
-
-
-def test_balance_without_conduction_stays_finite():
-    value = steady.balance(-(1.7 - 1.3867) / TAU, 1.7, 1.3867)
-    assert np.isfinite(value) and value < 0
-    assert np.isfinite(steady.balance(5e5, 1.3867, 1.3867))
+def pulled_down(vb, settled=1.21, reference=1.3867, scale=0.05):
+    """Shift per time constant where the junctions discharge vb, so it settles below the small-signal level."""
+    charge = (settled - reference) * np.exp((vb - settled) / scale)
+    return charge - (vb - reference)
 
 
 @pytest.mark.parametrize("start", [1.3867, 1.45, 1.65])
-def test_balance_search_settles_quickly(start):
-    drift, calls = counted(lambda x: steady.balance(junction_drift(x), x, 1.3867))
-    x, _, _ = steady.secant(drift, start, steady.BALANCE_SLOPE)
+def test_drift_search_settles_quickly(start):
+    drift, calls = counted(junction_drift)
+    x, _, _ = steady.secant(drift, start, steady.FIRST_SLOPE)
     assert x == pytest.approx(1.52, abs=steady.TOLERANCE_V)
-    assert len(calls) <= 4
+    assert len(calls) <= 7
 
 
-def test_balance_search_follows_the_settled_level():
+def test_drift_search_follows_the_settled_level():
     # A settled level 60 mV higher must be found as such, not as the old one.
-    drift, _ = counted(lambda x: steady.balance(junction_drift(x, settled=1.58), x, 1.3867))
-    assert steady.secant(drift, 1.45, steady.BALANCE_SLOPE)[0] == pytest.approx(1.58, abs=steady.TOLERANCE_V)
+    drift, _ = counted(lambda x: junction_drift(x, settled=1.58))
+    assert steady.secant(drift, 1.45, steady.FIRST_SLOPE)[0] == pytest.approx(1.58, abs=steady.TOLERANCE_V)
+
+
+@pytest.mark.parametrize("start, settled, shape", [
+    (1.3867, 1.21, pulled_down), (1.45, 1.21, pulled_down), (1.3867, 1.293, pulled_down),
+    (1.3867, 1.64, junction_drift), (1.25, 1.52, junction_drift), (1.3867, 1.47, junction_drift)],
+    ids=["below by 177 mV", "below by 240 mV", "below by 94 mV", "above by 253 mV", "above by 270 mV",
+         "above by 83 mV"])
+def test_drift_search_finds_root_either_side(start, settled, shape):
+    drift, calls = counted(lambda x: shape(x, settled=settled))
+    x, _, _ = steady.secant(drift, start, steady.FIRST_SLOPE)
+    assert x == pytest.approx(settled, abs=steady.TOLERANCE_V)
+    assert len(calls) <= steady.ITERATIONS
+
+
+def test_drift_search_brackets_after_overshoot():
+    # A first slope ten times too shallow throws the second run far past the root.
+    drift, calls = counted(lambda x: pulled_down(x, settled=1.21))
+    x, _, _ = steady.secant(drift, 1.25, -0.1)
+    assert x == pytest.approx(1.21, abs=steady.TOLERANCE_V)
+    assert min(calls) < 1.21 - steady.TOLERANCE_V and len(calls) <= steady.ITERATIONS
+
+
+@pytest.mark.parametrize("shift", [0.12, -0.12])
+def test_drift_search_without_root_fails(shift):
+    drift, calls = counted(lambda x: shift)
+    with pytest.raises(steady.NotSettled):
+        steady.secant(drift, 1.3867, steady.FIRST_SLOPE)
+    assert len(calls) <= steady.ITERATIONS
+
+
+@pytest.mark.parametrize("start, settled", [(1.75, 1.95), (1.05, 0.85)])
+def test_drift_search_root_out_of_range_fails(start, settled):
+    drift, calls = counted(lambda x: settled - x)
+    with pytest.raises(steady.NotSettled, match="no settled bias between 1.00 and 1.80 V"):
+        steady.secant(drift, start, steady.FIRST_SLOPE, bounds=(1.0, 1.8))
+    assert len(calls) <= 6
 
 
 def test_secant_uses_the_level_reached():
@@ -405,10 +436,10 @@ def test_secant_uses_the_level_reached():
     def drift(x):
         calls.append(x)
         reached = x + 0.5 * (1.52 - x)
-        return steady.balance(junction_drift(reached), reached, 1.3867), None, reached
-    x, _, _ = steady.secant(drift, 1.3867, steady.BALANCE_SLOPE)
+        return junction_drift(reached), None, reached
+    x, _, _ = steady.secant(drift, 1.3867, steady.FIRST_SLOPE)
     assert x == pytest.approx(1.52, abs=2 * steady.TOLERANCE_V)
-    assert len(calls) <= 3
+    assert len(calls) <= 5
 
 
 def test_search_above_highest_power_fails():
