@@ -245,10 +245,12 @@ def secant(drift, start, slope, tolerance=TOLERANCE_V, iterations=ITERATIONS, la
     wrong sign. A step that would leave the interval, or follows two runs
     that failed to halve it, goes to its middle instead. A run is settled
     once its drift is within the tolerance, or once runs of both signs lie
-    within the tolerance of each other. An interval that closes without a
+    within twice the tolerance of each other, when the one nearer the root
+    interpolated between them is taken. An interval that closes without a
     root, as from a drift that never crosses zero, fails.
     A drift function may return a third item, the x that its value belongs
-    to, where a run has moved away from its start."""
+    to, where a run has moved away from its start, and the next start is
+    then set back by the last run's move."""
     if slope >= 0:
         raise ValueError("the first slope must be negative")
     low, high = bounds
@@ -256,7 +258,8 @@ def secant(drift, start, slope, tolerance=TOLERANCE_V, iterations=ITERATIONS, la
     below = above = None
     for _ in range(iterations):
         value, result, *reached = drift(x)
-        x = reached[0] if reached else x
+        moved = reached[0] - x if reached else 0.0
+        x += moved
         if abs(value) <= tolerance:
             return x, result, slope
         if previous is not None and x != previous[0]:
@@ -267,11 +270,13 @@ def secant(drift, start, slope, tolerance=TOLERANCE_V, iterations=ITERATIONS, la
 
         # Runs either side of the root
         if value > 0 and (below is None or x > below[0]):
-            below = (x, result)
+            below = (x, value, result)
         if value < 0 and (above is None or x < above[0]):
-            above = (x, result)
-        if below is not None and above is not None and 0 <= above[0] - below[0] <= tolerance:
-            return x, result, slope
+            above = (x, value, result)
+        if below is not None and above is not None and 0 <= above[0] - below[0] <= 2 * tolerance:
+            root = below[0] - below[1] * (above[0] - below[0]) / (above[1] - below[1])
+            nearest = min(below, above, key=lambda end: abs(end[0] - root))
+            return nearest[0], nearest[2], slope
 
         # Interval that holds the root
         reach = x - value / least_slope
@@ -285,7 +290,9 @@ def secant(drift, start, slope, tolerance=TOLERANCE_V, iterations=ITERATIONS, la
         stalled = len(widths) > 3 and widths[-1] > widths[-3] / 2
         if stalled or not low < target < high:
             target = x + float(np.clip((low + high) / 2 - x, -largest_step, largest_step))
-        x = target
+
+        # The next run is preset short of the target by what the last run moved on its own.
+        x = target - moved
     raise NotSettled(f"the bias search did not settle in {iterations} runs (root between {low:.3f} and {high:.3f} V)")
 
 

@@ -280,6 +280,20 @@ def test_secant_convex_drift_within_runs():
     assert len(calls) <= steady.ITERATIONS
 
 
+def test_secant_steep_drift_below_start():
+    # Drift measured at ss_hot and 20.97 dBm, each run ending 3 mV above its preset
+    biases = [0.8252, 0.8870, 0.9132, 0.9287, 0.9345, 0.9540, 1.1032, 1.2584]
+    drifts = [456.5e3, 148.9e3, 44.6e3, -12.3e3, -32.8e3, -94.3e3, -285.9e3, -420.0e3]
+    calls = []
+
+    def drift(x):
+        calls.append(x)
+        return float(np.interp(x + 0.003, biases, drifts)) * TAU, None, x + 0.003
+    x, _, _ = steady.secant(drift, 1.2605, steady.FIRST_SLOPE)
+    assert x == pytest.approx(0.9249, abs=steady.TOLERANCE_V)
+    assert len(calls) <= 7
+
+
 # ==============================================================================
 # Junction onset
 # ==============================================================================
