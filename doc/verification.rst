@@ -86,7 +86,9 @@ runs that did not halve it, bisects it. Far from the settled level vb
 moves by a few tenths of a volt within one run, so each drift is taken at
 the level the run reaches, not at its preset. A power is settled once its
 drift moves vb by less than 10 mV per time constant, or once runs on both
-sides lie within 10 mV. A search fails after ten runs, or as soon as the
+sides lie within 20 mV, when the one nearer the interpolated root is taken.
+Each run is preset back by the amount the last run moved on its own. A
+search fails after ten runs, or as soon as the
 interval closes without a root. Each new power starts from a
 guessed bias. With one settled power above the onset, the shift of vb is
 taken to grow e-fold every 1.2 dB above the onset, and with two the guess
