@@ -234,10 +234,13 @@ given.
        of many fingers carries hundreds of ohms where the extracted fingers
        carry a few.
      - serious
-     - The arms are typed out one instance per finger by spice/arms.py,
-       with 20 um fingers (60 instances), and the spirals grew to 290 um.
-       The core is signed off on Magic's extraction.
-     - sparam rows, leota_core.toml row core_il_tx_ant
+     - The arms were typed out one instance per finger by spice/arms.py,
+       with 20 um fingers, and the core was signed off on Magic's
+       extraction. That held only for fingers with ties of their own, which
+       the drawing did not have, and R22 replaced it. A netlist that merges
+       the fingers of one ring into one instance is the card's form of that
+       ring.
+     - superseded by R22
    * - R21
      - The rows were judged on the one-instance form.
      - serious
@@ -245,3 +248,85 @@ given.
        then with both cells extracted. Extracted at ss_hot the loss is
        1.893 dB, isolation 31.4 dB and ANT return loss 14.5 dB.
      - signoff run on every configuration
+
+5 Review of the drawn and signed-off switch
+===========================================
+
+The drawn and signed-off design was reviewed by a clean-clone CI run, by
+independent AC decks on the schematic and the extraction, by one reviewer
+who ran sparam and hot at ss_hot, and by trial runs of the switch devices'
+body network in other forms and of isolated p-wells. The findings and their
+fixes are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R22
+     - The loss row was met on a body network that the drawn devices did
+       not have. Each device was one ring of 20 um fingers, which the card
+       gives 100 ohm of body resistance, while the per-finger schematic
+       and extraction gave 5 ohm. Simulated as drawn the loss was 3.25 dB
+       at ss_hot.
+     - serious
+     - Every switch device is one guard ring of 0.6 um fingers (840 series,
+       504 shunt), written as one instance in the schematic from the table
+       spice/leota_devices.tab, which the layout script reads too. The
+       extracted rows simulate Magic's extraction with each ring's fingers
+       merged into one instance (layout/merge_rings.py, signoff's
+       ``extracted`` key), which passes lvs and pex. The forms were compared
+       in the error budget, Section 3.
+     - every row of leota.toml and leota_core.toml; tests/test_arms.py and
+       tests/test_merge_rings.py
+   * - R23
+     - The whole IP's area with its spirals was not stated.
+     - moderate
+     - README and datasheet give the whole IP with its three 250 um
+       spirals, 0.237 mm².
+     - README, Section 5; datasheet, Section 1
+   * - R24
+     - Make-before-break within an arm was judged at tt only.
+     - moderate
+     - A nominal row ls_overlap_nominal at every corner stands beside the
+       ten samples.
+     - leota_ls.toml, row ls_overlap_nominal
+   * - R25
+     - The verification record said the model's break-before-make lay
+       inside the bbm bench's range, against its own table.
+     - minor
+     - The record states the figures as they are.
+     - doc/verification.rst, Section 8
+   * - R26
+     - Isolated p-wells: what they buy and what they cost.
+     - recorded
+     - Compared in the error budget, Section 3, and not chosen. The wells
+       sit at V_B, so their n+ junctions conduct from below 0 dBm, and the
+       kit's isolbox model has no bipolar effect and no LVS device in
+       netgen.
+     - error budget, Section 3 (trial runs)
+   * - R27
+     - Loss against the body network is not monotonic, and its far side is
+       the better one, but a form there rests on the card's fit.
+     - serious
+     - The chosen form sits on the far side (3.3 kohm a ring). The own row
+       il_body_margin holds the loss at most 2.0 dB on the schematic with
+       wire loads with each ring split in three, a third of the card's
+       body resistance (1.98 dB at ss_hot). hot_junction judges each n+
+       node against the body node that its junction sees in the card.
+     - rows il_body_margin and hot_junction
+   * - R28
+     - The settled-P1dB search assumed that the bias rises with power and
+       gave no figure where it falls.
+     - moderate
+     - The search brackets the zero of the drift on either side of the
+       small-signal bias and steps by secant or bisection within the
+       bracket. P1dB is measured at every corner, and the p1db bench runs
+       the grounded copy too, so the difference is printed at every corner
+       (own stretch row p1db_over_grounded_all).
+     - p1db bench, tests/test_p1db_steady.py
+

@@ -7,26 +7,38 @@ Leota switch core: loss error budget
 
 The core is a series-shunt SPDT of sg13_hv_nmos at L = 0.45 um with every
 RF node biased at V_B = k·VDDH, k = 0.42. The series devices M_TS and M_RS
-are 400 um and the shunts M_TSH and M_RSH are 200 um, all in fingers of
-20 um. Each finger is its own instance in the schematic (spice/arms.py types
-out the arm netlists), because the kit's HV NMOS card sets the body
-resistance per instance (rbulko = 0.002·ng/w) and Magic extracts one device
-per finger. Each port reaches its RF node through a 1.5-turn TopMetal2
-spiral of 290 um outer diameter and a 4 pF cap_cmim blocking capacitor.
-Pads are 30 fF, and each outer capacitor plate carries 35 fF of estimated
-plate and wiring capacitance until the core is drawn.
+are 504 um and the shunts M_TSH and M_RSH are 302 um, all in fingers of
+0.6 um. Each device is drawn as one guard ring holding an array of 42
+fingers by 20 rows (shunts 12 rows), and the schematic writes it as one
+sg13_hv_nmos instance with that finger count. The table
+spice/leota_devices.tab holds these instances, and both spice/arms.py and
+layout/leota_core.tcl read it. Each port reaches its RF node through a
+1.5-turn TopMetal2 spiral of 250 um outer diameter and a 4 pF cap_cmim
+blocking capacitor. Pads are 30 fF.
 
-Every figure below is a schematic figure at 5.8 GHz from the sparam bench
-(``signoff sim signoff/leota.toml sparam --corner CORNER``) unless stated.
+The kit's HV NMOS card sets the body network of an instance from its finger
+width alone (rbulko = rwello = 0.002·ng/w, that is 0.002/finger width), so
+each ring carries 3.3 kohm. That is far above the reactance of the drain
+and source junctions at 5.8 GHz, so the junctions follow the signal on the
+body network and load the RF nodes little. The extracted rows simulate the
+same form. layout/merge_rings.py writes Magic's extraction with the
+fingers of each ring as one instance (ng, widths, junction areas and
+perimeters summed per net), and signoff's ``extracted`` key takes that
+netlist. layout/wires.py types the extraction's wiring capacitance out into
+spice/leota_wires.spice, so the schematic with wire loads
+(spice/leota_core_wired.spice) carries the capacitance of the drawing.
+
+Figures are at 5.8 GHz and ss_hot, the corner of highest loss. Section 3
+comes from trial runs of the schematic outside the project, with 30 fF of
+wiring on each RF node. The other sections name their runs.
 
 2 Device figures
 ================
 
 The device testbench measures one 100 um device of twenty 5 um fingers in a
-single instance, so its conductance figures carry the body resistance of
-that form and not of the per-finger switch. Its on-resistance and
-capacitances do not depend on the form, and are given in the following
-table (command ``make device``).
+single instance. Its on-resistance and capacitances per um do not depend on
+the form of the body network, and are given in the following table
+(command ``make device``).
 
 ===========================================  ======  =======  ======  =======  =======
 Figure, k = 0.42, per um of width            tt      ss_cold  ss_hot  sf_cold  ff_cold
@@ -39,136 +51,115 @@ C_j source side (fF)                         0.085   0.090    0.089   0.086    0
 Channel to body, on (fF)                     0.115   0.109    0.111   0.114    0.119
 ===========================================  ======  =======  ======  =======  =======
 
-The bias ratio moves the on-resistance far more than the capacitances, as
-the next table shows for ss_hot.
+3 Form of the switch devices
+============================
 
-=====================================  ======  ======  ======
-Figure at ss_hot, per um               k 0.42  k 0.45  k 0.50
-=====================================  ======  ======  ======
-R_on·W (ohm·um)                        4303    4891    6423
-C_off (fF)                             0.124   0.122   0.119
-C_j, mean of both sides (fF)           0.086   0.085   0.084
-Channel to body, on (fF)               0.111   0.112   0.115
-=====================================  ======  ======  ======
+Loss against the body resistance of a ring rises from a few ohms to a peak
+near 100 ohm at these sizes, and falls again above it. On the near side the
+junctions are held at VSS and load every RF node with their full
+capacitance. On the far side they float with the signal. The forms below
+were compared at ss_hot on the schematic, each with its spiral re-tuned.
+Compression and junction onset come from 20 ns tone runs at 0, 10, 14, 17,
+20 and 23 dBm with the bias of the operating point, so they describe the
+start of a burst and not the settled bias of the p1db bench. The junction
+figure is the lowest voltage of any n+ node of M_TS or M_TSH against the
+body node that its junction sees. CPU time is that of one such run with
+every node saved.
 
-3 Insertion loss
+==================================  ======  ======  ======  ========  ========  ======  ===========  =====
+Form                                IL      Iso     RL ANT  Onset     P1dB      Spiral  Rings        CPU
+                                    (dB)    (dB)    (dB)    (dBm)     (dBm)     (um)    (um²)        (s)
+==================================  ======  ======  ======  ========  ========  ======  ===========  =====
+One finger of 20 um per ring,       2.06    34.8    16.3    14.4      16.3      260     about 4,700  17.3
+16 series and 8 shunt fingers
+One ring per device, 0.6 um         1.39    27.9    21.1    20.5      above 23  180     about 2,600  11.0
+fingers, 504 and 252 um
+Three rings per device, 0.6 um      1.59    28.1    22.2    19.6      above 23  180     about 3,200  11.8
+fingers
+Isolated p-well per device,         2.21    32.6    19.5    below 0   above 20  200     about 2,100  14.8
+20 um fingers
+Isolated p-well per device,         1.26    28.0    21.3    below 0   above 23  180     about 7,200  10.5
+0.6 um fingers
+==================================  ======  ======  ======  ========  ========  ======  ===========  =====
+
+With one finger per ring the junctions are held at VSS and conduct from
+14.4 dBm, and the loss does not reach 2.0 dB with wiring added, so that side
+of the peak is closed. The isolated p-wells take their bias from V_B through
+30 kohm, so the n+ to p-well junctions have no DC reverse bias and conduct
+from below 0 dBm on the start of a burst. The kit's isolbox model describes
+the reverse direction only and has no bipolar effect, so the vertical NPN
+that each forward peak drives is not simulated, and netgen does not know the
+isolbox device. The wells with narrow fingers give the least loss, but that
+figure rests on conduction that the kit does not model. One ring per device
+of 0.6 um fingers is chosen. It has the most margin on every row that rests
+on modelled behaviour, and its three-ring split (Section 4) stays within the
+limit.
+
+4 Body-network margin
+=====================
+
+The card fits a ring's body network from finger width alone, so the loss
+row must not rest on that fit. The own row il_body_margin judges the loss
+on the schematic with wire loads, with each ring's instance split in three,
+a third of the card's body resistance (leota_core_margin, typed out by
+spice/arms.py). The limit is the specification's 2.0 dB. At ss_hot the
+margin copy reads 1.981 dB against 1.78 dB for the schematic with wire
+loads (``signoff sim signoff/leota.toml il_body_margin --corner ss_hot``),
+so the row holds by 0.02 dB. Narrower fingers would widen that margin, but
+the core's floorplan does not fit a wider or taller array.
+
+5 Insertion loss
 ================
 
-The TX-to-ANT loss at ss_hot is split in the table below. Each term was
-taken by making one loss mechanism ideal in a copy of the sparam deck at
-ss_hot (the spiral sheet resistance set to zero, or the rhigh resistors
-replaced by ideal 1 Gohm resistors), and the series term is
-20·log10(1 + R_on/100 ohm). These copies are not testbenches of the
-project, and the ideal elements appear in no circuit of the IP. The terms
-are not exactly additive, so the remainder is listed as its own row.
+The TX-to-ANT loss at ss_hot on the extracted core is split in the table
+below. The spiral term was taken by setting tm2_rsh to zero in the sparam
+bench, and the series term is 20·log10(1 + R_on/100 ohm) with the model
+bench's fitted R_on of 9.10 ohm. The remainder holds the junctions, the
+wiring capacitance, the bias and gate resistors and the residual mismatch.
 
-=============================================  =========  =======================================
+=============================================  =========  =============================================
 Term                                           Loss (dB)  Run
-=============================================  =========  =======================================
-Series on-resistance, M_TS 10.8 ohm            0.89       device bench R_on at ss_hot
-Spiral metal loss, two spirals                 0.52       sparam copy, tm2_rsh = 0
-Bias resistors R_B, resistive load             0.09       sparam copy, ideal R_B of equal value
-Bias resistors R_B, rhigh parasitics           0.03       sparam copy, ideal R_B of equal value
-Gate resistors R_G                             0.07       sparam copy, ideal 1 Gohm R_G
-Junctions, body, off path and mismatch         0.11       remainder (1.01 dB with all above ideal)
-Total, schematic                               1.71       sparam, ss_hot
-=============================================  =========  =======================================
+=============================================  =========  =============================================
+Series on-resistance, M_TS 9.10 ohm            0.76       model bench, r_on_tx_ohm at ss_hot
+Spiral metal loss, two spirals                 0.45       sparam, tm2_rsh = 0 against the corner's value
+Junctions, wiring, resistors and mismatch      0.53       remainder
+Total, extracted                               1.74       sparam, ss_hot
+=============================================  =========  =============================================
 
-With one instance per finger the kit's body network sits behind a few ohms
-instead of 800 ohm, so the junction and channel-to-body term that cost
-0.41 dB in the one-instance schematic with 2.5 um fingers falls to about
-0.1 dB together with the off path and mismatch. Finger width then hardly
-moves the loss, and 20 um fingers keep the instance count at 60, which sets
-the CPU time of every transient bench. Widening the series devices to 24
-fingers raised the loss to 1.79 dB and narrowing them to 16 fingers to
-1.77 dB at ss_hot (sparam, 290 um spirals), so 20 fingers is kept. The
-spiral's metal loss is now the second term. The 290 um spiral was chosen
-over 260 um for its match (ANT return loss 22.7 against 18.6 dB at ss_hot)
-at the same loss.
+The drawn core carries far more wiring capacitance than the schematic's
+first estimate. The source and drain columns of 840 fingers run at a
+0.83 um pitch, and 80 fF lie across each series device and 47 fF across
+each shunt (spice/leota_wires.spice). Staggering the Metal2 columns so that
+each runs under the other net's plate only, and strapping the gates at the
+array ends only, took the extracted loss at ss_hot from 2.19 to 1.92 dB with
+the first spirals, and the 250 um spiral then gave 1.74 dB. The schematic
+with wire loads reads 1.78 dB and ANT return loss 17.3 dB at ss_hot
+(core_wired), against 1.745 dB and 18.2 dB for the extracted core
+(core_il), within 0.05 dB and 2 dB.
 
-The loss is compared with the limits in the next table.
+The loss is compared with the limit in the next table.
 
 =====================================  =========
 Item at ss_hot                         Loss (dB)
 =====================================  =========
-Schematic, Section 3                   1.71
-Extraction allowance                   0.20
-Expected extracted                     1.91
+Schematic with wire loads, core_wired  1.78
+Extracted, sparam                      1.74
+Body-network margin, il_body_margin    1.98
 Specification limit, extracted         2.00
-Extracted, sparam at ss_hot            1.89
 =====================================  =========
 
-The allowance covers the wiring capacitance and resistance of the drawn
-core. The extraction cost 0.18 dB, within it, and left 0.11 dB to the
-limit (``signoff run signoff/leota.toml``, row il_tx_ant).
+6 Return loss and isolation
+===========================
 
-4 Return loss
-=============
+Return loss at ANT is worst at ss_hot, 18.2 dB extracted (sparam), so
+reflection is not a loss term of note. Isolation is set by the RX shunt and
+by the capacitance across the off M_RS, which the wiring doubles. The RX
+shunt was widened from 252 to 302 um for that reason, which took TX to RX
+isolation at ss_hot from 22.6 to 23.7 dB and the 2.4 GHz figure from 29.8
+to 30.5 dB at a cost of 0.01 dB of loss.
 
-Reflections at ANT are added as amplitudes in the table below. The
-specification's limit is 10 dB (\|Γ\| ≤ 0.316) extracted.
-
-==============================================  ======  =================================
-Contribution                                    \|Γ\|   Run
-==============================================  ======  =================================
-Design, worst over 5 to 6 GHz, TX and RX,       0.074   sparam, ss_hot (22.7 dB)
-worst corner
-Extraction, wiring capacitance                  0.050   allocation
-Spiral model error allowance                    0.100   allocation
-Sum                                             0.224   13.0 dB
-==============================================  ======  =================================
-
-5 Isolation
-===========
-
-Isolation is set by the RX shunt, whose R_on at ss_hot is 21.5 ohm, and by
-the off-capacitance of M_RS. The worst figures are at ss_hot, as the
-table shows.
-
-========================================  ===========  ======================
-Figure at ss_hot                          Value (dB)   Run
-========================================  ===========  ======================
-TX to RX, TX state, 5.8 GHz               33.6         sparam
-TX to RX, TX state, 2.4 GHz               41.5         sparam
-TX to ANT, isolate state, 5.8 GHz         27.3         sparam
-========================================  ===========  ======================
-
-6 Results at every corner
+7 Results at every corner
 =========================
 
-The sparam bench gives the figures below at the five corners on the
-per-finger schematic with estimated wire loads.
-
-=====================================  =====  =======  ======  =======  =======
-Figure (dB)                            tt     ss_cold  ss_hot  sf_cold  ff_cold
-=====================================  =====  =======  ======  =======  =======
-il_tx_ant_db                           1.28   1.22     1.71    1.06     0.98
-iso_tx_rx_db                           35.7   35.3     33.6    37.5     37.5
-rl_ant_db, 5 to 6 GHz                  27.2   24.7     22.7    29.6     31.0
-iso_2g4_db                             42.3   42.1     41.5    43.1     42.2
-TX to ANT attenuation, isolate         29.6   29.2     27.3    31.4     31.4
-=====================================  =====  =======  ======  =======  =======
-
-7 Compression
-=============
-
-The figures in this section were taken with the one-instance schematic of 5 um fingers and 185 um spirals, before the per-finger form, and the core_p1db bench was not run again on it. The settled P1dB of the whole switch on the per-finger schematic is in the README. The compression testbench steps a 5.8 GHz tone from a 50 ohm source into TX
-at 8, 14, 17, 19, 20 and 21 dBm available, 50 ns a step, and fits the ANT
-fundamental over the last 12 cycles of each step. Input P1dB and the onset
-of junction forward bias are given in the table (command ``signoff sim
-signoff/leota.toml core_p1db --corner CORNER``). The onset is the input
-level at which txi first falls 0.45 V below VSS.
-
-=====================================  =====  =======  ======  =======  =======
-Figure                                 tt     ss_cold  ss_hot  sf_cold  ff_cold
-=====================================  =====  =======  ======  =======  =======
-Input P1dB (dBm)                       > 21   21.0     20.0    > 21     > 21
-Junction forward-bias onset (dBm)      15.2   14.6     14.3    15.9     16.1
-Lowest txi at 20 dBm (V)               -1.75  -1.95    -2.08   -1.59    -1.53
-Lowest anti at 20 dBm (V)              -1.29  -1.36    -0.68   -1.26    -1.27
-=====================================  =====  =======  ======  =======  =======
-
-The 1 dB point lies well above the onset because the body resistance of the
-kit model limits the forward junction current. Between 14.3 dBm and the
-P1dB the junctions of M_TS and M_TSH conduct into the substrate on every
-negative peak, which the compression figure alone does not show.
+The figures at every corner are in the datasheet, Section 5, from the CI
+run that it names.

@@ -360,3 +360,77 @@ SystemVerilog keywords and gave syntax errors.
 ``.csparam`` makes a vector, not a variable, so ``$vhigh`` failed in the
 core deck and ``$&vhigh`` is used. A loop variable inside a wrdata file name
 needs braces (``{$port}``).
+
+7. Body network of the drawn devices
+====================================
+
+7.1 The per-finger form was not the drawn device
+------------------------------------------------
+
+The core drew each switch device as one ring of 20 um fingers, which the
+card gives 100 ohm of body resistance, while the schematic and Magic's
+extraction simulated one instance per finger, 5 ohm in parallel. Simulated
+as drawn, the loss was 3.25 dB at ss_hot. Each device is now one ring of
+0.6 um fingers (3.3 kohm), one instance in the schematic and, through
+layout/merge_rings.py, in the extraction.
+
+7.2 The first ring layout tripled the wiring capacitance
+--------------------------------------------------------
+
+The first drawing of the 840-finger arrays ran every source and drain
+column on Metal2 through all rows, 0.53 um from the other net's, and joined
+every gate contact row on Metal1. The extraction held 116 fF across each
+series device and 77 fF from each RF node to the series gate, and the loss
+at ss_hot was 2.19 dB with ANT return loss 9.9 dB. Gates strapped at the
+array ends only and columns staggered under the other net's plate gave
+80 fF and 31 fF, and the re-tuned 250 um spirals gave 1.74 dB.
+
+7.3 The schematic's junction perimeters left out the gate edges
+---------------------------------------------------------------
+
+spice/arms.py wrote perimeters without the gate edges, while Magic and the
+card's own formulas count them, so 840 narrow fingers carried 450 um less
+perimeter in the schematic than in the extraction. The perimeters now take
+the gate edges.
+
+7.4 Narrow fingers left the model's power ramp short
+----------------------------------------------------
+
+The model bench's ramp to 24 dBm compressed the new form by only 0.77 dB,
+too little to fit the Rapp curve. The ramp now reaches 30 dBm.
+
+7.5 The body node could not be saved by name
+--------------------------------------------
+
+ngspice's ``save`` took no OSDI internal node by name in any of five
+spellings, so the hot bench saves every vector. The kit card drops its SI
+and DI nodes, and ngspice labels the remaining internal nodes two places
+early: the vector printed as ``#bi`` is the body under the drain junction
+and ``#bp`` the body under the source junction. The hot bench reads those
+two and fails if either never leaves VSS.
+
+7.6 The extraction's device path differed from the schematic's
+--------------------------------------------------------------
+
+Merged into a flat extraction, M_TS sat at ``xcore.xm_ts`` where the
+schematic has ``xcore.xarm_tx.xm_ts``, so one hot deck could not read the
+body nodes of both. layout/merge_rings.py now puts each merged device into
+an instance named after its schematic parent.
+
+7.7 The halved-width fault no longer built
+------------------------------------------
+
+Halving the series devices by rows made them lower than the shunts, and by
+fingers per row broke the RF node's joint in the layout script, whose
+floorplan fits only arrays near the drawn size. The planted fault halves
+the finger width in the instance table instead (0.3 um), and the model's
+loss at ss_hot then reads 2.004 dB against its 2.0 dB row, a narrow catch.
+
+7.8 The bias search could not follow a falling bias
+---------------------------------------------------
+
+On this form the settled bias falls with power before it rises (335 mV
+down at 21 dBm at ss_hot), and the search stopped with "did not settle in 8
+runs", because its balance function had no root below the small-signal
+bias. The search now brackets the zero of the raw drift on either side
+(Design review, R28).

@@ -423,12 +423,15 @@ def guess(solved, power_dbm, reference, onset_dbm=None):
     if onset_dbm is not None and nearest is not reference and nearest.power_dbm > onset_dbm and alone:
         growth = lambda power: np.expm1(max(power - onset_dbm, 0.0) / SHIFT_SCALE_DB)
         vb0 = reference.vb + (nearest.vb - reference.vb) * growth(power_dbm) / growth(nearest.power_dbm)
-        return max(float(vb0), reference.vb), nearest.offsets
+        return float(vb0), nearest.offsets
     if len(known) < 2 or known[1].power_dbm == nearest.power_dbm:
         return nearest.vb, nearest.offsets
+
+    # A rising shift is followed, but a falling one is not carried on,
+    # because the bias can fall with power and then rise again.
     trend = (nearest.vb - known[1].vb) / (nearest.power_dbm - known[1].power_dbm)
     vb0 = nearest.vb + max(trend, 0.0) * (power_dbm - nearest.power_dbm)
-    return max(vb0, reference.vb), nearest.offsets
+    return vb0, nearest.offsets
 
 
 def next_power(near, reference, where):
@@ -638,16 +641,22 @@ def main():
             wrdata.emit("p1db_grounded_dbm", found_grounded)
             wrdata.emit("p1db_gain_db", found - found_grounded)
         else:
+            # The grounded copy runs here too, so that its difference is
+            # known at every corner and not only where the stretch row is.
             reference = bench.small_signal()
+            start = first_guess(reference)
             onset = pool.submit(junction_onset, lambda power: bench.run_point(power, reference.vb, reference.offsets),
                                 reference)
-            settled = pool.submit(search, bench.steady, reference, first_guess(reference),
-                                  onset_dbm=onset_step(reference))
-            found, near = settled.result()
+            settled = pool.submit(search, bench.steady, reference, start, onset_dbm=onset_step(reference))
             onset_dbm, _ = onset.result()
+            copy = grounded.run_point(SMALL_SIGNAL_DBM, 0.0, {})
+            found_grounded, _ = search(grounded.steady, copy, start)
+            found, near = settled.result()
             report("", found, near, reference)
             wrdata.emit("junction_onset_dbm", onset_dbm)
             wrdata.emit("p1db_over_onset_db", found - onset_dbm)
+            wrdata.emit("p1db_grounded_dbm", found_grounded)
+            wrdata.emit("p1db_gain_db", found - found_grounded)
     except BaseException:
         stop_running()
         raise

@@ -164,10 +164,12 @@ def test_guess_follows_shift_either_order():
         assert vb0 == pytest.approx(1.42)
 
 
-def test_guess_never_below_reference():
+def test_guess_starts_a_falling_bias_from_its_nearest_run():
     reference = run(0.0, -1.0, vb=1.26)
-    vb0, _ = steady.guess([reference, run(13.0, -1.2, vb=1.20)], 13.75, reference)
-    assert vb0 == pytest.approx(1.26)
+    for solved in ([reference, run(13.0, -1.2, vb=1.20), run(12.0, -1.1, vb=1.23)],
+                   [reference, run(12.0, -1.1, vb=1.23), run(13.0, -1.2, vb=1.20)]):
+        vb0, _ = steady.guess(solved, 13.75, reference)
+        assert vb0 == pytest.approx(1.20)
 
 
 # ==============================================================================
