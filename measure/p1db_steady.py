@@ -47,6 +47,7 @@ ITERATIONS = 10
 BIAS_TIME_CONSTANT = 3e-6
 FIRST_SLOPE = -1.0
 LARGEST_STEP_V = 0.15
+GAIN_TOLERANCE_DB = 0.02
 BIAS_RANGE_V = (0.2, 3.3)
 LEAST_SLOPE = -0.5
 
@@ -233,7 +234,7 @@ class NotSettled(MeasureError):
 
 
 def secant(drift, start, slope, tolerance=TOLERANCE_V, iterations=ITERATIONS, largest_step=LARGEST_STEP_V,
-           bounds=BIAS_RANGE_V, least_slope=LEAST_SLOPE):
+           bounds=BIAS_RANGE_V, least_slope=LEAST_SLOPE, close=None):
     """Search x for drift(x)[0] = 0 from a start and a first slope; returns the last x, its result and the slope.
 
     The drift is the shift of x per time constant of the divider, which
@@ -247,7 +248,9 @@ def secant(drift, start, slope, tolerance=TOLERANCE_V, iterations=ITERATIONS, la
     once its drift is within the tolerance, or once runs of both signs lie
     within twice the tolerance of each other, when the one nearer the root
     interpolated between them is taken. An interval that closes without a
-    root, as from a drift that never crosses zero, fails.
+    root, as from a drift that never crosses zero, fails. Where close is
+    given, runs of both signs whose results it finds close enough end the
+    search the same way, at any distance.
     A drift function may return a third item, the x that its value belongs
     to, where a run has moved away from its start, and the next start is
     then set back by the last run's move."""
@@ -273,7 +276,9 @@ def secant(drift, start, slope, tolerance=TOLERANCE_V, iterations=ITERATIONS, la
             below = (x, value, result)
         if value < 0 and (above is None or x < above[0]):
             above = (x, value, result)
-        if below is not None and above is not None and 0 <= above[0] - below[0] <= 2 * tolerance:
+        bracketed = below is not None and above is not None
+        if bracketed and (0 <= above[0] - below[0] <= 2 * tolerance
+                          or close is not None and close(below[2], above[2])):
             root = below[0] - below[1] * (above[0] - below[0]) / (above[1] - below[1])
             nearest = min(below, above, key=lambda end: abs(end[0] - root))
             return nearest[0], nearest[2], slope
@@ -346,7 +351,10 @@ class Bench:
             state["offsets"] = run.offsets
             return run.drift * BIAS_TIME_CONSTANT, run, run.vb
 
-        _, run, slope = secant(drift, vb0, slope)
+        # Far above the onset the drift turns steep while the gain hardly
+        # moves with the bias, so runs of both signs whose gains agree end it.
+        agree = lambda one, other: abs(one.gain_db - other.gain_db) <= GAIN_TOLERANCE_DB
+        _, run, slope = secant(drift, vb0, slope, close=agree)
         return run, slope
 
     def small_signal(self):

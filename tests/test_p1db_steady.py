@@ -585,3 +585,20 @@ def test_write_curve_keeps_failed_row(tmp_path):
     assert lines[0].split(",") == list(steady.CURVE_COLUMNS)
     assert len(lines) == 4 and lines[-1].startswith("16.0000,curve,searched,not settled")
     assert lines[2].split(",")[4] == "-1.5000"
+
+
+def test_secant_ends_when_both_sides_agree():
+    # A steep drift with its root at 1.000 V: the first runs bracket it far
+    # apart, and results that agree end the search there.
+    calls = []
+
+    def drift(x):
+        calls.append(x)
+        return -10.0 * (x - 1.0), x
+
+    close = lambda one, other: abs(one - other) < 0.5
+    x, result, _ = steady.secant(drift, 1.3, -10.0, close=close)
+    assert len(calls) < 4
+    assert 0.7 < x < 1.3
+    x_strict, _, _ = steady.secant(drift, 1.3, -10.0)
+    assert abs(x_strict - 1.0) < abs(x - 1.0) or abs(x_strict - 1.0) <= steady.TOLERANCE_V
