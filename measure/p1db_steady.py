@@ -48,6 +48,9 @@ BIAS_TIME_CONSTANT = 3e-6
 FIRST_SLOPE = -1.0
 LARGEST_STEP_V = 0.15
 GAIN_TOLERANCE_DB = 0.02
+GAIN_SPREAD_DB = 0.05
+GAIN_SPAN_V = 0.3
+BASELINE_LIMIT_V = 30e-3
 BIAS_RANGE_V = (0.2, 3.3)
 LEAST_SLOPE = -0.5
 
@@ -129,8 +132,12 @@ def check_log(text, source):
 RUNNING = set()
 
 
-def simulate(folder, deck_text, table_name):
-    """Run one deck in its own folder and return its table."""
+def simulate(folder, deck_text, table_name, retry=True):
+    """Run one deck in its own folder and return its table.
+
+    Far above the 1 dB point the solver can stop with "Timestep too small" on
+    a supply branch. Such a run is made once more with half the maximum step,
+    which passed where the first did not."""
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "run.sp"
     deck.write_text(deck_text)
@@ -147,11 +154,23 @@ def simulate(folder, deck_text, table_name):
         finally:
             RUNNING.discard(process)
     text = (folder / "run.log").read_text(errors="replace")
+    finer = halve_step(deck_text)
+    if retry and "Timestep too small" in text and finer != deck_text:
+        print(f"# {folder.name}: timestep too small, run again with half the maximum step", file=sys.stderr)
+        return simulate(folder, finer, table_name, retry=False)
     if status != 0:
         check_log(text, folder.name)
         raise MeasureError(f"{folder.name}: ngspice exit status {status}")
     check_log(text, folder.name)
     return wrdata.read(table)
+
+
+def halve_step(deck_text):
+    """The deck with the maximum step of its .tran line halved."""
+    def half(match):
+        step = float(match[2])
+        return f"{match[1]}{step / 2:g}p"
+    return re.sub(r"(?im)^(\.tran\s+\S+\s+\S+\s+\S+\s+)([0-9.]+)p\s*$", half, deck_text, count=1)
 
 
 def stop_running():
@@ -320,6 +339,7 @@ class Bench:
         self.folder, self.header, self.netlist, self.grounded = folder, header, netlist, grounded
         self.numbers = itertools.count(1)
         self.count = 0
+        self.baseline = 0.0
 
     def run_point(self, power_dbm, vb0, offsets):
         number = next(self.numbers)
@@ -343,26 +363,51 @@ class Bench:
         if self.grounded:
             return settle_offsets(lambda carried: self.run_point(power_dbm, 0.0, carried), offsets), slope
         state = {"offsets": dict(offsets)}
+        runs = []
 
         # vb can move by tenths of a volt in one run far from its settled
         # level, so the drift is taken at the level reached, not the preset.
+        # The small-signal run's drift, where nothing conducts, is the
+        # solver's own and is taken off every run's.
         def drift(x):
             run = self.run_point(power_dbm, x, state["offsets"])
             state["offsets"] = run.offsets
-            return run.drift * BIAS_TIME_CONSTANT, run, run.vb
+            runs.append(run)
+            return (run.drift - self.baseline) * BIAS_TIME_CONSTANT, run, run.vb
 
         # Far above the onset the drift turns steep while the gain hardly
         # moves with the bias, so runs of both signs whose gains agree end it.
         agree = lambda one, other: abs(one.gain_db - other.gain_db) <= GAIN_TOLERANCE_DB
-        _, run, slope = secant(drift, vb0, slope, close=agree)
+        try:
+            _, run, slope = secant(drift, vb0, slope, close=agree)
+        except NotSettled:
+            run = gain_settled(runs)
+            print(f"# {power_dbm:.2f} dBm: bias not settled, gain within {GAIN_SPREAD_DB} dB "
+                  f"over {len(runs)} runs", file=sys.stderr)
         return run, slope
 
     def small_signal(self):
         """Run from the operating point, which is steady with no conduction."""
         run = self.run_point(SMALL_SIGNAL_DBM, None, {})
-        if abs(run.drift * BIAS_TIME_CONSTANT) > TOLERANCE_V:
+        if abs(run.drift * BIAS_TIME_CONSTANT) > BASELINE_LIMIT_V:
             raise MeasureError(f"vb drifts {run.drift * 1e-3:.3f} mV/us at {SMALL_SIGNAL_DBM} dBm")
+        self.baseline = run.drift
         return run
+
+
+def gain_settled(runs, spread=GAIN_SPREAD_DB, span=GAIN_SPAN_V):
+    """The run of least drift where the bias search found no root but every
+    run gave the same gain within spread over at least span of bias, so that
+    the compression does not depend on where the bias settles; otherwise
+    NotSettled."""
+    if len(runs) < 2:
+        raise NotSettled("the bias search gave fewer than two runs")
+    gains = [run.gain_db for run in runs]
+    biases = [run.vb for run in runs]
+    if max(gains) - min(gains) > spread or max(biases) - min(biases) < span:
+        raise NotSettled(f"the bias did not settle, and the gain moved {max(gains) - min(gains):.3f} dB "
+                         f"over {max(biases) - min(biases):.3f} V of bias")
+    return min(runs, key=lambda run: abs(run.drift))
 
 
 # ==============================================================================

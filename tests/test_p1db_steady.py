@@ -602,3 +602,21 @@ def test_secant_ends_when_both_sides_agree():
     assert 0.7 < x < 1.3
     x_strict, _, _ = steady.secant(drift, 1.3, -10.0)
     assert abs(x_strict - 1.0) < abs(x - 1.0) or abs(x_strict - 1.0) <= steady.TOLERANCE_V
+
+
+def test_halve_step_takes_the_tran_line_only():
+    deck = ".param tstop=40n\n.tran 5p {tstop} 0 6p\n.end\n"
+    assert steady.halve_step(deck) == ".param tstop=40n\n.tran 5p {tstop} 0 3p\n.end\n"
+    assert steady.halve_step(".tran 5p 40n\n") == ".tran 5p 40n\n"
+
+
+def test_gain_settled_needs_flat_gain_over_a_span():
+    flat = [run(20.0, -1.17, vb=1.50), run(20.0, -1.19, vb=1.10), run(20.0, -1.18, vb=1.30)]
+    for order in (flat, flat[::-1]):
+        assert steady.gain_settled(order).gain_db in (-1.17, -1.19, -1.18)
+    with pytest.raises(steady.NotSettled):
+        steady.gain_settled([run(20.0, -1.17, vb=1.50), run(20.0, -1.30, vb=1.10)])
+    with pytest.raises(steady.NotSettled):
+        steady.gain_settled([run(20.0, -1.17, vb=1.50), run(20.0, -1.18, vb=1.45)])
+    with pytest.raises(steady.NotSettled):
+        steady.gain_settled([run(20.0, -1.17, vb=1.50)])
