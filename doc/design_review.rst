@@ -287,7 +287,7 @@ fixes are listed in the following table.
      - The whole IP's area with its spirals was not stated.
      - moderate
      - README and datasheet give the whole IP with its three 250 um
-       spirals, 0.237 mm².
+       spirals, 0.236 mm².
      - README, Section 5; datasheet, Section 1
    * - R24
      - Make-before-break within an arm was judged at tt only.

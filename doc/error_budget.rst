@@ -128,7 +128,7 @@ Total, extracted                               1.74       sparam, ss_hot
 
 The drawn core carries far more wiring capacitance than the schematic's
 first estimate. The source and drain columns of 840 fingers run at a
-0.83 um pitch, and 80 fF lie across each series device and 47 fF across
+0.83 um pitch, and 80 fF lie across each series device and 54 fF across
 each shunt (spice/leota_wires.spice). Staggering the Metal2 columns so that
 each runs under the other net's plate only, and strapping the gates at the
 array ends only, took the extracted loss at ss_hot from 2.19 to 1.92 dB with
@@ -151,9 +151,11 @@ Specification limit, extracted         2.00
 6 Return loss and isolation
 ===========================
 
-Return loss at ANT is worst at ss_hot, 18.2 dB extracted (sparam), so
-reflection is not a loss term of note. Isolation is set by the RX shunt and
-by the capacitance across the off M_RS, which the wiring doubles. The RX
+ANT return loss is 18.2 dB at ss_hot extracted (sparam), so reflection is
+not a loss term of note there. The spiral is centred on the least loss at
+ss_hot, and the lowest return loss over the corners falls at ff_cold.
+
+Isolation is set by the RX shunt and by the capacitance across the off M_RS, which the wiring doubles. The RX
 shunt was widened from 252 to 302 um for that reason, which took TX to RX
 isolation at ss_hot from 22.6 to 23.7 dB and the 2.4 GHz figure from 29.8
 to 30.5 dB at a cost of 0.01 dB of loss.
