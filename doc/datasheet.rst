@@ -12,35 +12,47 @@ Leota: 5.8 GHz SPDT transmit/receive switch, IHP SG13G2
 Leota is a single-pole double-throw transmit/receive switch for the 5.8 GHz
 front end of a Wi-Fi radio on IHP SG13G2. It connects the antenna port to
 the transmit port or to the receive port, or isolates all three. Two
-series-shunt arms of sg13_hv_nmos meet at the antenna node. Every RF node is
-held at a DC bias of 0.42·VDDH by rhigh resistors, and the gates are driven
-to 0 or VDDH through rhigh resistors of several kilohms, so an off device
-sits at a negative gate-source voltage without a negative supply. Each port
-reaches its RF node through a 4 pF cap_cmim blocking capacitor and a 1.2 nH
-TopMetal2 spiral, which turns the node capacitance into a lumped 50 ohm
-line. A break-before-make sequencer sets the state from MODE on CLK, and one
-level shifter per arm takes its enable from 1.2 V to the 3.3 V gate drive.
+series-shunt arms of sg13_hv_nmos meet at the antenna node. Each switch
+device is one guard ring of 0.6 um fingers, 504 um for the series devices
+and 302 um for the shunts, and is simulated as one instance, so the kit's
+card gives each ring a body network of 3.3 kohm and the junctions float with
+the signal. Every RF node is held at a DC bias of 0.42·VDDH by rhigh
+resistors, and the gates are driven to 0 or VDDH through rhigh resistors of
+3.6 kohm (series) and 7.2 kohm (shunt), so an off device sits at a negative
+gate-source voltage without a negative supply. Each port reaches its RF node
+through a 4 pF cap_cmim blocking capacitor and a 1.5-turn TopMetal2 spiral
+of 250 um outer diameter, which turns the node capacitance into a lumped
+50 ohm line. A break-before-make sequencer sets the state from MODE on CLK,
+and one level shifter per arm takes its enable from 1.2 V to the 3.3 V gate
+drive.
 
 The main features are listed below.
 
-* Insertion loss at most 1.89 dB at 5.8 GHz at the worst corner
-  (1.41 dB at tt), extracted core and level shifters.
-* Isolation TX to RX at least 31.4 dB at 5.8 GHz and 39.1 dB at 2.4 GHz.
-* ANT return loss at least 14.5 dB from 5 to 6 GHz in either through state.
-* Input P1dB at least 16.05 dBm with the bias settled.
-* Break-before-make of at least 6.2 ns, envelope settled within 37.4 ns of
+* Insertion loss at most 1.743 dB at 5.8 GHz at the worst corner
+  (1.338 dB at tt), extracted core and level shifters.
+* Isolation TX to RX at least 23.65 dB at 5.8 GHz and 30.48 dB at 2.4 GHz.
+* ANT return loss at least 17.79 dB from 5 to 6 GHz in either through state.
+* Input P1dB of 20.62 dBm at ss_hot and 22.22 dBm at ss_cold with the bias
+  settled. It was not measured at the other corners (Section 8).
+* No junction of a switch device forward-biased with 14 dBm at TX, at every
+  corner.
+* Break-before-make of at least 5.8 ns, envelope settled within 37.9 ns of
   a MODE edge.
 * Powers up isolated, and falls back to isolate when VDDL is lost.
 * Static current 7.9 uA from both supplies at tt.
 * No negative supply and no external DC blocking.
+* 0.0487 mm² of drawn cells, 0.236 mm² with the three spirals.
 
-Unless a figure names another run, it comes from the CI run at 645494e,
-extracted core and level shifters. That run is ``signoff run`` on every
-configuration of signoff/ at the five corners of Section 4, with leota_core
-and both leota_ls simulated as Magic extracts them (capacitance only) and
-the spirals, pads and top-level wiring as their models. Figures of the
-sweeps are from the records in doc/records, each of which names its
-command and netlists.
+Unless a figure names another run, it comes from the clean-clone CI run at
+221f702, extracted core and level shifters. That run is ``signoff run`` on
+the configurations of signoff/ at the five corners of Section 4. Its
+extracted figures simulate Magic's extraction of leota_core (capacitance
+only) with the fingers of each guard ring merged into one instance, and
+Magic's extraction of both leota_ls, with the spirals, pads and top-level
+wiring as their models. Its schematic figures simulate the schematic core
+with the wiring capacitance of the drawing, its spirals and pads. The run
+stopped after signoff/leota.toml (Section 8), so the rows of the drawn
+cells' own configurations have no figure from it.
 
 2 Block diagram
 ===============
@@ -69,20 +81,22 @@ MODE    State    EN_TX  EN_RX  M_TS  M_TSH  M_RS  M_RSH
 10      RX       0      1      off   on     on    off
 ======  =======  =====  =====  ====  =====  ====  =====
 
-The drawn cells are listed in the next table. The three spirals stay as
-their model and are not drawn.
+The drawn cells are listed in the next table. The device counts are those
+of the extracted netlists of the CI run at 221f702. The three spirals stay
+as their model and are not drawn.
 
-==========  ==================================  =================  ==================
+==========  ==================================  =================  ==========================
 Cell        Contents                            Area               Devices extracted
-==========  ==================================  =================  ==================
-leota_core  both arms, bias network, C_BT,      36,800 um²         96
-            C_BA, C_BR                          (200 x 184 um)
+==========  ==================================  =================  ==========================
+leota_core  both arms, bias network, C_BT,      36,800 um²         2,724 (40 with each ring
+            C_BA, C_BR                          (200 x 184 um)     merged into one instance)
 leota_ls    VDDL-absent detector, latch,        5,942 um²          77
             inverter drivers (two placed)       (302 x 19.7 um)
-==========  ==================================  =================  ==================
+==========  ==================================  =================  ==========================
 
-The core and both level shifters take 0.0487 mm². Their layouts are shown
-below (``make png``).
+The core and both level shifters take 0.0487 mm². With the three spirals of
+250 x 250 um the whole IP takes 36,800 + 2 x 5,942 + 3 x 62,500 =
+236,184 um², 0.236 mm². The layouts are shown below (``make png``).
 
 .. figure:: leota_core.png
 
@@ -150,12 +164,13 @@ across the gate oxide for L of at least 0.6 um (NMOS) and 0.5 um (PMOS), and
 every VDDH device of leota_ls is drawn at those lengths. At VDDH of 3.6 V
 every settled inverter of the level shifters holds 3.6 V across its gate
 oxide. With 14 dBm at TX the largest gate-oxide voltage of any device is
-3.69 V at ff_cold (hot bench, extracted). During a 1 us VDDH ramp with VDDL
+3.695 V at ff_cold (hot bench, extracted). During a 1 us VDDH ramp with VDDL
 absent the shunt gates are forced to VDDH while vb is still low, and a
-power-up deck of the design review (Leota design review record, R13) gave 3.36 V on M_TSH
-and M_RSH at sf_cold on the schematic.
+power-up deck of the design review (Leota design review record, R13) gave
+3.36 V on M_TSH and M_RSH at sf_cold on the first complete schematic, whose
+switch devices had the earlier form. That deck was not run on the ring form.
 
-After VDDH rises, vb needs a wake time of 20.9 us (VDDH at 90% to vb within
+After VDDH rises, vb needs a wake time of 21.4 us (VDDH at 90% to vb within
 1%, worst at ss_cold, powerup bench, extracted) before the loss and
 compression figures apply. RST_N must be held low until VDDL and CLK are
 stable (Section 6).
@@ -163,93 +178,117 @@ stable (Section 6).
 5 Electrical characteristics
 ============================
 
-The figures of the specification's rows are given in the next table. Each
-is the worst of the five corners, and the margin is the distance to the
-limit. Every figure is from the CI run at 645494e, extracted core and level
-shifters, except where the run column names another.
+The figures of the specification's rows and of the project's own RF rows
+are given in the next table. Each is the worst of the five corners, and the
+margin is the distance to the limit. Every figure is from the CI run at
+221f702, and the netlist column says whether it is extracted, schematic or
+model.
 
 =======================================  ==========  ==========  =======  ==========  =========  ====================
 Parameter                                Limit       Worst       Corner   Margin      Netlist    Run
 =======================================  ==========  ==========  =======  ==========  =========  ====================
-Insertion loss TX to ANT, 5.8 GHz        ≤ 2.0 dB    1.893 dB    ss_hot   0.107 dB    extracted  sparam
-Core loss TX to ANT, pads and spirals    ≤ 2.0 dB    1.894 dB    ss_hot   0.106 dB    extracted  core_il
-Isolation TX to RX, 5.8 GHz              ≥ 20 dB     31.36 dB    ss_hot   11.36 dB    extracted  sparam
-ANT return loss, 5 to 6 GHz              ≥ 10 dB     14.46 dB    ss_hot   4.46 dB     extracted  sparam
-Input P1dB TX to ANT, settled bias       ≥ 14 dBm    16.05 dBm   ss_hot   2.05 dB     extracted  p1db
-Isolation TX to RX, 2.4 GHz (stretch)    ≥ 30 dB     39.1 dB     ss_hot   9.1 dB      extracted  sparam
-P1dB over grounded copy (stretch)        ≥ 1.5 dB    -1.135 dB   tt       -2.635 dB   extracted  p1db_compare
+Insertion loss TX to ANT, 5.8 GHz        ≤ 2.0 dB    1.743 dB    ss_hot   0.257 dB    extracted  sparam
+Core loss TX to ANT, pads and spirals    ≤ 2.0 dB    not run                          extracted  core_il
+Isolation TX to RX, 5.8 GHz              ≥ 20 dB     23.65 dB    ss_hot   3.65 dB     extracted  sparam
+ANT return loss, 5 to 6 GHz              ≥ 10 dB     17.79 dB    ff_cold  7.79 dB     extracted  sparam
+Input P1dB TX to ANT, settled bias       ≥ 14 dBm    none        (5.2)                extracted  p1db
+Isolation TX to RX, 2.4 GHz (stretch)    ≥ 30 dB     30.48 dB    ss_hot   0.48 dB     extracted  sparam
+P1dB over grounded copy (stretch)        ≥ 1.5 dB    none        tt                   extracted  p1db_compare
+P1dB over grounded copy, every corner    ≥ 1.5 dB    0.85 dB     ss_hot   -0.65 dB    extracted  p1db
+(own stretch row)
+Loss TX to ANT, drawn wiring (own row)   ≤ 2.0 dB    1.780 dB    ss_hot   0.220 dB    schematic  core_wired
+ANT return loss, drawn wiring (own row)  ≥ 10 dB     16.89 dB    ff_cold  6.89 dB     schematic  core_wired
+Loss TX to ANT, each ring split in       ≤ 2.0 dB    1.981 dB    ss_hot   0.019 dB    schematic  il_body_margin
+three (own row)
 Static current, VDDH and VDDL            ≤ 20 uA     7.90 uA     tt       12.10 uA    extracted  idle
-Model loss against transistors           ≤ 0.3 dB    0.0011 dB   ss_hot   0.299 dB    model      model (5.4)
+Model loss against transistors           ≤ 0.3 dB    0.0039 dB   ss_hot   0.296 dB    model      model (5.4)
 =======================================  ==========  ==========  =======  ==========  =========  ====================
+
+The body-margin row splits each ring's instance in three, so each part
+carries a third of the card's body resistance, and holds the loss to the
+specification's limit whether or not the card's fit of the body network
+holds for the drawn ring. Its margin of 0.019 dB is the smallest of any row
+that was measured. The design aimed at a loss of at most 1.6 dB at ss_hot
+with the core extracted, and 1.743 dB does not reach it.
 
 5.1 Typical RF figures
 ----------------------
 
-The figures at tt and ss_hot are given in the next table, from the
-wide-band record (doc/records/sparam_wide.csv, ``make sweep-sparam``) and
-the compression records (doc/records/compression_tt.csv and
-compression_ss_hot.csv, ``make sweep-compression``), all with the core and
-level shifters extracted. At 5.8 GHz the wide-band run gives the same
-loss, isolation and return loss as the sparam figures of the CI run at
-ss_hot.
+The figures at tt and ss_hot are given in the next table, all from the CI
+run at 221f702 with the core and level shifters extracted.
 
 ===========================================  ======  ======
 Parameter                                    tt      ss_hot
 ===========================================  ======  ======
-Insertion loss TX to ANT, TX state (dB)      1.413   1.893
-Insertion loss ANT to RX, RX state (dB)      1.414   1.894
-Insertion loss TX to ANT at 6 GHz (dB)       1.470   1.962
-Isolation TX to RX, TX state (dB)            33.63   31.36
-Isolation TX to ANT, isolate state (dB)      27.59   25.16
-ANT return loss, worst from 5 to 6 GHz (dB)  15.43   14.46
-Port spiral Q                                20.3    14.4
-Input P1dB, settled bias (dBm)               17.65   16.05
-Junction onset (dBm)                         14.64   14.05
-Loss at 0 dBm in the transient runs (dB)     1.487   1.978
+Insertion loss TX to ANT, TX state (dB)      1.338   1.743
+Insertion loss ANT to RX, RX state (dB)      1.338   1.743
+Isolation TX to RX, TX state (dB)            26.16   23.65
+Isolation TX to RX, TX state, 2.4 GHz (dB)   31.36   30.48
+Isolation TX to ANT, isolate state (dB)      21.00   18.45
+Isolation TX to ANT, RX state (dB)           25.40   22.48
+ANT return loss, worst from 5 to 6 GHz (dB)  18.13   18.16
+TX return loss, TX state, 5 to 6 GHz (dB)    19.03   19.49
+Loss TX to ANT in the TX holds of the        1.367   1.797
+switching bench (dB)
+Loss TX to ANT at 0 dBm, p1db bench (dB)     1.385   1.793
+Input P1dB, settled bias (dBm)               none    20.62
 ===========================================  ======  ======
 
-Figures are at 5.8 GHz unless a frequency is given. The ANT match is
-centred near 4.5 GHz, where the return loss is 21.0 dB at tt and 19.1 dB
-at ss_hot, so the return loss is lowest at the upper band edge. The
-transient runs of the compression records read about 0.07 dB more loss at
-0 dBm than the S-parameter runs. That is the size of the damping of gear
-integration at a 6 ps step found in the Leota verification record
-(Section 4), and the P1dB figures carry it.
+Figures are at 5.8 GHz unless a frequency is given. The transient benches
+read 0.03 to 0.05 dB more loss than the S-parameter runs at the same
+corner. The Leota verification record (Section 4) gives the damping of the
+integration methods at the time steps used.
 
-The port spirals cost part of the loss. At tt the TX to ANT loss is
-1.33 dB with a spiral Q of 25.0 and 2.02 dB with a Q of 8.4, so halving the
-typical Q of 20.3 adds 0.42 dB (doc/records/spiral_q.csv,
-``make sweep-spiral``, Section 7).
+5.2 Compression and junctions
+-----------------------------
 
-5.2 Compression and junction onset
-----------------------------------
+The settled P1dB of the p1db bench at every corner is given in the next
+table, from the CI run at 221f702, extracted core and level shifters. The
+node swing power is the available power at which txi or anti first falls
+0.45 V below VSS with the bias settled. Because each ring's body floats
+with the signal, it describes the swing of the nodes and not the bias of a
+junction. The grounded copy is the same switch with its VB port held at
+ground.
 
-The settled P1dB and the junction onset at every corner are given in the
-next table, from the CI run at 645494e, extracted core and level shifters.
-The junction onset is the available power at which txi or anti first
-falls below -0.45 V with the bias settled. Above it the drain junctions of
-M_TS and M_TSH conduct on each negative peak, so off devices keep their
-junctions reverse-biased up to the junction onset, not up to P1dB, and the
-compression between the two rests on the kit model's body resistance.
+==================================  ======  =======  ======  =======  =======
+Figure                              tt      ss_cold  ss_hot  sf_cold  ff_cold
+==================================  ======  =======  ======  =======  =======
+Input P1dB, settled (dBm)           none    22.22    20.62   none     none
+P1dB of the grounded copy (dBm)     none    17.52    19.77   none     none
+P1dB over grounded copy (dB)        none    4.70     0.85    none     none
+Node swing power (dBm)              none    13.92    13.83   none     none
+Shift of vb at the 1 dB point (mV)  none    -518     +150    none     none
+==================================  ======  =======  ======  =======  =======
 
-=====================  =====  =======  ======  =======  =======
-Figure (dBm)           tt     ss_cold  ss_hot  sf_cold  ff_cold
-=====================  =====  =======  ======  =======  =======
-Input P1dB, settled    17.64  16.88    16.05   18.69    19.16
-Junction onset         14.64  13.94    14.05   15.14    15.23
-=====================  =====  =======  ======  =======  =======
+The bench printed no figure at three corners. At tt, runs of both drift
+signs at 21.42 dBm agreed within 0.02 dB at 0.37 dB of compression, so the
+settled P1dB lies above 21.4 dBm there, and the next run stopped with
+"Timestep too small" at 8.2 ns. At sf_cold the bias search at 20.09 dBm
+found no settled bias between 0.20 and 3.30 V. At ff_cold the 0 dBm
+reference run drifted by -4.4 mV/us, 13 mV over the divider's 3 us time
+constant, against the bench's tolerance of 10 mV, and the bench stopped
+there. The settled bias fell with power at ss_cold and rose at ss_hot, and
+the cause of the difference was not separated.
 
-The compression curves of Section 7 settle the bias at every power from 0
-to 20 dBm at tt and ss_hot. They reach 1 dB at 17.65 and 16.05 dBm, and
-the junction onset at 14.64 and 14.05 dBm, as the p1db bench does. Each
-power is first run from the small-signal bias, and is searched like a P1dB
-point once that run shows vb rising by more than 10 mV over the divider's
-time constant. At tt the powers of 15 and 16 dBm, just above the onset,
-showed no such rise within a 40 ns run and are taken at the small-signal
-bias. Their settled shift of vb was not resolved. In those runs the node
-offsets relax and lower vb by up to 15 mV/us, which could hide junction
-charging at the same rate, or about 45 mV of settled shift. vb rises
-195 mV at 17 dBm and about 1 V at 20 dBm.
+The junctions are judged by the hot bench, which drives 14 dBm available
+into TX in every state and across each edge and compares every drain and
+source of the four switch devices with the kit model's internal body node
+under that junction. The lowest of these voltages at every corner is given
+in the next table, beside the lowest txi against VSS.
+
+=================================  ======  =======  ======  =======  =======
+Figure at 14 dBm (V)               tt      ss_cold  ss_hot  sf_cold  ff_cold
+=================================  ======  =======  ======  =======  =======
+Lowest junction over its body      0.249   0.171    0.127   0.387    0.351
+Lowest txi against VSS             -0.292  -0.420   -0.452  -0.147   -0.137
+=================================  ======  =======  ======  =======  =======
+
+Every junction stays reverse-biased at 14 dBm, with 0.127 V to spare at
+ss_hot, although txi swings 0.452 V below VSS there. P1dB lies 8.3 dB
+(ss_cold) and 6.8 dB (ss_hot) above the node swing power. No bench judges
+the junctions against their bodies above 14 dBm, so the statement that the
+junctions of the switch devices stay reverse-biased holds up to 14 dBm
+available at TX and not up to P1dB.
 
 5.3 Supply, stress and bias
 ---------------------------
@@ -260,14 +299,15 @@ the same CI run. The hot bench drives 14 dBm available into TX.
 =============================================  =========  =========  =======  ========  =========  =========
 Parameter                                      Limit      Worst      Corner   Margin    Netlist    Run
 =============================================  =========  =========  =======  ========  =========  =========
-Switch device gate-source or gate-drain (V)    ≤ 3.3      3.286      ss_hot   0.014     extracted  hot
-Lowest txi (V)                                 ≥ -0.45    -0.4035    ss_cold  0.0465    extracted  hot
-Largest gate-oxide voltage, any device (V)     none       3.69       ff_cold            extracted  hot
-Bias drift, six edges (mV)                     ≤ 5        2.31       ff_cold  2.69      extracted  switching
-Bias drift, long sequence (mV)                 ≤ 5        2.35       tt       2.65      extracted  function
-Bias drift, 14 dBm at TX (mV)                  ≤ 5        3.37       tt       1.63      extracted  hot
+Switch device gate-source or gate-drain (V)    ≤ 3.3      2.723      sf_cold  0.577     extracted  hot
+Lowest junction over its body (V)              ≥ -0.45    0.127      ss_hot   0.577     extracted  hot
+Lowest txi against VSS (V)                     none       -0.452     ss_hot             extracted  hot
+Largest gate-oxide voltage, any device (V)     none       3.695      ff_cold            extracted  hot
+Bias drift, six edges (mV)                     ≤ 5        2.16       ff_cold  2.84      extracted  switching
+Bias drift, long sequence (mV)                 ≤ 5        2.38       tt       2.62      extracted  function
+Bias drift, 14 dBm at TX (mV)                  ≤ 5        2.63       sf_cold  2.37      extracted  hot
 Power-up state errors                          0          0          all      0         extracted  powerup
-Wake time, VDDH at 90% to vb within 1% (us)    none       20.9       ss_cold            extracted  powerup
+Wake time, VDDH at 90% to vb within 1% (us)    none       21.4       ss_cold            extracted  powerup
 =============================================  =========  =========  =======  ========  =========  =========
 
 5.4 Model
@@ -275,43 +315,44 @@ Wake time, VDDH at 90% to vb within 1% (us)    none       20.9       ss_cold    
 
 The timed real-number model (model/leota_model.sv) takes its element values
 from block runs of the extracted core and level shifter at each corner: AC
-runs of the core in each state, a power ramp of the TX arm for its Rapp
-curve, and a transient of the level shifter driving the core for its gate
-delays and time constants. Its TX to ANT loss is composed from those
+runs of the core in each state, a power ramp of the TX arm to 30 dBm for its
+Rapp curve, and a transient of the level shifter driving the core for its
+gate delays and time constants. Its TX to ANT loss is composed from those
 elements and compared with an S-parameter run of the whole switch at the
 same corner. The figures of the model bench at each corner are given in
-the next table, from the CI run at 645494e and, for the bbm, settling and
-Rapp columns that the run prints without a row, from
-``signoff sim signoff/leota.toml model --corner CORNER`` on the same
-netlists. The block runs and the whole switch use the extracted cells.
+the next table, from the CI run at 221f702. The block runs and the whole
+switch use the extracted cells.
 
 =======  ========  ===========  =========  =========  ========  =========  ==========
 Corner   Model IL  Transistors  Error      Model iso  Model     Model      Rapp p
          (dB)      IL (dB)      (dB)       (dB)       bbm (ns)  settle     (ramp)
                                                                 (ns)
 =======  ========  ===========  =========  =========  ========  =========  ==========
-tt       1.414     1.413        0.0010     33.64      7.30      32.70      2.61
-ss_cold  1.364     1.363        0.0006     33.35      5.90      34.35      1.85
-ss_hot   1.894     1.893        0.0011     31.36      6.60      35.45      2.05
-sf_cold  1.179     1.179        0.0001     35.45      5.85      33.60      2.37
-ff_cold  1.069     1.068        0.0005     35.62      8.25      30.75      3.08
+tt       1.341     1.338        0.0033     26.18      7.20      33.25      4.12
+ss_cold  1.218     1.215        0.0027     26.51      5.35      35.05      4.45
+ss_hot   1.747     1.743        0.0039     23.68      6.05      35.85      2.83
+sf_cold  1.098     1.096        0.0021     28.08      6.10      34.75      9.40
+ff_cold  1.054     1.051        0.0029     28.04      8.55      31.60      4.77
 =======  ========  ===========  =========  =========  ========  =========  ==========
 
-The rows on the model are given in the next table.
+The model's break-before-make is 5.35 to 8.55 ns over the corners, against
+5.83 to 8.00 ns from the bbm bench (Section 6), so it reaches about 0.5 ns
+beyond the bench's range at each end. The rows on the model are given in
+the next table.
 
 ==========================================  =============  ==========  =======  ========
 Row                                         Limit          Worst       Corner   Margin
 ==========================================  =============  ==========  =======  ========
-Model loss error, TX to ANT, 5.8 GHz        within 0.3 dB  0.0011 dB   ss_hot   0.299 dB
-Model loss TX to ANT, 5.8 GHz (own row)     ≤ 2.0 dB       1.894 dB    ss_hot   0.106 dB
+Model loss error, TX to ANT, 5.8 GHz        within 0.3 dB  0.0039 dB   ss_hot   0.296 dB
+Model loss TX to ANT, 5.8 GHz (own row)     ≤ 2.0 dB       1.747 dB    ss_hot   0.253 dB
 ==========================================  =============  ==========  =======  ========
 
 The model's compression curve is fitted to a 40 ns ramp from the
 small-signal bias, because the bias divider needs microseconds to follow
 the power. It is therefore the curve at the start of a burst, and its 1 dB
-point (19.07 dBm at tt, 17.21 dBm at ss_hot) lies above the settled P1dB of
-Section 5.2. The model does not hold the gate edge's kick to the RF bias or
-compression on the RX path.
+point (23.08 dBm at tt, 22.15 dBm at ss_hot) lies above the settled P1dB of
+Section 5.2 where that was measured. The model does not hold the gate
+edge's kick to the RF bias or compression on the RX path.
 
 6 Timing
 ========
@@ -348,25 +389,27 @@ to the incoming series gate rising above it.
 =======================================  ==========  ==========  =======  ==========  =========  ==========
 Parameter                                Limit       Worst       Corner   Margin      Netlist    Run
 =======================================  ==========  ==========  =======  ==========  =========  ==========
-Break-before-make                        ≥ 1 ns      6.245 ns    sf_cold  5.245 ns    extracted  bbm
-Break-before-make, 10 mismatch samples   ≥ 1 ns      7.27 ns     tt       6.27 ns     extracted  bbm
-Level-shifter overlap, 10 samples        ≥ 1 ns      4.30 ns     tt       3.30 ns     extracted  ls_overlap
+Break-before-make                        ≥ 1 ns      5.827 ns    ss_cold  4.827 ns    extracted  bbm
+Break-before-make, 10 mismatch samples   ≥ 1 ns      7.024 ns    tt       6.024 ns    extracted  bbm
+Level-shifter overlap, nominal           ≥ 1 ns      not run                          extracted  ls_overlap
+Level-shifter overlap, 10 samples        ≥ 1 ns      not run                          extracted  ls_overlap
 Edges with a gate that never crosses     0           0           all      0           extracted  bbm
-RF envelope to 90% after a MODE edge     ≤ 50 ns     37.44 ns    ss_hot   12.56 ns    extracted  switching
+RF envelope to 90% after a MODE edge     ≤ 50 ns     37.94 ns    ss_hot   12.06 ns    extracted  switching
 State errors, six edges                  0           0           all      0           extracted  switching
 State errors, long sequence              0           0           tt       0           extracted  function
 =======================================  ==========  ==========  =======  ==========  =========  ==========
 
-A state error is TX to ANT loss above 2.0 dB in TX, ANT to RX loss above
-2.0 dB in RX, TX to RX isolation below 20 dB in any state, or a blocked
-path less than 10 dB down in isolate. The switching bench reads TX to ANT
-loss of at most 1.974 dB in its TX holds at ss_hot, so the state-error row
-holds there with 0.026 dB to spare. At tt the switching run of
-doc/records/switching_tt.csv (``make sweep-switching``, extracted) settles
-within 34.44 ns and reads 1.459 dB from TX to ANT in its TX holds.
+The break-before-make interval is 5.83 to 8.00 ns over the five corners
+and 7.02 to 7.33 ns over the ten mismatch samples at tt. A state error is
+TX to ANT loss above 2.0 dB in TX, ANT to RX loss above 2.0 dB in RX, TX to
+RX isolation below 20 dB in any state, or a blocked path less than 10 dB
+down in isolate. The switching bench reads TX to ANT loss of at most
+1.797 dB in its TX holds at ss_hot, so the state-error row holds there with
+0.203 dB to spare. Its lowest TX to RX isolation is 23.32 dB and its
+blocked path in isolate 18.23 dB down, both at ss_hot.
 
 The sequencer's self-checking bench, its reset test and its OpenROAD flow
-give the figures in the next table, from the CI run at 645494e.
+give the figures in the next table, from the CI run at 221f702.
 
 =======================================  ==========  ========================  ===========
 Figure                                   Limit       Value                     Run
@@ -396,55 +439,79 @@ apart (flow.density_markers) and are not counted as violations.
 =======
 
 The plots are drawn from the records in doc/records by doc/plots.py
-(``make plots``). Every curve is from the extracted core and level shifters
-with the spirals, pads and top-level wiring as their models.
+(``make plots``). The records were made on the earlier design, whose switch
+devices were 20 um fingers simulated one instance per finger and whose
+spirals were 290 um, and they have not been run again on the ring form. The
+plots therefore show the earlier design, and none of the figures of this
+datasheet is read from them.
 
 .. figure:: leota_sparam.png
 
-   Insertion loss, isolation and return loss from 1 to 12 GHz at tt and
-   ss_hot (doc/records/sparam_wide.csv, ``make sweep-sparam``). The band
-   from 5 to 6 GHz is shaded.
+   Earlier design. Insertion loss, isolation and return loss from 1 to
+   12 GHz at tt and ss_hot (doc/records/sparam_wide.csv,
+   ``make sweep-sparam``). The band from 5 to 6 GHz is shaded.
 
 .. figure:: leota_compression.png
 
-   Loss from TX to ANT, lowest txi and the shift of vb against available
-   power with the bias settled at tt and ss_hot, with the junction onset
-   marked (doc/records/compression_tt.csv and compression_ss_hot.csv,
+   Earlier design. Loss from TX to ANT, lowest txi and the shift of vb
+   against available power with the bias settled at tt and ss_hot
+   (doc/records/compression_tt.csv and compression_ss_hot.csv,
    ``make sweep-compression``).
 
 .. figure:: leota_switching.png
 
-   Transmission of each path over the six mode edges at tt, from 5 ns
-   windows of the switching bench (doc/records/switching_tt.csv,
-   ``make sweep-switching``).
+   Earlier design. Transmission of each path over the six mode edges at
+   tt, from 5 ns windows of the switching bench
+   (doc/records/switching_tt.csv, ``make sweep-switching``).
 
 .. figure:: leota_model_switching.png
 
-   Transmission of each path and the two series gates over the first 2 us
-   of the model's switching record, 400 seeded MODE changes at typical
-   parameters (doc/records/model_switching.csv,
-   ``make sweep-model-switching``).
+   Earlier design. Transmission of each path and the two series gates over
+   the first 2 us of the model's switching record, 400 seeded MODE changes
+   at the model's typical parameters of that time
+   (doc/records/model_switching.csv, ``make sweep-model-switching``).
 
 .. figure:: leota_spiral_q.png
 
-   Insertion loss at 5.8 GHz at tt against the Q of the port spirals, set
-   by their TopMetal2 sheet resistance (doc/records/spiral_q.csv,
-   ``make sweep-spiral``).
+   Earlier design. Insertion loss at 5.8 GHz at tt against the Q of the
+   290 um port spirals, set by their TopMetal2 sheet resistance
+   (doc/records/spiral_q.csv, ``make sweep-spiral``).
 
 8 Not met
 =========
 
-The rows below are measured and not met.
+The clean-clone CI run at 221f702 ended SIGNOFF FAIL on signoff/leota.toml,
+with 26 of its 27 gating rows passed. ``make test`` stops at the first
+configuration that fails, so signoff/leota_core.toml and
+signoff/leota_ls.toml were not run. The rows below are not met or have no
+figure from that run.
 
-=============================================  ========  =========  ======  =========  ============
-Row                                            Limit     Figure     Corner  Netlist    Run
-=============================================  ========  =========  ======  =========  ============
-P1dB over grounded copy (p1db_over_grounded)   ≥ 1.5 dB  -1.135 dB  tt      extracted  p1db_compare
-=============================================  ========  =========  ======  =========  ============
+================================================  ========  ===================  =======  =========  ============
+Row                                               Limit     Figure               Corner   Netlist    Run
+================================================  ========  ===================  =======  =========  ============
+Input P1dB TX to ANT (p1db_tx_ant)                ≥ 14 dBm  none at tt, sf_cold  (5.2)    extracted  p1db
+                                                            and ff_cold
+P1dB over grounded copy (p1db_over_grounded)      ≥ 1.5 dB  none                 tt       extracted  p1db_compare
+P1dB over grounded copy, every corner             ≥ 1.5 dB  0.85 dB              ss_hot   extracted  p1db
+(p1db_over_grounded_all)
+Core loss TX to ANT (core_il_tx_ant)              ≤ 2.0 dB  not run                       extracted  core_il
+Level-shifter overlap (ls_overlap_nominal,        ≥ 1 ns    not run                       extracted  ls_overlap
+ls_overlap)
+================================================  ========  ===================  =======  =========  ============
 
-The stretch row asks for a P1dB at least 1.5 dB above that of an identical
-copy whose RF nodes sit at ground, at tt. The figure is -1.135 dB with the
-core and level shifters extracted, and -0.94 dB on the schematic. The
-grounded copy's settled 1 dB point lies above the switch's, whose bias
-rises about 0.43 V with power at its 1 dB point. The cause was not
-separated further. A stretch row gates nothing.
+p1db_tx_ant is an error, not a failure. Where the p1db bench finished, at
+ss_cold and ss_hot, P1dB is 22.22 and 20.62 dBm, above the 14 dBm limit,
+and at tt the settled bias was found up to 21.42 dBm with 0.37 dB of
+compression. Section 5.2 gives the cause at each of the other corners. The
+p1db_compare bench stopped at tt with the same timestep failure as the
+p1db bench. The own stretch row p1db_over_grounded_all is not met at
+ss_hot, where the grounded copy reaches 1 dB only 0.85 dB below the biased
+switch, whatever the missing corners give. The DRC, LVS and extraction
+checks of both drawn cells and the planted fault swapped_gate_wires belong
+to the configurations that were not run.
+
+Two aims of the design are not reached. The loss at ss_hot with the core
+extracted was aimed at 1.6 dB at most and is 1.743 dB. The whole IP with its
+three spirals was aimed at under 0.15 mm² and takes 0.236 mm². The stacked
+variant for higher transmit power, leota_hp (Leota architecture,
+Section 9), is not built, and signoff/pending lists it.

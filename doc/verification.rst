@@ -10,8 +10,9 @@ Leota verification: time and solver checks
 ========
 
 The sign-off judges every row at five corners (tt, ss_cold, ss_hot, sf_cold,
-ff_cold) on the schematic with estimated wire loads, with the switch devices
-written one instance per finger as Magic extracts them. CI runs the
+ff_cold) with the core and the level shifters extracted, and with each
+switch device written as one instance per guard ring, as the merged
+extraction of the core has it. CI runs the
 measurement tests and then ``signoff run`` on every configuration, and it is
 budgeted at 120 CPU-minutes once the whole specification is built
 (Leota architecture, Section 3.6). Every bench runs one ngspice process on
@@ -20,7 +21,9 @@ one thread, except the two P1dB benches, which run at most two at a time.
 everything it ran as its last two lines.
 
 The figures of Sections 2 to 5 are schematic figures with estimated wire
-loads, taken before the core and the level shifter were drawn. Section 6
+loads, taken before the core and the level shifter were drawn, on the
+earlier switch devices of 20 um fingers written one instance per finger,
+except where a table names the CI run at 221f702. Section 6
 compares the extraction with the schematic, and Section 7 gives the CI run
 with both cells extracted. CPU times are the user and system time of
 ``signoff sim signoff/leota.toml BENCH --corner CORNER`` under
@@ -100,43 +103,50 @@ either side of 1 dB lie within 1 dB of each other, or one of them is within
 0.1 dB of 1 dB, and the 1 dB point is interpolated between them. The ramp
 run of the earlier search is gone.
 
-The bench also prints the junction onset (junction_onset_dbm), the incident
-power at which txi or anti first falls below -0.45 V. Below it nothing
-conducts, so its runs start from the 0 dBm bias, and the swing is scaled
+The bench also prints the node swing power (junction_onset_dbm), the
+incident power at which txi or anti first falls below -0.45 V. On the ring
+form the bodies float with the signal, so that figure describes the swing
+of the nodes and not the bias of a junction, which the hot bench judges
+against the body under it. Its runs start from the 0 dBm bias, and the swing is scaled
 from run to run until the lower node lands within 25 mV of -0.45 V. The
 search and the onset run side by side, two simulations at a time.
 
-The figures of the new search at each corner are given in the next table.
-Every run is ``signoff sim signoff/leota.toml p1db --corner CORNER``. The
-run at tt took eight runs of 40 ns: one at 0 dBm, two for the onset and five
-for the 1 dB point.
+The figures of the search at each corner in the CI run at 221f702, with the
+core and level shifters extracted, are given in the next table. The CPU
+time is the bench's own count of its ngspice runs. The bench printed no
+figure at tt, sf_cold and ff_cold. At tt the run after 21.42 dBm stopped
+with "Timestep too small", at sf_cold the search at 20.09 dBm found no
+settled bias between 0.20 and 3.30 V, and at ff_cold the 0 dBm reference
+drifted by 13 mV over one divider time constant, against a tolerance of
+10 mV.
 
 ============  ==========  ============  ========  ===========  =====
-Corner        P1dB        Junction      vb shift  Lowest txi   CPU
-              (dBm)       onset (dBm)   (mV)      (V)          (min)
+Corner        P1dB        Node swing    vb shift  Lowest txi   CPU
+              (dBm)       power (dBm)   (mV)      (V)          (min)
 ============  ==========  ============  ========  ===========  =====
-tt            17.89       14.64         431.6     -0.756       3.12
-ss_cold       17.16       13.90         244.3     -0.829       4.04
-ss_hot        16.21       13.98         254.5     -0.628       2.53
-sf_cold       18.92       15.15         488.0     -0.852       3.98
-ff_cold       19.45       15.29         631.4     -0.881       4.78
+tt            none        none
+ss_cold       22.22       13.92         -517.9    -2.718       16.2
+ss_hot        20.62       13.83         149.5     -2.126       10.6
+sf_cold       none        none
+ff_cold       none        none
 ============  ==========  ============  ========  ===========  =====
 
 The earlier search (a 1.28 us ramp, then 100 ns runs settled to 3 mV at
 three powers) gave 17.90 dBm at tt in 27.9 CPU-minutes, with vb 430.6 mV
 above its small-signal level and txi at -0.762 V at the 1 dB point. The new
-search gives 17.89 dBm, 431.6 mV and -0.756 V in 3.1 CPU-minutes. The
-junction onset lies 2.2 to 4.2 dB below P1dB, so the junctions conduct at
-every P1dB figure in the table.
+search gave 17.89 dBm, 431.6 mV and -0.756 V in 3.1 CPU-minutes. Those
+runs were of the per-finger form, where the junctions were held at VSS and
+conducted above the onset. On the ring form P1dB lies 8.3 dB (ss_cold) and
+6.8 dB (ss_hot) above the node swing power.
 
 The p1db_compare bench runs the same search on the switch and on a copy
-whose VB port is held at ground. The copy has no slow bias, so at each power
-it only carries its RF node offsets from run to run until they move less
-than 10 mV. At tt the copy compresses 1 dB at 18.83 dBm against 17.89 dBm
-for the biased switch, so p1db_gain_db is -0.94 dB, against the stretch
-row's 1.5 dB. The biased switch loses more as its bias rises 0.43 V with
-power, while the copy's nodes start at ground and its small-signal loss is
-0.22 dB higher (1.557 dB against 1.339 dB).
+whose VB port is held at ground, at tt, and the p1db bench runs the copy at
+every corner. The copy has no slow bias, so at each power it only carries
+its RF node offsets from run to run until they move less than 10 mV. In the
+CI run at 221f702 p1db_compare stopped at tt with the same timestep failure
+as the p1db bench. At ss_cold the copy compresses 1 dB at 17.52 dBm and at
+ss_hot at 19.77 dBm, so p1db_gain_db is 4.70 and 0.85 dB against the
+stretch rows' 1.5 dB.
 
 4 Mode benches
 ==============
@@ -211,12 +221,12 @@ are given in the next table.
 ============  ====  =======  ======  =======  =======
 Bench (mV)    tt    ss_cold  ss_hot  sf_cold  ff_cold
 ============  ====  =======  ======  =======  =======
-switching     1.66  1.60     1.37    1.95     2.75
-function      2.73
-hot           3.02  2.17     2.62    2.48     3.51
+switching     1.47  1.53     1.38    1.52     2.16
+function      2.38
+hot           2.40  2.29     2.29    2.63     2.54
 ============  ====  =======  ======  =======  =======
 
-With the earlier reltol 1e-3 and the new holds, the drift at tt was 3.82 mV
+These are the figures of the CI run at 221f702, extracted. With the earlier reltol 1e-3 and the new holds, the drift at tt was 3.82 mV
 in switching and 5.44 mV in hot, over the limit.
 
 5 Solver and step checks
@@ -266,50 +276,49 @@ from the holds. The earlier run was 850 ns long at reltol 1e-3, where vb
 drifts (Leota design review, R16), against 312.5 ns now, and the cause was
 not separated further. With the new holds the lowest txi at 14 dBm is
 -0.297, -0.419, -0.416, -0.176 and -0.166 V at tt, ss_cold, ss_hot,
-sf_cold and ff_cold, above the -0.45 V of hot_junction at every corner,
-where an earlier run had given -0.68 V at ss_hot.
+sf_cold and ff_cold, where an earlier run had given -0.68 V at ss_hot. On
+the ring form the bodies float, and hot_junction judges the lowest drain or
+source of any switch device against the body under its junction. In the CI
+run at 221f702 that is 0.249, 0.171, 0.127, 0.387 and 0.351 V at the five
+corners, while txi falls to -0.292, -0.420, -0.452, -0.147 and -0.137 V
+against VSS.
 
 6 Extraction
 ============
 
 The core and the level shifter are drawn, and every bench of
-signoff/leota.toml simulates them as Magic extracts them (signoff's pex
-check, capacitance only). The extraction of each cell is compared with its
-schematic in the next table. The CPU times are single runs of
-``signoff sim signoff/leota.toml BENCH --corner CORNER``, with and without
-``--schematic``, under ``/usr/bin/time``.
+signoff/leota.toml simulates them as Magic extracts them (capacitance
+only). Magic extracts every finger of the core as a device of its own, and
+layout/merge_rings.py merges the fingers of each guard ring into one
+instance, so the card gives the extracted ring the body network of the
+schematic's instance. The extraction of each cell in the CI run at 221f702
+is compared with its schematic in the next table.
 
 =================================  ==========================  ==========================
 Figure                             leota_core                  leota_ls
 =================================  ==========================  ==========================
-Devices in the schematic           77 (60 switch fingers)      53 (59 with fingers apart)
-Devices extracted                  96 (divider in pieces)      77 (fingers apart)
-Parasitic capacitors               334                         183 (553 fF of wiring)
-sparam at tt, CPU                  7.3 s against 5.3 s         schematic in both runs
-hot at ss_hot, CPU                 888 s against 706 s         schematic in both runs
+Devices in the schematic           21 (4 switch devices)       53 (59 with fingers apart)
+Devices extracted by Magic         2,724 (2,688 fingers,       77 (fingers apart)
+                                   divider in pieces)
+Devices after merging the rings    40
+Parasitic capacitors               337                         183
 =================================  ==========================  ==========================
-
-The hot runs of the table used the earlier 187.5 ns holds. With the 62.5 ns
-holds and both cells extracted, hot took 4.4 CPU-minutes and p1db
-5.6 CPU-minutes at ss_hot, single runs on the shared machine.
 
 7 CI run
 ========
 
-``bash .ci/run`` on a clean clone of 645494e, with an empty HOME and CI=true
-on the eight-core machine, ended green with SIGNOFF PASS on every
-configuration (signoff/leota.toml, signoff/leota_core.toml and
-signoff/leota_ls.toml). It printed a wall time of 17.1 minutes and a CPU
-time of 104.6 minutes (user and system of all children), within the 120
-CPU-minutes of the budget. Its figures are those of every row in the
-README and the datasheet, and they equal those of the earlier run at
-f804ea0 (14.2 minutes and 89.0 CPU-minutes) on every row that both runs
-hold. The new runs are the model at five corners, the sequencer bench, the
-flow and two planted faults.
-A second clean-clone run at 6294095, after the model bench took its edge
-crossings from the bbm measurement, gave the same figure on every row, with
-SIGNOFF PASS on every configuration, in 17.9 minutes of wall time and 108.1
-CPU-minutes.
+``bash .ci/run`` on a clean clone of 221f702, with an empty HOME and CI=true
+on the eight-core machine, printed a wall time of 18.4 minutes and a CPU
+time of 91.6 minutes (user and system of all children), and exited with 2.
+The start test of the sequencer caught its planted copy, and the 226
+measurement tests passed. signoff/leota.toml ended SIGNOFF FAIL: its spec
+check passed 26 of 27 gating rows, and p1db_tx_ant gave no value at tt,
+sf_cold and ff_cold (Section 3). The three planted faults of that
+configuration were caught. ``make test`` stops at the first configuration
+that fails, so signoff/leota_core.toml and signoff/leota_ls.toml, with the
+DRC, LVS and extraction checks of the drawn cells, core_il, ls_overlap,
+ls_overlap_nominal and the fault swapped_gate_wires, were not run. The
+figures of the README and the datasheet are those of this run.
 
 sign-off reports no CPU time per run, so the next table gives the wall time
 of each run from the times of the files in its run folder (from the first
@@ -317,30 +326,32 @@ file written to the last, links left out). Each run is one ngspice process
 on one thread, except p1db and p1db_compare, which run two at a time, so
 the wall time of a run is close to its CPU time while the machine has a
 free core. bbm at tt holds the nominal run and its ten mismatch samples. The
-earlier column is the total of the run at f804ea0, measured the same way.
-The runs add up to 95.3 minutes. The rest of the 104.6 CPU-minutes is the
-layout, the extraction, LVS, DRC, the three planted faults of
-signoff/leota.toml (84 s of wall time together) and the tests.
+earlier column is the total of the CI run at 645494e on the per-finger
+form, measured the same way. The runs add up to 83.6 minutes, and the spec
+check took 14.5 minutes of wall time.
 
-=============  =====  =======  ======  =======  =======  =====  =======
-Run (min)      tt     ss_cold  ss_hot  sf_cold  ff_cold  Total  Earlier
-=============  =====  =======  ======  =======  =======  =====  =======
-sparam         0.07   0.06     0.07    0.08     0.06     0.34   0.28
-p1db           4.08   6.99     4.50    3.67     4.21     23.45  21.55
-switching      2.70   2.73     2.65    2.71     2.76     13.55  12.84
-hot            4.88   5.06     4.91    5.01     4.78     24.63  21.79
-function       5.02                                      5.02   4.49
-bbm            7.28   0.86     0.93    1.30     1.14     11.51  10.91
-powerup        1.21   1.17     1.02    1.23     1.00     5.63   5.69
-idle           0.41                                      0.41   0.33
-p1db_compare   5.91                                      5.91   5.99
-model          0.45   0.40     0.43    0.35     0.37     2.00
-seq            1.61                                      1.61
-flow           1.21                                      1.21
-=============  =====  =======  ======  =======  =======  =====  =======
+===============  =====  =======  ======  =======  =======  =====  =======
+Run (min)        tt     ss_cold  ss_hot  sf_cold  ff_cold  Total  Earlier
+===============  =====  =======  ======  =======  =======  =====  =======
+sparam           0.05   0.04     0.06    0.05     0.05     0.25   0.34
+p1db             4.73   14.47    7.98    5.33     0.40     32.91  23.45
+switching        2.29   2.23     2.26    2.03     1.90     10.71  13.55
+hot              2.82   3.18     2.91    2.90     2.80     14.61  24.63
+function         3.06                                      3.06   5.02
+bbm              6.24   0.53     0.56    0.65     0.65     8.63   11.51
+powerup          0.77   0.75     0.71    0.73     0.73     3.68   5.63
+idle             0.28                                      0.28   0.41
+p1db_compare     4.72                                      4.72   5.91
+model            0.31   0.35     0.29    0.32     0.28     1.55   2.00
+seq              1.85                                      1.85   1.61
+flow             1.27                                      1.27   1.21
+core_wired       0.01   0.01     0.01    0.01     0.01     0.04
+il_body_margin   0.01   0.01     0.01    0.01     0.01     0.04
+===============  =====  =======  ======  =======  =======  =====  =======
 
-The runs common to both took 8% more wall time than before. More runs
-shared the machine at once, and the cause was not separated further.
+The p1db runs at tt, sf_cold and ff_cold stopped early, and the one at
+ss_cold took 29 runs of 40 ns, so the p1db total does not show the time of
+a run that finishes at every corner.
 
 8 Model, sequencer and flow
 ===========================
@@ -348,28 +359,30 @@ shared the machine at once, and the cause was not separated further.
 The model bench fits the timed model at each corner from block runs of the
 extracted core and level shifter, runs the model in Icarus and compares its
 TX to ANT loss with an S-parameter run of the whole switch at the same
-corner. Its figures are given in the next table, from
-``signoff sim signoff/leota.toml model --corner CORNER``, one corner at a
-time. The CPU time is the bench's own count of its ngspice and Icarus
-children, 43 s at tt and at ss_hot.
+corner. Its figures are given in the next table, from the CI run at
+221f702. The CPU time is the bench's own count of its ngspice and Icarus
+children, 17.9 s at tt and at ss_hot.
 
 =======  ========  ===========  =========  ========  ===========  ============
 Corner   Model IL  Transistors  Error      Model     Model        Fit residual
          (dB)      IL (dB)      (dB)       bbm (ns)  settle (ns)
 =======  ========  ===========  =========  ========  ===========  ============
-tt       1.414     1.413        0.00097    7.30      32.70        8.2e-6
-ss_cold  1.364     1.363        0.00063    5.90      34.35
-ss_hot   1.894     1.893        0.00114    6.60      35.45
-sf_cold  1.179     1.179        0.00007    5.85      33.60
-ff_cold  1.069     1.068        0.00045    8.25      30.75
+tt       1.341     1.338        0.00334    7.20      33.25        2.09e-4
+ss_cold  1.218     1.215        0.00273    5.35      35.05        2.04e-4
+ss_hot   1.747     1.743        0.00390    6.05      35.85        3.08e-4
+sf_cold  1.098     1.096        0.00205    6.10      34.75        1.63e-4
+ff_cold  1.054     1.051        0.00292    8.55      31.60        1.53e-4
 =======  ========  ===========  =========  ========  ===========  ============
 
 The elements come from a least-squares fit of Kirchhoff's current law at
 every node of the core over three port drives, which fails the run if more
 than 1e-3 of the currents is left unexplained. The agreement therefore
 tests the model's composition of those elements with the spirals, pads and
-wiring, and not a fit to the whole switch. The model's break-before-make
-lies inside the bbm bench's range of 6.2 to 11 ns.
+wiring, and not a fit to the whole switch. The model's break-before-make is
+5.35 to 8.55 ns over the five corners, and the bbm bench gives 5.83 to
+8.00 ns over the same corners (7.02 to 7.33 ns over its ten samples at tt).
+The model's interval therefore lies about 0.5 ns below the bench's lowest
+figure at ss_cold and about 0.55 ns above its highest at ff_cold.
 
 The sequencer bench (``signoff sim signoff/leota.toml seq``) runs
 rtl/leota_seq.sv inside the model at its typical parameters. A cycle
@@ -379,30 +392,32 @@ with the two series gates required to cross 1.26 V (0.42 of the lowest
 VDDH) at least 1 ns apart. The reset test asserts RST_N with every register
 unknown and the clock stopped, then checks every output of the sequencer
 and of the model for X, Z or a value that is not finite at each clock edge.
-The results are given in the next table.
+The results of the CI run at 221f702 are given in the next table, with the
+wall time of each run (Section 7).
 
-=======================================  ==============  ========
-Figure                                   Value           CPU time
-=======================================  ==============  ========
-seq.failures                             0               105 s
+=======================================  ==============  =========
+Figure                                   Value           Wall time
+=======================================  ==============  =========
+seq.failures                             0               111 s
 seq.unknown_outputs                      0               same run
 CLK edges compared with the reference    769
 Enable rises, series-gate rises          109, 108
 States judged, random resets             114, 7
 Shortest series-gate gap                 6.95 ns
-flow.violations                          0               78 s
+flow.violations                          0               76 s
 flow.setup_slack_ns (slow, fast)         8.986, 9.518    same run
 flow.hold_slack_ns (slow, fast)          0.6005, 0.1962  same run
 flow.density_markers                     15              same run
-=======================================  ==============  ========
+=======================================  ==============  =========
 
-Two planted faults guard these parts. fault_halved_series_width raised the
-model's own loss to 2.108 dB at ss_hot, against the 2.0 dB of its row, and
-to between 1.149 and 1.541 dB at the other corners, so it is caught at
-ss_hot alone. Halving the width also cuts the capacitance that the spirals
-tune out, which offsets part of the doubled on-resistance. The locked
-il_tx_ant row would also fail on it (2.107 dB on the transistors at ss_hot).
-fault_zero_dead_time gave 115 failures in the sequencer bench.
+Two planted faults guard these parts. fault_halved_series_width halves the
+finger width of M_TS and M_RS in the instance table (0.3 um). In the CI run
+at 221f702 it raised the model's own loss to 2.004 dB at ss_hot, against the
+2.0 dB of its row, and to between 1.097 and 1.474 dB at the other corners,
+so it is caught at ss_hot alone and by 0.004 dB. The transistors gave
+2.00 dB at ss_hot in the same runs, on the limit of the locked il_tx_ant
+row. fault_zero_dead_time gave 115 failures
+in the sequencer bench.
 
 9 Sweeps
 ========
@@ -422,6 +437,6 @@ make sweep-switching        switching, tt                    3.0
 make sweep-model-switching  model, 400 MODE changes          2.6
 ==========================  ===============================  ========
 
-The p1db bench at tt was run again after the compression curve's option was
-added to its script, and gave 17.64 dBm, 14.64 dBm onset and 1.487 dB of
-small-signal loss, the figures of the CI run of Section 7.
+The records were made on the earlier design, with 20 um fingers written one
+instance per finger and 290 um spirals, and have not been run again on the
+ring form.
