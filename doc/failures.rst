@@ -434,3 +434,29 @@ down at 21 dBm at ss_hot), and the search stopped with "did not settle in 8
 runs", because its balance function had no root below the small-signal
 bias. The search now brackets the zero of the raw drift on either side
 (Design review, R28).
+
+7.9 The bias search failed at three corners in CI
+-------------------------------------------------
+
+The first clean-clone run of the ring form gave no P1dB at tt, sf_cold and
+ff_cold. At tt a run at 24.4 dBm stopped with "Timestep too small" on the
+VDDL supply branch, and the same run passed with a 3 ps maximum step, so a
+stopped run is made once more with half the step. At sf_cold every run at
+20.09 dBm drifted down from 1.51 to 1.06 V without a root, while the gain
+moved only 0.024 dB, so a power whose runs give the same gain within
+0.05 dB over at least 0.3 V of bias is taken as settled in gain. At ff_cold
+the 0 dBm run, where nothing conducts, drifted 4.4 mV/us, above the
+tolerance of the small-signal check. That drift is the solver's, so it is
+now taken off every run's drift, and only a small-signal drift above
+30 mV per time constant stops the bench.
+
+7.10 CI over its CPU budget
+---------------------------
+
+With the ring form the settled P1dB search needs 20 to 31 fixed-power runs
+a corner, and the p1db bench runs the grounded copy at every corner too.
+The clean-clone CI took 145.7 CPU-minutes against the 120 of the
+architecture, Section 3.6. Fixed-power runs of 30 ns in place of 40 ns gave
+the same P1dB at ss_hot (20.62 dBm) but left tt without a settled bias
+(the gain moved 0.055 dB over 0.434 V), so they were not taken. The budget
+stays open.
