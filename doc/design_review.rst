@@ -325,7 +325,11 @@ fixes are listed in the following table.
      - moderate
      - The search brackets the zero of the drift on either side of the
        small-signal bias and steps by secant or bisection within the
-       bracket. P1dB is measured at every corner, and the p1db bench runs
+       bracket, with the solver's own drift at 0 dBm taken off. It stops
+       where runs of both signs give the same gain within 0.02 dB, and
+       takes a power whose runs give the same gain within 0.05 dB over
+       0.3 V of bias without a root (Design failures, 7.9). P1dB is
+       measured at every corner (20.62 to 23.40 dBm extracted), and the p1db bench runs
        the grounded copy too, so the difference is printed at every corner
        (own stretch row p1db_over_grounded_all).
      - p1db bench, tests/test_p1db_steady.py
