@@ -32,8 +32,8 @@ The main features are listed below.
   (1.338 dB at tt), extracted core and level shifters.
 * Isolation TX to RX at least 23.65 dB at 5.8 GHz and 30.48 dB at 2.4 GHz.
 * ANT return loss at least 17.79 dB from 5 to 6 GHz in either through state.
-* Input P1dB of 20.62 dBm at ss_hot and 22.22 dBm at ss_cold with the bias
-  settled. It was not measured at the other corners (Section 8).
+* Input P1dB of 20.62 dBm with the bias settled at the worst corner
+  (23.40 dBm at tt).
 * No junction of a switch device forward-biased with 14 dBm at TX, at every
   corner.
 * Break-before-make of at least 5.8 ns, envelope settled within 37.9 ns of
@@ -44,15 +44,15 @@ The main features are listed below.
 * 0.0487 mm² of drawn cells, 0.236 mm² with the three spirals.
 
 Unless a figure names another run, it comes from the clean-clone CI run at
-221f702, extracted core and level shifters. That run is ``signoff run`` on
+3d23d4e, extracted core and level shifters. That run is ``signoff run`` on
 the configurations of signoff/ at the five corners of Section 4. Its
 extracted figures simulate Magic's extraction of leota_core (capacitance
 only) with the fingers of each guard ring merged into one instance, and
 Magic's extraction of both leota_ls, with the spirals, pads and top-level
 wiring as their models. Its schematic figures simulate the schematic core
 with the wiring capacitance of the drawing, its spirals and pads. The run
-stopped after signoff/leota.toml (Section 8), so the rows of the drawn
-cells' own configurations have no figure from it.
+ended SIGNOFF PASS on signoff/leota.toml and on the configurations of both
+drawn cells.
 
 2 Block diagram
 ===============
@@ -81,18 +81,18 @@ MODE    State    EN_TX  EN_RX  M_TS  M_TSH  M_RS  M_RSH
 10      RX       0      1      off   on     on    off
 ======  =======  =====  =====  ====  =====  ====  =====
 
-The drawn cells are listed in the next table. The device counts are those
-of the extracted netlists of the CI run at 221f702. The three spirals stay
-as their model and are not drawn.
+The drawn cells are listed in the next table. The device counts, DRC and
+LVS are those of the CI run at 3d23d4e, whose DRC left out the density and
+antenna rules. The three spirals stay as their model and are not drawn.
 
-==========  ==================================  =================  ==========================
-Cell        Contents                            Area               Devices extracted
-==========  ==================================  =================  ==========================
-leota_core  both arms, bias network, C_BT,      36,800 um²         2,724 (40 with each ring
-            C_BA, C_BR                          (200 x 184 um)     merged into one instance)
-leota_ls    VDDL-absent detector, latch,        5,942 um²          77
-            inverter drivers (two placed)       (302 x 19.7 um)
-==========  ==================================  =================  ==========================
+==========  ==================================  =================  ==========================  ============  ===================
+Cell        Contents                            Area               Devices extracted           DRC           LVS
+==========  ==================================  =================  ==========================  ============  ===================
+leota_core  both arms, bias network, C_BT,      36,800 um²         2,724 (40 with each ring    no violation  21 devices and
+            C_BA, C_BR                          (200 x 184 um)     merged into one instance)                 10 ports match
+leota_ls    VDDL-absent detector, latch,        5,942 um²          77                          no violation  53 devices and
+            inverter drivers (two placed)       (302 x 19.7 um)                                              6 ports match
+==========  ==================================  =================  ==========================  ============  ===================
 
 The core and both level shifters take 0.0487 mm². With the three spirals of
 250 x 250 um the whole IP takes 36,800 + 2 x 5,942 + 3 x 62,500 =
@@ -181,19 +181,19 @@ stable (Section 6).
 The figures of the specification's rows and of the project's own RF rows
 are given in the next table. Each is the worst of the five corners, and the
 margin is the distance to the limit. Every figure is from the CI run at
-221f702, and the netlist column says whether it is extracted, schematic or
+3d23d4e, and the netlist column says whether it is extracted, schematic or
 model.
 
 =======================================  ==========  ==========  =======  ==========  =========  ====================
 Parameter                                Limit       Worst       Corner   Margin      Netlist    Run
 =======================================  ==========  ==========  =======  ==========  =========  ====================
 Insertion loss TX to ANT, 5.8 GHz        ≤ 2.0 dB    1.743 dB    ss_hot   0.257 dB    extracted  sparam
-Core loss TX to ANT, pads and spirals    ≤ 2.0 dB    not run                          extracted  core_il
+Core loss TX to ANT, pads and spirals    ≤ 2.0 dB    1.745 dB    ss_hot   0.255 dB    extracted  core_il
 Isolation TX to RX, 5.8 GHz              ≥ 20 dB     23.65 dB    ss_hot   3.65 dB     extracted  sparam
 ANT return loss, 5 to 6 GHz              ≥ 10 dB     17.79 dB    ff_cold  7.79 dB     extracted  sparam
-Input P1dB TX to ANT, settled bias       ≥ 14 dBm    none        (5.2)                extracted  p1db
+Input P1dB TX to ANT, settled bias       ≥ 14 dBm    20.62 dBm   ss_hot   6.62 dB     extracted  p1db
 Isolation TX to RX, 2.4 GHz (stretch)    ≥ 30 dB     30.48 dB    ss_hot   0.48 dB     extracted  sparam
-P1dB over grounded copy (stretch)        ≥ 1.5 dB    none        tt                   extracted  p1db_compare
+P1dB over grounded copy (stretch)        ≥ 1.5 dB    5.961 dB    tt       4.461 dB    extracted  p1db_compare
 P1dB over grounded copy, every corner    ≥ 1.5 dB    0.85 dB     ss_hot   -0.65 dB    extracted  p1db
 (own stretch row)
 Loss TX to ANT, drawn wiring (own row)   ≤ 2.0 dB    1.780 dB    ss_hot   0.220 dB    schematic  core_wired
@@ -207,15 +207,15 @@ Model loss against transistors           ≤ 0.3 dB    0.0039 dB   ss_hot   0.29
 The body-margin row splits each ring's instance in three, so each part
 carries a third of the card's body resistance, and holds the loss to the
 specification's limit whether or not the card's fit of the body network
-holds for the drawn ring. Its margin of 0.019 dB is the smallest of any row
-that was measured. The design aimed at a loss of at most 1.6 dB at ss_hot
-with the core extracted, and 1.743 dB does not reach it.
+holds for the drawn ring. Its margin of 0.019 dB is the smallest of any loss
+row. The design aimed at a loss of at most 1.6 dB at ss_hot with the core
+extracted, and 1.743 dB does not reach it.
 
 5.1 Typical RF figures
 ----------------------
 
 The figures at tt and ss_hot are given in the next table, all from the CI
-run at 221f702 with the core and level shifters extracted.
+run at 3d23d4e with the core and level shifters extracted.
 
 ===========================================  ======  ======
 Parameter                                    tt      ss_hot
@@ -231,7 +231,7 @@ TX return loss, TX state, 5 to 6 GHz (dB)    19.03   19.49
 Loss TX to ANT in the TX holds of the        1.367   1.797
 switching bench (dB)
 Loss TX to ANT at 0 dBm, p1db bench (dB)     1.385   1.793
-Input P1dB, settled bias (dBm)               none    20.62
+Input P1dB, settled bias (dBm)               23.40   20.62
 ===========================================  ======  ======
 
 Figures are at 5.8 GHz unless a frequency is given. The transient benches
@@ -243,7 +243,7 @@ integration methods at the time steps used.
 -----------------------------
 
 The settled P1dB of the p1db bench at every corner is given in the next
-table, from the CI run at 221f702, extracted core and level shifters. The
+table, from the CI run at 3d23d4e, extracted core and level shifters. The
 node swing power is the available power at which txi or anti first falls
 0.45 V below VSS with the bias settled. Because each ring's body floats
 with the signal, it describes the swing of the nodes and not the bias of a
@@ -253,22 +253,25 @@ ground.
 ==================================  ======  =======  ======  =======  =======
 Figure                              tt      ss_cold  ss_hot  sf_cold  ff_cold
 ==================================  ======  =======  ======  =======  =======
-Input P1dB, settled (dBm)           none    22.22    20.62   none     none
-P1dB of the grounded copy (dBm)     none    17.52    19.77   none     none
-P1dB over grounded copy (dB)        none    4.70     0.85    none     none
-Node swing power (dBm)              none    13.92    13.83   none     none
-Shift of vb at the 1 dB point (mV)  none    -518     +150    none     none
+Input P1dB, settled (dBm)           23.40   22.23    20.62   22.53    21.44
+P1dB of the grounded copy (dBm)     17.44   17.52    19.77   16.69    14.94
+P1dB over grounded copy (dB)        5.961   4.713    0.851   5.835    6.505
+Node swing power (dBm)              14.61   13.92    13.83   15.17    15.31
+P1dB over node swing power (dB)     8.79    8.31     6.79    7.36     6.13
+Shift of vb at the 1 dB point (mV)  -431    -520     +150    -769     -831
+Lowest txi at the 1 dB point (V)    -3.04   -2.71    -2.13   -2.73    -2.36
 ==================================  ======  =======  ======  =======  =======
 
-The bench printed no figure at three corners. At tt, runs of both drift
-signs at 21.42 dBm agreed within 0.02 dB at 0.37 dB of compression, so the
-settled P1dB lies above 21.4 dBm there, and the next run stopped with
-"Timestep too small" at 8.2 ns. At sf_cold the bias search at 20.09 dBm
-found no settled bias between 0.20 and 3.30 V. At ff_cold the 0 dBm
-reference run drifted by -4.4 mV/us, 13 mV over the divider's 3 us time
-constant, against the bench's tolerance of 10 mV, and the bench stopped
-there. The settled bias fell with power at ss_cold and rose at ss_hot, and
-the cause of the difference was not separated.
+The p1db_compare bench, which runs the switch and the grounded copy side by
+side at tt, gave the same 23.40 and 17.44 dBm, so the stretch row
+p1db_over_grounded is met with 5.961 dB. The own stretch row
+p1db_over_grounded_all is missed at ss_hot, where the copy compresses only
+0.85 dB below the switch. At sf_cold the bias search at 20.09 dBm found no
+root, but its seven runs gave the same gain within 0.05 dB over 0.45 V of
+bias, so the bench took the run of least drift (Leota verification record,
+Section 3). That power lies below the two that bracket the 1 dB point. The
+settled bias fell with power at every corner except ss_hot, where it rose,
+and the cause of the difference was not separated.
 
 The junctions are judged by the hot bench, which drives 14 dBm available
 into TX in every state and across each edge and compares every drain and
@@ -284,11 +287,11 @@ Lowest txi against VSS             -0.292  -0.420   -0.452  -0.147   -0.137
 =================================  ======  =======  ======  =======  =======
 
 Every junction stays reverse-biased at 14 dBm, with 0.127 V to spare at
-ss_hot, although txi swings 0.452 V below VSS there. P1dB lies 8.3 dB
-(ss_cold) and 6.8 dB (ss_hot) above the node swing power. No bench judges
-the junctions against their bodies above 14 dBm, so the statement that the
-junctions of the switch devices stay reverse-biased holds up to 14 dBm
-available at TX and not up to P1dB.
+ss_hot, although txi swings 0.452 V below VSS there. P1dB lies 6.1 to 8.8 dB
+above the node swing power. No bench judges the junctions against their
+bodies above 14 dBm, so the statement that the junctions of the switch
+devices stay reverse-biased holds up to 14 dBm available at TX and not up to
+P1dB.
 
 5.3 Supply, stress and bias
 ---------------------------
@@ -320,7 +323,7 @@ Rapp curve, and a transient of the level shifter driving the core for its
 gate delays and time constants. Its TX to ANT loss is composed from those
 elements and compared with an S-parameter run of the whole switch at the
 same corner. The figures of the model bench at each corner are given in
-the next table, from the CI run at 221f702. The block runs and the whole
+the next table, from the CI run at 3d23d4e. The block runs and the whole
 switch use the extracted cells.
 
 =======  ========  ===========  =========  =========  ========  =========  ==========
@@ -348,11 +351,13 @@ Model loss TX to ANT, 5.8 GHz (own row)     ≤ 2.0 dB       1.747 dB    ss_hot 
 ==========================================  =============  ==========  =======  ========
 
 The model's compression curve is fitted to a 40 ns ramp from the
-small-signal bias, because the bias divider needs microseconds to follow
-the power. It is therefore the curve at the start of a burst, and its 1 dB
-point (23.08 dBm at tt, 22.15 dBm at ss_hot) lies above the settled P1dB of
-Section 5.2 where that was measured. The model does not hold the gate
-edge's kick to the RF bias or compression on the RX path.
+small-signal bias, because the bias divider needs microseconds to follow the
+power. It is therefore the curve at the start of a burst. Its 1 dB point
+lies 1.53 dB above the settled P1dB of Section 5.2 at ss_hot (22.15 against
+20.62 dBm), 0.84 dB above at sf_cold and 2.03 dB above at ff_cold, but 0.32
+dB below at tt (23.08 against 23.40 dBm) and 0.09 dB below at ss_cold. The
+model does not hold the gate edge's kick to the RF bias or compression on
+the RX path.
 
 6 Timing
 ========
@@ -391,8 +396,8 @@ Parameter                                Limit       Worst       Corner   Margin
 =======================================  ==========  ==========  =======  ==========  =========  ==========
 Break-before-make                        ≥ 1 ns      5.827 ns    ss_cold  4.827 ns    extracted  bbm
 Break-before-make, 10 mismatch samples   ≥ 1 ns      7.024 ns    tt       6.024 ns    extracted  bbm
-Level-shifter overlap, nominal           ≥ 1 ns      not run                          extracted  ls_overlap
-Level-shifter overlap, 10 samples        ≥ 1 ns      not run                          extracted  ls_overlap
+Level-shifter overlap, nominal           ≥ 1 ns      3.750 ns    ff_cold  2.750 ns    extracted  ls_overlap
+Level-shifter overlap, 10 samples        ≥ 1 ns      4.035 ns    tt       3.035 ns    extracted  ls_overlap
 Edges with a gate that never crosses     0           0           all      0           extracted  bbm
 RF envelope to 90% after a MODE edge     ≤ 50 ns     37.94 ns    ss_hot   12.06 ns    extracted  switching
 State errors, six edges                  0           0           all      0           extracted  switching
@@ -400,7 +405,12 @@ State errors, long sequence              0           0           tt       0     
 =======================================  ==========  ==========  =======  ==========  =========  ==========
 
 The break-before-make interval is 5.83 to 8.00 ns over the five corners
-and 7.02 to 7.33 ns over the ten mismatch samples at tt. A state error is
+and 7.02 to 7.33 ns over the ten mismatch samples at tt. The level-shifter
+overlap is the time by which the incoming gate of one arm rises above V_B
+before the outgoing gate falls below it, at both enable edges, with the
+extracted leota_ls driving the schematic TX arm through its gate resistors.
+It is 3.75 to 5.26 ns over the five corners and 4.04 to 4.30 ns over the
+ten mismatch samples at tt. A state error is
 TX to ANT loss above 2.0 dB in TX, ANT to RX loss above 2.0 dB in RX, TX to
 RX isolation below 20 dB in any state, or a blocked path less than 10 dB
 down in isolate. The switching bench reads TX to ANT loss of at most
@@ -409,7 +419,7 @@ down in isolate. The switching bench reads TX to ANT loss of at most
 blocked path in isolate 18.23 dB down, both at ss_hot.
 
 The sequencer's self-checking bench, its reset test and its OpenROAD flow
-give the figures in the next table, from the CI run at 221f702.
+give the figures in the next table, from the CI run at 3d23d4e.
 
 =======================================  ==========  ========================  ===========
 Figure                                   Limit       Value                     Run
@@ -480,35 +490,26 @@ datasheet is read from them.
 8 Not met
 =========
 
-The clean-clone CI run at 221f702 ended SIGNOFF FAIL on signoff/leota.toml,
-with 26 of its 27 gating rows passed. ``make test`` stops at the first
-configuration that fails, so signoff/leota_core.toml and
-signoff/leota_ls.toml were not run. The rows below are not met or have no
-figure from that run.
+The clean-clone CI run at 3d23d4e ended SIGNOFF PASS on signoff/leota.toml,
+signoff/leota_core.toml and signoff/leota_ls.toml, with every gating row
+met and every planted fault caught. The row below is a stretch row of the
+project's own and is not met. signoff/pending lists it.
 
-================================================  ========  ===================  =======  =========  ============
-Row                                               Limit     Figure               Corner   Netlist    Run
-================================================  ========  ===================  =======  =========  ============
-Input P1dB TX to ANT (p1db_tx_ant)                ≥ 14 dBm  none at tt, sf_cold  (5.2)    extracted  p1db
-                                                            and ff_cold
-P1dB over grounded copy (p1db_over_grounded)      ≥ 1.5 dB  none                 tt       extracted  p1db_compare
-P1dB over grounded copy, every corner             ≥ 1.5 dB  0.85 dB              ss_hot   extracted  p1db
+================================================  ========  =======  =======  =========  ====
+Row                                               Limit     Figure   Corner   Netlist    Run
+================================================  ========  =======  =======  =========  ====
+P1dB over grounded copy, every corner             ≥ 1.5 dB  0.85 dB  ss_hot   extracted  p1db
 (p1db_over_grounded_all)
-Core loss TX to ANT (core_il_tx_ant)              ≤ 2.0 dB  not run                       extracted  core_il
-Level-shifter overlap (ls_overlap_nominal,        ≥ 1 ns    not run                       extracted  ls_overlap
-ls_overlap)
-================================================  ========  ===================  =======  =========  ============
+================================================  ========  =======  =======  =========  ====
 
-p1db_tx_ant is an error, not a failure. Where the p1db bench finished, at
-ss_cold and ss_hot, P1dB is 22.22 and 20.62 dBm, above the 14 dBm limit,
-and at tt the settled bias was found up to 21.42 dBm with 0.37 dB of
-compression. Section 5.2 gives the cause at each of the other corners. The
-p1db_compare bench stopped at tt with the same timestep failure as the
-p1db bench. The own stretch row p1db_over_grounded_all is not met at
-ss_hot, where the grounded copy reaches 1 dB only 0.85 dB below the biased
-switch, whatever the missing corners give. The DRC, LVS and extraction
-checks of both drawn cells and the planted fault swapped_gate_wires belong
-to the configurations that were not run.
+At ss_hot the grounded copy reaches 1 dB only 0.85 dB below the biased
+switch, while at the other corners it lies 4.713 to 6.505 dB below it
+(Section 5.2). The stretch row of the specification, p1db_over_grounded,
+is judged at tt alone and is met with 5.961 dB.
+
+The same run took 145.7 CPU-minutes, over the 120 CPU-minutes that the
+Leota architecture, Section 3.6, allows CI. Most of that time goes to the
+settled P1dB search (Leota verification record, Section 7).
 
 Two aims of the design are not reached. The loss at ss_hot with the core
 extracted was aimed at 1.6 dB at most and is 1.743 dB. The whole IP with its

@@ -71,7 +71,7 @@ The blocks and their files are listed below.
 
 ## 2 Results
 
-The figures below come from the clean-clone CI run at 221f702, `signoff run`
+The figures below come from the clean-clone CI run at 3d23d4e, `signoff run`
 on each configuration, and each is the worst over the five corners (tt,
 ss_cold, ss_hot, sf_cold, ff_cold). An extracted figure simulates the merged
 extraction of leota_core (each guard ring's fingers as one instance) and
@@ -79,21 +79,19 @@ Magic's extraction of both leota_ls, with the spirals, pads and top-level
 wiring as their models. A schematic figure simulates the schematic core with
 the wiring capacitance of the drawing (leota_core_wired or
 leota_core_margin), its spirals and pads. signoff's own table calls the
-extracted rows met on the schematic, because signoff/leota.toml is of kind
-models, but the netlists of the drawn cells in it are the extracted ones.
-
-In that run signoff/leota.toml ended SIGNOFF FAIL, because the p1db bench
-gave no figure at tt, sf_cold and ff_cold. `make test` stops at the first
-configuration that fails, so signoff/leota_core.toml and
-signoff/leota_ls.toml were not run, and their rows have no figure from it.
+extracted rows of signoff/leota.toml met on the schematic, because that
+configuration is of kind models, but the netlists of the drawn cells in it
+are the extracted ones. The level-shifter overlap rows simulate the
+extracted leota_ls driving the schematic TX arm through its gate resistors.
+The run ended SIGNOFF PASS on all three configurations.
 
 | Row | Limit | Worst figure | Corner | Netlist | Met | Run |
 |---|---|---|---|---|---|---|
 | Insertion loss TX to ANT, 5.8 GHz | at most 2.0 dB | 1.743 dB | ss_hot | extracted | yes | leota.toml, sparam |
-| Core loss TX to ANT with pads and spirals | at most 2.0 dB | none, not run | | extracted | not run | leota_core.toml, core_il |
+| Core loss TX to ANT with pads and spirals | at most 2.0 dB | 1.745 dB | ss_hot | extracted | yes | leota_core.toml, core_il |
 | Isolation TX to RX, 5.8 GHz | at least 20 dB | 23.65 dB | ss_hot | extracted | yes | leota.toml, sparam |
 | ANT return loss, 5 to 6 GHz | at least 10 dB | 17.79 dB | ff_cold | extracted | yes | leota.toml, sparam |
-| Input P1dB TX to ANT, settled bias | at least 14 dBm | none at tt, sf_cold and ff_cold (20.62 dBm at ss_hot, 22.22 dBm at ss_cold) | | extracted | not measured | leota.toml, p1db |
+| Input P1dB TX to ANT, settled bias | at least 14 dBm | 20.62 dBm | ss_hot | extracted | yes | leota.toml, p1db |
 | Break-before-make | at least 1 ns | 5.83 ns | ss_cold | extracted | yes | leota.toml, bbm |
 | Break-before-make, 10 mismatch samples | at least 1 ns | 7.02 ns | tt | extracted | yes | leota.toml, bbm |
 | Envelope settling after each edge | at most 50 ns | 37.9 ns | ss_hot | extracted | yes | leota.toml, switching |
@@ -107,13 +105,13 @@ signoff/leota_ls.toml were not run, and their rows have no figure from it.
 | Sequencer setup slack, slow and fast, 5% derate | at least 0 | 8.986 ns | slow | routed | yes | leota.toml, flow |
 | Sequencer hold slack, slow and fast, 5% derate | at least 0 | 0.196 ns | fast | routed | yes | leota.toml, flow |
 | Isolation TX to RX, 2.4 GHz (stretch) | at least 30 dB | 30.48 dB | ss_hot | extracted | yes | leota.toml, sparam |
-| P1dB over grounded copy (stretch) | at least 1.5 dB | none | tt | extracted | not measured | leota.toml, p1db_compare |
-| P1dB over grounded copy, every corner (own stretch row) | at least 1.5 dB | 0.85 dB, none at tt, sf_cold and ff_cold | ss_hot | extracted | no | leota.toml, p1db |
+| P1dB over grounded copy (stretch) | at least 1.5 dB | 5.961 dB | tt | extracted | yes | leota.toml, p1db_compare |
+| P1dB over grounded copy, every corner (own stretch row) | at least 1.5 dB | 0.85 dB | ss_hot | extracted | no | leota.toml, p1db |
 | Loss TX to ANT, drawn wiring (own row) | at most 2.0 dB | 1.780 dB | ss_hot | schematic | yes | leota.toml, core_wired |
 | ANT return loss, drawn wiring (own row) | at least 10 dB | 16.89 dB | ff_cold | schematic | yes | leota.toml, core_wired |
 | Loss TX to ANT, each ring split in three (own row) | at most 2.0 dB | 1.981 dB | ss_hot | schematic | yes | leota.toml, il_body_margin |
-| Level-shifter overlap, nominal (own row) | at least 1 ns | none, not run | | extracted | not run | leota_ls.toml, ls_overlap |
-| Level-shifter overlap, 10 mismatch samples (own row) | at least 1 ns | none, not run | | extracted | not run | leota_ls.toml, ls_overlap |
+| Level-shifter overlap, nominal (own row) | at least 1 ns | 3.750 ns | ff_cold | extracted | yes | leota_ls.toml, ls_overlap |
+| Level-shifter overlap, 10 mismatch samples (own row) | at least 1 ns | 4.035 ns | tt | extracted | yes | leota_ls.toml, ls_overlap |
 | Edges with a gate that never crosses (own row) | 0 | 0 | all | extracted | yes | leota.toml, bbm |
 | Power-up state errors (own row) | 0 | 0 | all | extracted | yes | leota.toml, powerup |
 | Gate stress, 14 dBm at TX (own row) | at most 3.3 V | 2.723 V | sf_cold | extracted | yes | leota.toml, hot |
@@ -129,22 +127,19 @@ the state-error row holds there with 0.203 dB to spare. The design aimed at
 a loss of at most 1.6 dB at ss_hot with the core extracted. The run gives
 1.743 dB, so that aim is not reached, although the row's 2.0 dB is met.
 
-The p1db bench finished at ss_cold and ss_hot only. At tt, runs of both
-drift signs at 21.42 dBm agreed within 0.02 dB at 0.37 dB of compression, so
-the settled P1dB lies above 21.4 dBm there, and the next run stopped with
-"Timestep too small" at 8.2 ns. At sf_cold the bias search at 20.09 dBm
-found no settled bias between 0.20 and 3.30 V. At ff_cold the 0 dBm
-reference run drifted by -4.4 mV/us, 13 mV over the divider's 3 us time
-constant, which is more than the bench's 10 mV tolerance, and the bench
-stopped there. The p1db_compare bench stopped at tt with the same timestep
-failure at 21.42 dBm. The following figures are printed by the benches
-without a row.
+The p1db bench found the settled P1dB at every corner, from 20.62 dBm at
+ss_hot to 23.40 dBm at tt. At sf_cold the bias search at 20.09 dBm found no
+root, but its seven runs gave the same gain within 0.05 dB over 0.45 V of
+bias, so the bench took the run of least drift (Leota verification record,
+Section 3). That power lies below the two that bracket the 1 dB point. No
+run of either P1dB bench stopped with "Timestep too small". The following
+figures are printed by the benches without a row.
 
 | Figure | Value | Corner | Netlist | Run |
 |---|---|---|---|---|
-| Node swing power (txi or anti first 0.45 V below VSS), settled bias | 13.83 dBm (13.92 dBm at ss_cold, none at the other corners) | ss_hot | extracted | leota.toml, p1db |
-| P1dB of the grounded copy | 19.77 dBm (17.52 dBm at ss_cold) | ss_hot | extracted | leota.toml, p1db |
-| Shift of vb at the 1 dB point | +150 mV (-518 mV at ss_cold) | ss_hot | extracted | leota.toml, p1db |
+| Node swing power (txi or anti first 0.45 V below VSS), settled bias | 13.83 dBm (13.92 to 15.31 dBm at the other corners) | ss_hot | extracted | leota.toml, p1db |
+| P1dB of the grounded copy | 14.94 dBm (16.69 to 19.77 dBm at the other corners) | ff_cold | extracted | leota.toml, p1db |
+| Shift of vb at the 1 dB point | -831 mV (-769 to +150 mV at the other corners) | ff_cold | extracted | leota.toml, p1db |
 | Lowest txi against VSS, 14 dBm at TX | -0.452 V | ss_hot | extracted | leota.toml, hot |
 | Largest gate-oxide voltage of any device, 14 dBm at TX | 3.695 V | ff_cold | extracted | leota.toml, hot |
 | Wake time, VDDH at 90% to V_B within 1% | 21.4 us | ss_cold | extracted | leota.toml, powerup |
@@ -159,16 +154,17 @@ the lowest of them stays 0.127 V above its body at ss_hot and 0.17 to
 14 dBm, although txi itself falls to -0.452 V against VSS at ss_hot. The node
 swing power of the p1db bench is the power at which txi or anti first
 swings 0.45 V below VSS with the bias settled. It describes the swing of the
-nodes and not a junction's bias, and P1dB lies 6.8 dB (ss_hot) and 8.3 dB
-(ss_cold) above it. No bench judges the junctions against their bodies above
+nodes and not a junction's bias, and P1dB lies 6.1 dB (ff_cold) to 8.8 dB
+(tt) above it. No bench judges the junctions against their bodies above
 14 dBm, so the statement that off devices keep their junctions
 reverse-biased holds up to 14 dBm at TX and not up to P1dB.
 
 The grounded copy reached its 1 dB point 0.85 dB below the biased switch at
-ss_hot and 4.70 dB below it at ss_cold, so p1db_over_grounded_all is not met
-at ss_hot whatever the other corners give. The settled bias fell with power
-at ss_cold and rose at ss_hot, and the cause of the difference was not
-separated. Every open item is listed in signoff/pending, which CI prints.
+ss_hot and 4.713 dB (ss_cold) to 6.505 dB (ff_cold) below it at the other
+corners, so p1db_over_grounded_all is not met at ss_hot. The settled bias
+fell with power at every corner except ss_hot, where it rose, and the cause
+of the difference was not separated. Every open item is listed in
+signoff/pending, which CI prints.
 
 The timed model (model/leota_model.sv) composes each state's transmission
 from a lumped network whose elements the model bench fits, at each corner,
@@ -232,17 +228,24 @@ extraction and their own rows). Only a run whose last line is SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is listed in
 signoff/pending, the single list of what is not yet met or not yet built.
 signoff/pending lists leota_hp, the stacked-device variant of the
-architecture, Section 9, which is not built. In the clean-clone CI run at
-221f702, signoff/leota.toml ended SIGNOFF FAIL with 26 of its 27 gating rows passed,
-because p1db_tx_ant gave no figure at three corners (Section 2), and the
-configurations of the drawn cells were not run. The run took 18.4 minutes of
-wall time and 91.6 CPU-minutes.
+architecture, Section 9, which is not built, and the stretch row
+p1db_over_grounded_all, which is missed at ss_hot (Section 2).
 
-Five planted faults guard the design. The three of signoff/leota.toml were
-caught in the CI run at 221f702. ls_min_pulldown puts the latch pull-downs
-of the level shifter at 0.15 um in its schematic and layout alike, so LVS
-still matches, and fails the bbm_edges row with 2 missed edges at every
-corner because the latch no longer flips. fault_halved_series_width halves
+In the clean-clone CI run at 3d23d4e all three configurations ended SIGNOFF
+PASS. signoff/leota.toml passed its 27 gating rows, signoff/leota_core.toml
+passed DRC, LVS, extraction and core_il_tx_ant, and signoff/leota_ls.toml
+passed DRC, LVS, extraction and both level-shifter overlap rows. The run
+took 22.7 minutes of wall time and 145.7 CPU-minutes. That is over the
+120 CPU-minute budget of the architecture, Section 3.6. Most of the time
+goes to the settled P1dB search, as the p1db bench at the five corners and
+p1db_compare at tt count 90.4 CPU-minutes of ngspice between them.
+
+Five planted faults guard the design. The three of signoff/leota.toml and
+the one of signoff/leota_core.toml were caught in the CI run at 3d23d4e.
+ls_min_pulldown puts the latch pull-downs of the level shifter at 0.15 um in
+its schematic and layout alike, so LVS still matches, and fails the
+bbm_edges row with 2 missed edges at every corner because the latch no
+longer flips. fault_halved_series_width halves
 the finger width of M_TS and M_RS in the instance table (0.3 um), which the
 arm netlists and the core's layout script both read, so LVS still matches.
 The model's own loss then fails its row at ss_hot with 2.004 dB against
@@ -251,9 +254,10 @@ fault_zero_dead_time sets DEAD_CYCLES to 0 and fails the sequencer bench
 with 115 failures. swapped_gate_wires exchanges the TX arm's series and
 shunt gate wires in the core's layout script and is rebuilt with
 `make build/gds/leota_core.gds`, so that LVS is the check that refuses it.
-It belongs to signoff/leota_core.toml and was not run at 221f702. A copy of
-the sequencer with its enables taken straight from the registers fails the
-start test of `make rtl-test`, which the same run reported as caught.
+In the same run LVS found M_TS and M_TSH of the TX arm wired differently in
+the layout and the schematic. A copy of the sequencer with its enables taken
+straight from the registers fails the start test of `make rtl-test`, which
+the same run reported as caught.
 
 The sequencer's flow counts routing DRC, antenna and design-rule
 violations, and the markers of the flow's KLayout DRC. That deck also
@@ -273,7 +277,7 @@ shifters holds 3.6 V across its gate oxide, 9% over the 3.3 V maximum of the
 SG13G2 Process Specification for the HV devices (L of at least 0.6 um for
 NMOS and 0.5 um for PMOS), and the specification's supply range reaches
 3.6 V. The hot bench prints that excursion as its oxide figure (3.695 V at
-ff_cold in the CI run at 221f702, extracted). During a 1 us VDDH ramp with
+ff_cold in the CI run at 3d23d4e, extracted). During a 1 us VDDH ramp with
 VDDL absent the shunt gates are forced to VDDH while vb is still low, and a
 power-up deck of the design review (Review of the first complete schematic,
 R13) showed 3.36 V on M_TSH and M_RSH at sf_cold on that schematic, which
@@ -285,14 +289,15 @@ Each drawn cell is one Magic Tcl script that places the kit's generator
 devices and wires them by hand. The rhigh resistors are the kit's KLayout
 PCell, written to GDS by a short klayout script and read into Magic as
 read-only cells, because Magic's own rhigh is not extracted as a device. The
-cells are given in the next table. The device counts are those of the
-extracted netlists of the CI run at 221f702. DRC and LVS belong to the
-configurations of the drawn cells, which that run did not reach.
+cells are given in the next table. The device counts, DRC and LVS are those
+of the CI run at 3d23d4e. Its DRC ran the kit's deck without the density
+rules, which sign-off runs only on cells marked for them, and without the
+antenna rules.
 
 | Cell | Script | Area | Extracted devices | DRC | LVS |
 |---|---|---|---|---|---|
-| leota_core | layout/leota_core.tcl | 36,800 um² (200 x 184 um) | 2,724 from Magic (2,688 sg13_hv_nmos fingers, 30 rhigh with 2 dummies, 6 cap_cmim), 40 after merging (4 rings) | not run | not run |
-| leota_ls | layout/leota_ls.tcl | 5,942 um² (302 x 19.7 um) | 77 | not run | not run |
+| leota_core | layout/leota_core.tcl | 36,800 um² (200 x 184 um) | 2,724 from Magic (2,688 sg13_hv_nmos fingers, 30 rhigh with 2 dummies, 6 cap_cmim), 40 after merging (4 rings) | no violation | 21 devices and 10 ports match |
+| leota_ls | layout/leota_ls.tcl | 5,942 um² (302 x 19.7 um) | 77 | no violation | 53 devices and 6 ports match |
 
 The core and both level shifters take 48,684 um² (0.0487 mm²) against the
 0.05 mm² budget of the architecture, Section 3.5. The three spirals stay as
@@ -309,7 +314,7 @@ only the end contact rows are strapped, by Metal1 buses at both ends of the
 rows. Even source and drain columns rise to the lower plate and odd columns
 to the upper plate (Metal5 to TopMetal2), each under its own plate only, so
 no wide metal lies closer than Metal5 over the other net's columns. The
-merged extraction of the CI run at 221f702 holds 80.2 fF across each series
+merged extraction of the CI run at 3d23d4e holds 80.2 fF across each series
 device, 54.0 fF across each shunt and 31.4 fF from each outer RF node to its
 series gate, the figures that layout/wires.py types into
 spice/leota_wires.spice. Magic extracts every finger as a device of its own,
