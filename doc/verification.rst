@@ -367,7 +367,7 @@ LVS                                21 devices and 10 ports     53 devices and 6 
 7 CI run
 ========
 
-``bash .ci/run`` on a clean clone of 3d23d4e on the eight-core machine
+``bash .ci/run`` on a clean clone of 3d23d4e, with an empty HOME and CI=true, on the eight-core machine
 printed a wall time of 22.7 minutes and a CPU time of 145.7 minutes (user
 and system of all children), and exited with 0. The start test of the
 sequencer caught its planted copy, and the 228 measurement tests passed.
