@@ -458,5 +458,10 @@ a corner, and the p1db bench runs the grounded copy at every corner too.
 The clean-clone CI took 145.7 CPU-minutes against the 120 of the
 architecture, Section 3.6. Fixed-power runs of 30 ns in place of 40 ns gave
 the same P1dB at ss_hot (20.62 dBm) but left tt without a settled bias
-(the gain moved 0.055 dB over 0.434 V), so they were not taken. The budget
-stays open.
+(the gain moved 0.055 dB over 0.434 V), so they were not taken. A second
+trial ended the bias search at 0.05 dB of gain agreement instead of 0.02 dB
+and the power search at a 2 dB bracket instead of 1 dB. It gave P1dB
+within 0.3 dB of the signed-off figures at every corner (21.74 against
+21.44 dBm at ff_cold) and cut the p1db bench from 77.6 to 63.7 minutes of
+ngspice CPU over the five corners, not enough to reach the budget, so it
+was not taken either. The budget stays open.
