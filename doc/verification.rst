@@ -69,7 +69,8 @@ last measured wall times were about 13 and 15 minutes.
 
 That estimate no longer holds. On the extracted ring form the settled
 search of Section 3 takes 12 to 20 CPU-minutes per corner, and the
-clean-clone CI run at 3d23d4e took 145.7 CPU-minutes (Section 7).
+clean-clone CI run at 3d23d4e took 145.7 CPU-minutes, and a later one of
+the same code 121.9 (Section 7).
 
 3 Settled P1dB
 ==============
@@ -377,7 +378,12 @@ with DRC, LVS, extraction and core_il_tx_ant (1.745 dB at ss_hot against
 2.0 dB), and LVS caught its planted fault swapped_gate_wires.
 signoff/leota_ls.toml ended SIGNOFF PASS with DRC, LVS, extraction and both
 overlap rows (3.750 ns at ff_cold and 4.035 ns over the samples at tt,
-against 1 ns). The figures of the README and the datasheet are those of
+against 1 ns). A second clean-clone run at 9d94c74, whose commits after
+3d23d4e change only documents and signoff/pending, ended SIGNOFF PASS on
+all three configurations with the same row figures and printed 19.5 minutes
+of wall time and 121.9 CPU-minutes. Nothing else ran on the machine during
+it, while the first run shared the machine, which is taken to explain most
+of the difference; that cause was not measured. The figures of the README and the datasheet are those of
 this run.
 
 The CPU time is over the 120 CPU-minutes of the budget (Leota architecture,
