@@ -508,7 +508,7 @@ switch, while at the other corners it lies 4.713 to 6.505 dB below it
 is judged at tt alone and is met with 5.961 dB.
 
 The same run took 145.7 CPU-minutes, and a later run of the same code at
-9d94c74 took 121.9 CPU-minutes with the machine otherwise idle, both over
+9d94c74 took 121.9 CPU-minutes, both over
 the 120 CPU-minutes that the
 Leota architecture, Section 3.6, allows CI. Most of that time goes to the
 settled P1dB search (Leota verification record, Section 7).

@@ -456,7 +456,7 @@ now taken off every run's drift, and only a small-signal drift above
 With the ring form the settled P1dB search needs 20 to 31 fixed-power runs
 a corner, and the p1db bench runs the grounded copy at every corner too.
 The clean-clone CI took 145.7 CPU-minutes, and 121.9 in a later run of
-the same code on an idle machine, against the 120 of the
+the same code, against the 120 of the
 architecture, Section 3.6. Fixed-power runs of 30 ns in place of 40 ns gave
 the same P1dB at ss_hot (20.62 dBm) but left tt without a settled bias
 (the gain moved 0.055 dB over 0.434 V), so they were not taken. A second

@@ -382,8 +382,7 @@ against 1 ns). A second clean-clone run at 9d94c74, whose commits after
 3d23d4e change only documents and signoff/pending, ended SIGNOFF PASS on
 all three configurations with the same row figures and printed 19.5 minutes
 of wall time and 121.9 CPU-minutes. Nothing else ran on the machine during
-it, while the first run shared the machine, which is taken to explain most
-of the difference; that cause was not measured. The figures of the README and the datasheet are those of
+it. The cause of the difference between the two runs was not found. The figures of the README and the datasheet are those of
 this run.
 
 The CPU time is over the 120 CPU-minutes of the budget (Leota architecture,

@@ -238,8 +238,7 @@ passed DRC, LVS, extraction and both level-shifter overlap rows. The run
 took 22.7 minutes of wall time and 145.7 CPU-minutes. A later clean-clone
 run of the same circuits, benches and measurement code at 9d94c74, whose
 commits after 3d23d4e touch only documents and signoff/pending, gave the
-same figures and took 19.5 minutes and 121.9 CPU-minutes with the machine
-otherwise idle. Both are over the
+same figures and took 19.5 minutes and 121.9 CPU-minutes. Both are over the
 120 CPU-minute budget of the architecture, Section 3.6. Most of the time
 goes to the settled P1dB search, as the p1db bench at the five corners and
 p1db_compare at tt count 90.4 CPU-minutes of ngspice between them.
