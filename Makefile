@@ -141,7 +141,7 @@ $(BUILD)/gds/leota_rhigh.gds: layout/rhigh_core.py
 # Clearing the rings entry makes signoff extract write Magic's own netlist.
 MAGIC_CORE := $(BUILD)/extracted/magic/leota_core.spice
 
-$(BUILD)/extracted/leota_core_rings.spice: $(BUILD)/gds/leota_core.gds layout/merge_rings.py \
+$(BUILD)/extracted/leota_core_rings.spice: $(BUILD)/gds/leota_core.gds layout/merge_rings.py spice/arms.py \
         spice/leota_devices.tab spice/leota_core.spice spice/leota_bias.spice spice/leota_arm_tx.spice \
         spice/leota_arm_rx.spice
 	rm -f $(MAGIC_CORE) $@

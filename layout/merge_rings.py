@@ -12,9 +12,11 @@ from collections import defaultdict
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "spice"))
+import arms  # noqa: E402
+
 CELL = "leota_core"
 MODEL = "sg13_hv_nmos"
-COLUMNS = ("device", "arm", "role", "finger_w", "length", "fingers", "rows", "rings")
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?$", re.IGNORECASE)
 RELATIVE = 1e-6
@@ -74,29 +76,14 @@ def split_instance(tokens, where):
 # Device table
 # ==============================================================================
 def read_table(path):
-    devices = []
-    for line_number, line in enumerate(Path(path).read_text().splitlines(), 1):
-        fields = line.split("#", 1)[0].split()
-        if not fields:
-            continue
-        where = f"{path}:{line_number}"
-        if len(fields) != len(COLUMNS):
-            raise MergeError(f"{where}: {len(fields)} columns, expected {len(COLUMNS)}")
-        row = dict(zip(COLUMNS, fields))
-        try:
-            for key in ("finger_w", "length"):
-                row[key] = float(row[key])
-            for key in ("fingers", "rows", "rings"):
-                row[key] = int(row[key])
-        except ValueError as error:
-            raise MergeError(f"{where}: {error}") from None
-        if min(row["fingers"], row["rows"]) < 1 or row["finger_w"] <= 0 or row["length"] <= 0:
-            raise MergeError(f"{where}: sizes must be positive")
+    """The instance table as spice/arms.py reads it, with one ring per device."""
+    try:
+        devices = arms.read_table(path)
+    except (OSError, ValueError) as error:
+        raise MergeError(str(error)) from None
+    for row in devices:
         if row["rings"] != 1:
-            raise MergeError(f"{where}: {row['device']} has {row['rings']} rings, and one ring per device is drawn")
-        devices.append(row)
-    if not devices:
-        raise MergeError(f"{path}: no devices")
+            raise MergeError(f"{path}: {row['device']} has {row['rings']} rings, and one ring per device is drawn")
     return devices
 
 

@@ -29,13 +29,13 @@ ARMS = {
 
 NOTES = {
     "series": """\
-* Fingers of 0.6 um in one ring give a body resistance of 3.3 kohm, far
-* above the junctions' reactance, so the junctions follow the signal and
-* load the RF nodes little.  504 um sets R_on near 9 ohm at ss_hot.""",
+* Narrow fingers in one ring give a body resistance far above the
+* junctions' reactance, so the junctions follow the signal and load the RF
+* nodes little.  The width sets R_on near 9 ohm at ss_hot.""",
     "shunt": """\
-* 302 um sets TX to RX isolation against the drawn core's coupling across
-* the off series device, and holds txi below V_B + V_F when a 14 dBm PA
-* drives an isolated or receiving switch.""",
+* The width sets TX to RX isolation against the drawn core's coupling
+* across the off series device, and holds txi below V_B + V_F when a
+* 14 dBm PA drives an isolated or receiving switch.""",
 }
 
 
@@ -119,8 +119,9 @@ def ring_lines(device, even, gate, odd, margin):
 
 
 def terminals(device, rf):
-    """Even (end) diffusions on txi or rxi for a series device, and on the
-    bypassed source for a shunt, so the RF node carries the smaller area."""
+    """Even diffusions, the larger side with the row ends, on txi or rxi for
+    a series device, so that anti, which carries both series devices, has
+    the smaller side, and on the bypassed source for a shunt."""
     if device["role"] == "series":
         return rf, "GS", "ANTI"
     return "SS", "GSH", rf
@@ -151,8 +152,8 @@ def arm_netlist(key, devices, margin=False):
             f"* {device['role'].capitalize()} device {device['device']}",
             "* " + "=" * 78,
             NOTES[device["role"]],
-            f"* {device['rings']} ring(s) of {per_ring} fingers of {device['finger_w']:g} um, "
-            f"card body resistance {body:.0f} ohm per ring.",
+            f"* {device['rings']} x {per_ring} fingers of {device['finger_w']:g} um "
+            f"({per_ring * device['finger_w']:g} um a ring), card body resistance {body:.0f} ohm a ring.",
             *ring_lines(device, even, gate, odd, margin),
         ]
     lines += ["", f".ends leota_arm_{key}{suffix}"]
