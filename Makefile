@@ -14,7 +14,7 @@ MAGICRC      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 .PHONY: all rtl rtl-test venv netlists tt test device model seq flow crossings layout png
-.PHONY: sweeps sweep-compression sweep-sparam sweep-spiral sweep-switching sweep-model-switching plots
+.PHONY: sweeps sweep-compression sweep-sparam sweep-spiral sweep-switching sweep-model-switching sweep-body plots
 
 all: rtl
 
@@ -81,6 +81,7 @@ tt: rtl venv layout
 # ==============================================================================
 test: rtl rtl-test venv layout
 	python3 -m pytest -q tests
+	python3 layout/wells.py $(BUILD)/gds/leota_core.gds spice/leota_wells.spice
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # ==============================================================================
@@ -96,20 +97,19 @@ model: rtl venv layout
 	signoff sim signoff/leota.toml model --corner tt
 
 # ==============================================================================
-# Arm netlists, typed out from the instance table
+# Arm and well netlists, typed out from the device table
 # ==============================================================================
-ARM_NETLISTS := $(foreach arm,tx rx,spice/leota_arm_$(arm).spice spice/leota_arm_$(arm)_margin.spice) \
-                spice/leota_core_wired.spice
+ARM_NETLISTS := spice/leota_arm_tx.spice spice/leota_arm_rx.spice spice/leota_wells.spice
 
 netlists: $(ARM_NETLISTS)
 
-$(ARM_NETLISTS) &: spice/arms.py spice/leota_devices.tab spice/leota_core.spice spice/leota_wires.spice
+$(ARM_NETLISTS) &: spice/arms.py spice/leota_devices.tab
 	python3 spice/arms.py
 
 # ==============================================================================
 # Layout, drawn by Magic Tcl scripts
 # ==============================================================================
-layout: netlists $(LAYOUT_CELLS:%=$(BUILD)/gds/%.gds) $(BUILD)/extracted/leota_core_rings.spice
+layout: netlists $(LAYOUT_CELLS:%=$(BUILD)/gds/%.gds)
 
 png: $(LAYOUT_CELLS:%=doc/%.png)
 
@@ -132,21 +132,6 @@ $(BUILD)/gds/leota_core.gds: $(BUILD)/gds/leota_rhigh.gds spice/leota_devices.ta
 $(BUILD)/gds/leota_rhigh.gds: layout/rhigh_core.py
 	mkdir -p $(dir $@)
 	klayout -zz -r $< -rd out=$@
-
-# ==============================================================================
-# Core extraction with one instance per guard ring
-# ==============================================================================
-# The sign-off simulates this netlist in place of Magic's, whose one instance
-# per finger would give each ring its finger count times less body resistance.
-# Clearing the rings entry makes signoff extract write Magic's own netlist.
-MAGIC_CORE := $(BUILD)/extracted/magic/leota_core.spice
-
-$(BUILD)/extracted/leota_core_rings.spice: $(BUILD)/gds/leota_core.gds layout/merge_rings.py spice/arms.py \
-        spice/leota_devices.tab spice/leota_core.spice spice/leota_bias.spice spice/leota_arm_tx.spice \
-        spice/leota_arm_rx.spice
-	rm -f $(MAGIC_CORE) $@
-	signoff extract signoff/leota_core.toml leota_core -D rings= --to $(dir $(MAGIC_CORE))
-	python3 layout/merge_rings.py --extracted $(MAGIC_CORE) --out $@
 
 doc/%.png: $(BUILD)/gds/%.gds layout/png.py
 	klayout -zz -rd cell=$* -rd gds=$< -rd png=$@ -r layout/png.py
@@ -181,8 +166,9 @@ RECORDS       := doc/records
 SWEEP         := python3 sweeps/sweep.py
 CURVE_CORNERS := tt ss_hot
 SPIRAL_RSH    := 0.0075,0.011,0.0145,0.022,0.033,0.044
+BODY_FORMS    := 1,2,3,4,5
 
-sweeps: sweep-compression sweep-sparam sweep-spiral sweep-switching
+sweeps: sweep-compression sweep-sparam sweep-spiral sweep-switching sweep-body
 
 sweep-compression: rtl venv layout
 	status=0; for corner in $(CURVE_CORNERS); do \
@@ -197,6 +183,13 @@ sweep-sparam: rtl venv layout
 sweep-spiral: rtl venv layout
 	$(SWEEP) $(RECORDS)/spiral_q.csv summary.csv "benches/sparam_wide.sp and measure/sparam_wide.py" -- \
 	    signoff sim $(SWEEPS) sparam_wide --corner tt --at tm2_rsh=$(SPIRAL_RSH) -j 2
+
+# The body forms are compared on the schematic, whatever layout the core has.
+# Each form sweeps its spirals inside one run, and --at sets the form as a
+# deck .param.
+sweep-body: venv netlists
+	$(SWEEP) $(RECORDS)/body_forms.csv body_forms.csv "benches/body_forms.sp and measure/body_forms.py" -- \
+	    signoff sim $(SWEEPS) body_forms --schematic --corner ss_hot --at form=$(BODY_FORMS) -j 2
 
 # The switching bench is the sign-off's own, and its envelope is decimated into
 # the record.

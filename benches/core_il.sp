@@ -3,7 +3,10 @@ Leota core insertion loss TX to ANT in the TX state
 * core_il.sp   Core with pads and spirals, TX state
 * ------------------------------------------------------------------------------
 .include ../spice/leota_core.spice
+.include ../spice/leota_wells.spice
 .include core_ports.inc
 
-xcore  txp rxp antp dts dtsh drs drsh vb vddh 0  leota_core
+xcore  txp rxp antp dts dtsh drs drsh vb vddh 0
++      w_ts w_tsh w_rs w_rsh n_ts n_tsh n_rs n_rsh  leota_core
+xwells w_ts w_tsh w_rs w_rsh n_ts n_tsh n_rs n_rsh 0  leota_wells
 .end

@@ -3,6 +3,7 @@ Leota core compression TX to ANT at ss_hot
 * core_p1db.sp   Core input P1dB from a stepped 5.8 GHz tone
 * ------------------------------------------------------------------------------
 .include ../spice/leota_core.spice
+.include ../spice/leota_wells.spice
 .include ../spice/leota_ind.spice
 
 * ==============================================================================
@@ -23,8 +24,9 @@ vdts   dts   0  {vdd}
 vdtsh  dtsh  0  0
 vdrs   drs   0  0
 vdrsh  drsh  0  {vdd}
-xdut   txp rxp antp dts dtsh drs drsh vb vddh 0  leota_core
-
+xdut   txp rxp antp dts dtsh drs drsh vb vddh 0
++      w_ts w_tsh w_rs w_rsh n_ts n_tsh n_rs n_rsh  leota_core
+xwells w_ts w_tsh w_rs w_rsh n_ts n_tsh n_rs n_rsh 0  leota_wells
 * ==============================================================================
 * Stepped tone, 50 ohm source and loads
 * ==============================================================================

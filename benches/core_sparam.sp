@@ -3,6 +3,7 @@ Leota core S-parameters in the TX, RX and isolate states
 * core_sparam.sp   Core with spirals and pads, three states
 * ------------------------------------------------------------------------------
 .include ../spice/leota_core.spice
+.include ../spice/leota_wells.spice
 .include ../spice/leota_ind.spice
 
 * ==============================================================================
@@ -21,7 +22,9 @@ xind_ant  ANT   antp  VSS  leota_ind
 cw_txp    txp   VSS  35f
 cw_rxp    rxp   VSS  35f
 cw_antp   antp  VSS  35f
-xcore     txp rxp antp DTS DTSH DRS DRSH vb VDDH VSS  leota_core
+xcore     txp rxp antp DTS DTSH DRS DRSH vb VDDH VSS
++         w_ts w_tsh w_rs w_rsh n_ts n_tsh n_rs n_rsh  leota_core
+xwells    w_ts w_tsh w_rs w_rsh n_ts n_tsh n_rs n_rsh VSS  leota_wells
 .ends core_path
 
 * ==============================================================================

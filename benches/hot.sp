@@ -35,9 +35,9 @@ set xtrtol=70
 set wr_singlescale
 set wr_vecnames
 
-* ngspice's save takes no internal node of an OSDI device by name, so the
-* whole set is kept for the junction bodies below, some 900 vectors.
-save all
+save mode1 mode0 rst_n ant vb vddh xdut.xcore.txi xdut.xcore.anti xdut.xcore.rxi xdut.xcore.tss xdut.xcore.rss
++ xdut.xcore.g_ts xdut.xcore.g_tsh xdut.xcore.g_rs xdut.xcore.g_rsh xdut.dts xdut.dtsh xdut.drs xdut.drsh
++ xdut.w_ts xdut.w_tsh xdut.w_rs xdut.w_rsh xdut.n_ts xdut.n_tsh xdut.n_rs xdut.n_rsh
 run
 let txi = v(xdut.xcore.txi)
 let anti = v(xdut.xcore.anti)
@@ -54,25 +54,20 @@ let drs = v(xdut.drs)
 let drsh = v(xdut.drsh)
 
 * ==============================================================================
-* Junction bodies of the switch devices
+* Wells and their rings
 * ==============================================================================
-* The body under each drain (body_*_d) and source (body_*_s) junction. The
-* PSP card drops the internal nodes SI and DI, whose resistors are zero,
-* and ngspice then names the nodes that remain in the declared order of
-* all of them, two places early. The vector it calls #bi is the drain
-* junction's body BD and #bp the source junction's BS, as a DC run that
-* forward-biased one junction at a time showed. Drain and source follow
-* the instance lines of the arms.
-let body_m_ts_d  = v(n.xdut.xcore.xarm_tx.xm_ts.nsg13_hv_nmos#bi)
-let body_m_ts_s  = v(n.xdut.xcore.xarm_tx.xm_ts.nsg13_hv_nmos#bp)
-let body_m_tsh_d = v(n.xdut.xcore.xarm_tx.xm_tsh.nsg13_hv_nmos#bi)
-let body_m_tsh_s = v(n.xdut.xcore.xarm_tx.xm_tsh.nsg13_hv_nmos#bp)
-let body_m_rs_d  = v(n.xdut.xcore.xarm_rx.xm_rs.nsg13_hv_nmos#bi)
-let body_m_rs_s  = v(n.xdut.xcore.xarm_rx.xm_rs.nsg13_hv_nmos#bp)
-let body_m_rsh_d = v(n.xdut.xcore.xarm_rx.xm_rsh.nsg13_hv_nmos#bi)
-let body_m_rsh_s = v(n.xdut.xcore.xarm_rx.xm_rsh.nsg13_hv_nmos#bp)
+* Every finger's body is its well's net, and each well's isolbox sits
+* between the well, its ring and VSS.
+let w_ts = v(xdut.w_ts)
+let w_tsh = v(xdut.w_tsh)
+let w_rs = v(xdut.w_rs)
+let w_rsh = v(xdut.w_rsh)
+let n_ts = v(xdut.n_ts)
+let n_tsh = v(xdut.n_tsh)
+let n_rs = v(xdut.n_rs)
+let n_rsh = v(xdut.n_rsh)
 
 wrdata hot.txt mode1 mode0 rst_n ant vb vddh txi anti rxi tss rss g_ts g_tsh g_rs g_rsh dts dtsh drs drsh
-+ body_m_ts_d body_m_ts_s body_m_tsh_d body_m_tsh_s body_m_rs_d body_m_rs_s body_m_rsh_d body_m_rsh_s
++ w_ts w_tsh w_rs w_rsh n_ts n_tsh n_rs n_rsh
 .endc
 .end

@@ -28,7 +28,7 @@ cw_ser   ser    0     10f
 cw_shu   shu    0     10f
 xr_gs    ser    gs    0  rhigh  w=1u  l=2.4u
 xr_gsh   shu    gsh   0  rhigh  w=1u  l=4.8u
-xarm     vb  vb  gs  gsh  vb  0  leota_arm_tx
+xarm     vb  vb  gs  gsh  vb  0  0  leota_arm_tx
 
 .control
 save gs gsh

@@ -3,6 +3,7 @@ Leota core admittances at 5.8 GHz for the model fit
 * model_core.sp   Core and spiral AC runs for the model fit
 * ------------------------------------------------------------------------------
 .include ../spice/leota_core.spice
+.include ../spice/leota_wells.spice
 .include ../spice/leota_ind.spice
 
 * ==============================================================================
@@ -19,8 +20,9 @@ vdts   dts   0  0
 vdtsh  dtsh  0  {vdd}
 vdrs   drs   0  0
 vdrsh  drsh  0  {vdd}
-xdut   txp rxp antp dts dtsh drs drsh vb vddh 0  leota_core
-
+xdut   txp rxp antp dts dtsh drs drsh vb vddh 0
++      w_ts w_tsh w_rs w_rsh n_ts n_tsh n_rs n_rsh  leota_core
+xwells w_ts w_tsh w_rs w_rsh n_ts n_tsh n_rs n_rsh 0  leota_wells
 * Each port is a source behind 50 ohm, driven one at a time.
 vst   st   0  dc 0  ac 0
 vsa   sa   0  dc 0  ac 0

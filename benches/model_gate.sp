@@ -3,6 +3,7 @@ Leota level shifter and gate edges for the model fit
 * model_gate.sp   Level shifter driving the core, one TX pulse
 * ------------------------------------------------------------------------------
 .include ../spice/leota_core.spice
+.include ../spice/leota_wells.spice
 .include ../spice/leota_ls.spice
 
 * ==============================================================================
@@ -26,7 +27,9 @@ cw_dts    dts   0  10f
 cw_dtsh   dtsh  0  10f
 cw_drs    drs   0  10f
 cw_drsh   drsh  0  10f
-xdut   txp rxp antp dts dtsh drs drsh vb vddh 0  leota_core
+xdut   txp rxp antp dts dtsh drs drsh vb vddh 0
++      w_ts w_tsh w_rs w_rsh n_ts n_tsh n_rs n_rsh  leota_core
+xwells w_ts w_tsh w_rs w_rsh n_ts n_tsh n_rs n_rsh 0  leota_wells
 rtx    txp   0  50
 rant   antp  0  50
 rrx    rxp   0  50

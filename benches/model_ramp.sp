@@ -3,6 +3,7 @@ Leota core TX to ANT under a rising 5.8 GHz tone for the model's compression fit
 * model_ramp.sp   Core power ramp in the TX state
 * ------------------------------------------------------------------------------
 .include ../spice/leota_core.spice
+.include ../spice/leota_wells.spice
 .include ../spice/leota_ind.spice
 
 * ==============================================================================
@@ -23,8 +24,9 @@ vdts   dts   0  {vdd}
 vdtsh  dtsh  0  0
 vdrs   drs   0  0
 vdrsh  drsh  0  {vdd}
-xdut   txp rxp antp dts dtsh drs drsh vb vddh 0  leota_core
-
+xdut   txp rxp antp dts dtsh drs drsh vb vddh 0
++      w_ts w_tsh w_rs w_rsh n_ts n_tsh n_rs n_rsh  leota_core
+xwells w_ts w_tsh w_rs w_rsh n_ts n_tsh n_rs n_rsh 0  leota_wells
 * ==============================================================================
 * Ramp
 * ==============================================================================
@@ -34,7 +36,10 @@ xdut   txp rxp antp dts dtsh drs drsh vb vddh 0  leota_core
 * only the RF nodes follow the rectified junction current, within their own
 * R_B*C_B.  The curve is the one at the start of a burst, not the settled one
 * of the p1db bench, whose bias has risen with power.
-.param p_start=-6 p_stop=30 tramp=40n
+* The ramp stops at 27 dBm, 3.6 dB past the highest P1dB of any corner.
+* Near 29 dBm the nodes swing into the isolbox and drain breakdown region,
+* where the time step collapses (5 min of CPU for one ramp against 8 s).
+.param p_start=-6 p_stop=27 tramp=40n
 .param a_stop={sqrt(0.4*10**(p_stop/10))}
 .param growth={log(10)*(p_stop - p_start)/20/tramp}
 bsrc  src  0  v = {a_stop}*exp({growth}*(time - {tramp}))*sin(2*3.14159265358979*5.8g*time)

@@ -5,8 +5,7 @@
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/leota_core.tcl
 # x = 0 is the ANT axis; the TX arm is drawn at side -1 and the RX arm at +1.
 # The switch devices are read from spice/leota_devices.tab, the table that
-# spice/arms.py writes the arm netlists from: each device is one guard ring
-# holding fingers x rows fingers of finger_w.
+# spice/arms.py writes the arm and well netlists from.
 
 set out     build/gds/leota_core.gds
 set rhigh   build/gds/leota_rhigh.gds
@@ -36,6 +35,25 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+# Ring of the given width inside the box x1..x2, y1..y2
+proc frame {layer x1 y1 x2 y2 width} {
+    rect $layer $x1 $y1 $x2 [expr {$y1 + $width}]
+    rect $layer $x1 [expr {$y2 - $width}] $x2 $y2
+    rect $layer $x1 $y1 [expr {$x1 + $width}] $y2
+    rect $layer [expr {$x2 - $width}] $y1 $x2 $y2
+}
+
+# Contact ring of a tap: Metal1 all round, contacts only along the sides,
+# since a cut at a Metal1 corner needs an end cap (M1.c1)
+proc tap_frame {contact x1 y1 x2 y2 width} {
+    frame metal1 $x1 $y1 $x2 $y2 $width
+    set c 0.4
+    rect $contact [expr {$x1 + $c}] $y1 [expr {$x2 - $c}] [expr {$y1 + $width}]
+    rect $contact [expr {$x1 + $c}] [expr {$y2 - $width}] [expr {$x2 - $c}] $y2
+    rect $contact $x1 [expr {$y1 + $c}] [expr {$x1 + $width}] [expr {$y2 - $c}]
+    rect $contact [expr {$x2 - $width}] [expr {$y1 + $c}] $x2 [expr {$y2 - $c}]
+}
+
 # Metals low..high on the whole box, the vias between them inset so that
 # every metal encloses them
 proc stack {x1 y1 x2 y2 low high} {
@@ -57,47 +75,6 @@ proc stack {x1 y1 x2 y2 low high} {
     }
 }
 
-# An RF node's plate from Metal<low> to TopMetal2 over x1..x2 and y1..y2.
-# The sides named in cut ("n", "s" or both) face another net's plate: there
-# Metal3 to Metal5 stop 0.35 um short of the edge, TopMetal1 0.82 um and
-# TopMetal2 1.0 um, half of each layer's wide spacing.
-proc plate {x1 y1 x2 y2 cut {low 3}} {
-    set shrink {3 0.35 4 0.35 5 0.35 6 0.82 7 1.0}
-    foreach layer {3 4 5 6 7} {
-        if {$layer < $low} {
-            continue
-        }
-        set ya $y1
-        set yb $y2
-        set d [dict get $shrink $layer]
-        if {[string first n $cut] >= 0} {
-            set yb [expr {$y2 - $d}]
-        }
-        if {[string first s $cut] >= 0} {
-            set ya [expr {$y1 + $d}]
-        }
-        dict set edge $layer [list $ya $yb]
-        rect metal$layer $x1 $ya $x2 $yb
-    }
-    set inset {3 0.04 4 0.04 5 0.45 6 0.05}
-    foreach via {3 4 5 6} {
-        if {$via < $low} {
-            continue
-        }
-        lassign [dict get $edge [expr {$via + 1}]] ya yb
-        set d [dict get $inset $via]
-        rect via$via [expr {$x1 + $d}] [expr {$ya + $d}] [expr {$x2 - $d}] [expr {$yb - $d}]
-    }
-}
-
-proc list_rows {first last} {
-    set rows {}
-    for {set r $first} {$r < $last} {incr r} {
-        lappend rows $r
-    }
-    return $rows
-}
-
 proc place {cell x y name {orient 0}} {
     box values 0 0 0 0
     if {$orient == 0} {
@@ -109,7 +86,8 @@ proc place {cell x y name {orient 0}} {
 }
 
 # Label on metal; ports get their index in the schematic's order
-set port_order {TXP RXP ANTP DTS DTSH DRS DRSH VB VDDH VSS}
+set port_order {TXP RXP ANTP DTS DTSH DRS DRSH VB VDDH VSS
+                W_TS W_TSH W_RS W_RSH N_TS N_TSH N_RS N_RSH}
 
 proc tag {name layer x y} {
     global port_order
@@ -129,10 +107,9 @@ proc terminal {x y top} {
 }
 
 # ==============================================================================
-# Instance table
+# Device table
 # ==============================================================================
-# Columns: device arm role finger_w length fingers rows rings.  Every switch
-# device must have its row, and one ring: only one ring per device is drawn.
+# Columns: device arm role finger_w length fingers well_w well_l
 proc read_table {path} {
     if {[catch {open $path} handle]} {
         fail "cannot read $path: $handle"
@@ -152,22 +129,20 @@ proc read_table {path} {
         if {[llength $fields] != 8} {
             fail "$path:$number: [llength $fields] columns, expected 8"
         }
-        lassign $fields device arm role finger_w length fingers rows rings
-        foreach key {finger_w length} {
+        lassign $fields device arm role finger_w length fingers well_w well_l
+        foreach key {finger_w length well_w well_l} {
             if {![string is double -strict [set $key]] || [set $key] <= 0} {
                 fail "$path:$number: $key '[set $key]' is not a positive number"
             }
         }
-        foreach key {fingers rows rings} {
-            if {![string is integer -strict [set $key]] || [set $key] < 1} {
-                fail "$path:$number: $key '[set $key]' is not a positive integer"
-            }
+        if {![string is integer -strict $fingers] || $fingers < 2 || $fingers % 2} {
+            fail "$path:$number: fingers '$fingers' is not an even number of 2 or more"
         }
         if {[dict exists $devices $device]} {
             fail "$path:$number: $device listed twice"
         }
         dict set devices $device [dict create arm $arm role $role finger_w $finger_w \
-            length $length fingers $fingers rows $rows rings $rings]
+            length $length fingers $fingers well_w $well_w well_l $well_l]
     }
     foreach {device arm role} {M_TS tx series M_TSH tx shunt M_RS rx series M_RSH rx shunt} {
         if {![dict exists $devices $device]} {
@@ -176,15 +151,6 @@ proc read_table {path} {
         set row [dict get $devices $device]
         if {[dict get $row arm] ne $arm || [dict get $row role] ne $role} {
             fail "$path: $device must be the $arm arm's $role device"
-        }
-        if {[dict get $row rings] != 1} {
-            fail "$path: $device has [dict get $row rings] rings; the layout draws one ring per device"
-        }
-        if {[dict get $row fingers] % 2} {
-            fail "$path: $device needs an even number of fingers per row"
-        }
-        if {[dict get $row rows] < 2} {
-            fail "$path: $device needs two rows at least, one under each RF plate"
         }
     }
     return $devices
@@ -198,22 +164,17 @@ set devices [read_table $table]
 gds readonly true
 gds read $rhigh
 
-# Switch devices: rows share their gate contact rows (poverlap), so each
-# gate finger is one poly line through all rows.  Its contacts are left as
-# single pads (conn_gates 0) with no via (viagate 0), and only the end
-# contact rows are strapped: a Metal1 strap under every source and drain
-# column would couple the gate to both RF nets.  The guard ring stands
-# 0.85 um off the diffusion to leave room for a Metal1 gate bus at each end
-# of the rows.  One cell for each set of sizes.
+# Drain vias on one half of each finger and source vias on the other, so
+# that no two Metal2 columns of opposite nets run side by side
 set device_cells [dict create]
 
-proc device_cell {w l nf m} {
+proc device_cell {row} {
     global device_cells
-    set key [list $w $l $nf $m]
+    set key [list [dict get $row finger_w] [dict get $row length] [dict get $row fingers]]
     if {![dict exists $device_cells $key]} {
+        lassign $key w l nf
         dict set device_cells $key [magic::gencell_makecell sg13g2::sg13_hv_nmos \
-            w $w l $l nf $nf m $m guard 1 conn_gates 0 poverlap 1 viagate 0 \
-            set_x_to_guard 0.85]
+            w $w l $l nf $nf guard 1 conn_gates 0 viasrc -45 viadrn +45]
     }
     return [dict get $device_cells $key]
 }
@@ -226,179 +187,131 @@ load leota_core
 box values 0 0 0 0
 
 # ==============================================================================
-# Switch device geometry, um
+# Device and well geometry, um
 # ==============================================================================
-# The generator centres a device on its origin.  Diffusion columns (sources
-# and drains) stand length + 0.38 apart, rows finger_w + 0.44 apart, and the
-# Metal1 gate contact rows lie midway between rows and beyond the end rows.
-# The guard ring's Metal1 (0.16 um) stands 1.08 um off the outer columns'
-# centres and 0.97 um off the end rows' centres; the cell reaches 0.35 um
-# further (thick oxide).
-proc geometry {row} {
+# The generator centres a device on its origin.  Diffusions stand length +
+# 0.38 apart; the guard ring's active edge lies 0.66 beyond the outer
+# diffusions' centres and 0.74 beyond the finger ends.  Around it the well
+# adds, outward: 0.62 to the n-well ring (NW.f1), the ring of 0.78 with its
+# ntap 0.24 inside (NW.e), which is also the nBuLay edge, since Magic's GDS
+# spreads nBuLay over a tapped n-well; then 0.50 to a substrate ring of 0.30
+# (NBL.f).
+set well_inner  0.62
+set well_ring   0.78
+set tap_inset   0.24
+set tap_width   0.30
+set sub_gap     0.50
+set sub_width   0.30
+
+# A series device is turned so that its fingers run along x; a shunt keeps
+# them along y.  Half-sizes of the guard ring and the well come out in x
+# and y as drawn.
+proc geometry {row turned} {
+    global well_inner well_ring
     set w  [dict get $row finger_w]
-    set l  [dict get $row length]
     set nf [dict get $row fingers]
-    set m  [dict get $row rows]
-    set px [expr {$l + 0.38}]
-    set py [expr {$w + 0.44}]
-    set half_x [expr {$nf * $px / 2.0}]
-    set half_y [expr {($m - 1) * $py / 2.0}]
-    return [dict create w $w l $l nf $nf m $m px $px py $py \
-        col0 [expr {-$half_x}] row0 [expr {-$half_y}] \
-        ring_x [expr {$half_x + 1.08}] ring_y [expr {$half_y + 0.97}] \
-        pad [expr {$w / 2.0 - 0.03}] \
-        split [expr {-$half_y + ($m / 2 - 0.5) * $py}]]
+    set px [expr {[dict get $row length] + 0.38}]
+    set across [expr {$nf * $px / 2.0}]
+    set along  [expr {$w / 2.0 + 0.74}]
+    set guard_across [expr {$across + 0.66}]
+    if {$turned} {
+        set guard_x $along
+        set guard_y $guard_across
+    } else {
+        set guard_x $guard_across
+        set guard_y $along
+    }
+    return [dict create w $w nf $nf px $px across $across \
+        guard_x $guard_x guard_y $guard_y \
+        well_x [expr {[dict get $row well_w] / 2.0}] well_y [expr {[dict get $row well_l] / 2.0}] \
+        need_x [expr {2 * ($guard_x + $well_inner + $well_ring)}] \
+        need_y [expr {2 * ($guard_y + $well_inner + $well_ring)}]]
 }
 
-# One device at (cx, cy): the generator's cell, source and drain columns,
-# and two plates from Metal5 to TopMetal2.  Even columns (both row ends
-# among them) rise to the lower plate and odd columns to the upper plate,
-# so the lower plate is the netlist's first (even) net and the upper plate
-# the last.  A column rises under its own plate only, so no wide metal lies
-# closer than Metal5 over the other net's columns.  The end gate contact
-# rows are tied at both ends of the rows by Metal1 buses; the bus on side
-# gate_side leaves the ring on Metal2 down from its lower end, to y gate_y.
-# Returns the plates' extents and the gate exit's x.
-proc device {name row cx cy gate_side gate_y} {
-    set g [geometry $row]
-    dict with g {}
-    place [device_cell $w $l $nf $m] $cx $cy $name
-
-    set ybot  [expr {$cy + $row0 - $pad}]
-    set ytop  [expr {$cy - $row0 + $pad}]
-    set ysplit [expr {$cy + $split}]
-    set xl [expr {$cx + $col0 - 0.15}]
-    set xr [expr {$cx - $col0 + 0.15}]
-
-    # Source and drain columns.  Under its own plate a column rises at each
-    # row on a stack of 0.27 um pads (M2.d to M4.d) and Via2 to Via4 to the
-    # plate.  Metal2 runs only under the other plate, and reach rows into
-    # its own half, so opposite-net Metal2 meets mostly the other net's pads.
-    # Pads beside the plates' split are moved off it to keep their area.
-    set half  0.1
-    set reach 2
-    set low_rows [expr {$m / 2}]
-    for {set k 0} {$k <= $nf} {incr k} {
-        set x [expr {$cx + $col0 + $k * $px}]
-        if {$k % 2 == 0} {
-            set own [list_rows 0 $low_rows]
-            set ya $ybot
-            set yb [expr {$ysplit - 0.35}]
-            set ma [expr {$cy + $row0 + ($low_rows - $reach) * $py - $pad}]
-            set mb $ytop
-        } else {
-            set own [list_rows $low_rows $m]
-            set ya [expr {$ysplit + 0.35}]
-            set yb $ytop
-            set ma $ybot
-            set mb [expr {$cy + $row0 + ($low_rows + $reach - 1) * $py + $pad}]
-        }
-        rect metal2 [expr {$x - $half}] $ma [expr {$x + $half}] $mb
-        foreach r $own {
-            set y [expr {$cy + $row0 + $r * $py}]
-            set y1 [expr {max($y - 0.27, $ya)}]
-            set y2 [expr {min($y + 0.27, $yb)}]
-            if {$y1 > $y - 0.27} {
-                set y2 [expr {$y1 + 0.54}]
-            } elseif {$y2 < $y + 0.27} {
-                set y1 [expr {$y2 - 0.54}]
-            }
-            foreach layer {metal2 metal3 metal4} {
-                rect $layer [expr {$x - 0.135}] $y1 [expr {$x + 0.135}] $y2
-            }
-            foreach via {via2 via3 via4} {
-                rect $via [expr {$x - 0.1}] [expr {$y1 + 0.05}] [expr {$x + 0.1}] [expr {$y2 - 0.05}]
-            }
-        }
-    }
-
-    # Inner gate contacts: the generator's pads are too small for M1.d, so
-    # each is widened along its row, clear of the diffusion pads
-    for {set r 1} {$r < $m} {incr r} {
-        set y [expr {$cy + $row0 + ($r - 0.5) * $py}]
-        for {set k 0} {$k < $nf} {incr k} {
-            set x [expr {$cx + $col0 + ($k + 0.5) * $px}]
-            rect metal1 [expr {$x - 0.285}] [expr {$y - 0.08}] [expr {$x + 0.285}] [expr {$y + 0.08}]
-        }
-    }
-    plate $xl $ybot $xr $ysplit n 5
-    plate $xl $ysplit $xr $ytop s 5
-
-    # Gate buses: Metal1 0.21 um outside the outer columns' Metal2, joined to
-    # the end gate contact rows
-    set ylo [expr {$cy + $row0 - $py / 2.0 - 0.08}]
-    set yhi [expr {$cy - $row0 + $py / 2.0 + 0.08}]
-    foreach side {-1 1} {
-        set edge [expr {$cx - $side * $col0}]
-        set inner [expr {$edge + $side * 0.36}]
-        set outer [expr {$edge + $side * 0.66}]
-        rect metal1 $inner $ylo $outer $yhi
-        foreach r [list 0 $m] {
-            set y [expr {$cy + $row0 + ($r - 0.5) * $py}]
-            rect metal1 $inner [expr {$y - 0.08}] [expr {$cx + $side * $col0}] [expr {$y + 0.08}]
-        }
-        if {$side == $gate_side} {
-            stack $inner $ylo $outer [expr {$ylo + 0.5}] 1 2
-            rect metal2 $inner $ylo $outer $gate_y
-            set gate_x [expr {($inner + $outer) / 2.0}]
-        }
-    }
-    return [dict create xl $xl xr $xr ybot $ybot ytop $ytop split $ysplit gate_x $gate_x \
-        col0 [expr {$cx + $col0}] px $px \
-        ring_l [expr {$cx - $ring_x}] ring_r [expr {$cx + $ring_x}] \
-        ring_b [expr {$cy - $ring_y}] ring_t [expr {$cy + $ring_y}]]
-}
-
-# x of the even column (lower plate's net) of a drawn device nearest to x
-proc even_column {d x} {
-    set k [expr {2 * round(($x - [dict get $d col0]) / [dict get $d px] / 2.0)}]
-    return [expr {[dict get $d col0] + $k * [dict get $d px]}]
+# Isolated p-well of a device at (cx, cy): nBuLay, the n-well ring and its
+# ntap, and the substrate ring outside.  The ring's inner gap grows when the
+# table asks for a larger well, so the p-well area follows well_w and well_l
+# as the isolbox assumes.
+proc well {g cx cy} {
+    global well_ring tap_inset tap_width sub_gap sub_width
+    set hx [dict get $g well_x]
+    set hy [dict get $g well_y]
+    set x1 [expr {$cx - $hx}]
+    set x2 [expr {$cx + $hx}]
+    set y1 [expr {$cy - $hy}]
+    set y2 [expr {$cy + $hy}]
+    rect  dnwell $x1 $y1 $x2 $y2
+    frame nwell  $x1 $y1 $x2 $y2 $well_ring
+    set t $tap_inset
+    frame ntap  [expr {$x1 + $t}] [expr {$y1 + $t}] [expr {$x2 - $t}] [expr {$y2 - $t}] $tap_width
+    set t [expr {$tap_inset + 0.07}]
+    tap_frame ntapc [expr {$x1 + $t}] [expr {$y1 + $t}] [expr {$x2 - $t}] [expr {$y2 - $t}] [expr {$tap_width - 0.14}]
+    set s [expr {$sub_gap + $sub_width}]
+    frame ptap  [expr {$x1 - $s}] [expr {$y1 - $s}] [expr {$x2 + $s}] [expr {$y2 + $s}] $sub_width
+    set s [expr {$s - 0.07}]
+    tap_frame ptapc [expr {$x1 - $s}] [expr {$y1 - $s}] [expr {$x2 + $s}] [expr {$y2 + $s}] [expr {$sub_width - 0.14}]
+    # Metal1 centre lines of the three rings, from the device centre
+    return [dict create \
+        guard_x [expr {[dict get $g guard_x] - 0.15}] guard_y [expr {[dict get $g guard_y] - 0.15}] \
+        tap_x [expr {$hx - $tap_inset - $tap_width / 2.0}] \
+        tap_y [expr {$hy - $tap_inset - $tap_width / 2.0}] \
+        sub_x [expr {$hx + $sub_gap + $sub_width / 2.0}] \
+        sub_y [expr {$hy + $sub_gap + $sub_width / 2.0}]]
 }
 
 # ==============================================================================
 # Floorplan, um
 # ==============================================================================
-set axis_gap  3.0       ;# series ring's Metal1 from the ANT axis
-set ring_gap  3.0       ;# between the series and shunt rings, at least
+set series_x  30.0      ;# series device centre, from the ANT axis
 set shunt_x   62.0      ;# shunt device centre, under its blocking capacitor
 set cap_y     45.0      ;# blocking capacitors
+set cap_edge  19.2      ;# blocking capacitors' lower edge
+set bypass_edge -21.15  ;# bypass capacitors' upper edge
 set bypass_y  -50.0
 set row_y     -30.0     ;# gate and RF-node bias resistors, body bottom
 set div_y     -52.5     ;# divider, body bottom
 set vss_y     -57.75    ;# VSS bus centre
 set vb_y      -31.95    ;# VB bus centre
+set vddh_y    -20.0     ;# VDDH bus to the ring resistors, Metal4
 set bottom    -101.0
-set cap_edge  19.2      ;# blocking capacitors' lower edge
-set bypass_edge -21.15  ;# bypass capacitors' upper edge
-set g_y       -13.0     ;# series gate jog
+set g_y       -12.5     ;# series gate track, Metal2
 set t_y       -14.5     ;# RF node to R_B, Metal3
 set u_y       -16.5     ;# shunt source to R_B, Metal3
 set h_y       -18.0     ;# shunt gate track, Metal2
+set well_body -10.0     ;# ring and well resistors, body bottom
+set well_offset 1.5     ;# substrate ring to the nearer resistor
+set well_pitch  2.0     ;# between the two resistors of a well
 
 # rhigh cells of layout/rhigh_core.py and their lengths
 set lengths {leota_rh_3p35 3.35 leota_rh_2p4 2.4 leota_rh_4p8 4.8 leota_rh_2p7 2.7
-             leota_rh_16p5 16.5 leota_rh_16p0 16.0}
+             leota_rh_16p5 16.5 leota_rh_16p0 16.0 leota_rh_20p0 20.0}
 
-# Series devices stand on y = 0 with their lower rows level with the
-# shunt's, whose upper plate meets the series lower plate beside it.
+# Every well must hold its device's rings, and the four well resistors of
+# an arm must fit between the series and shunt wells' substrate rings.
 foreach {arm series shunt} {tx M_TS M_TSH rx M_RS M_RSH} {
-    set gs [geometry [dict get $devices $series]]
-    set gh [geometry [dict get $devices $shunt]]
-    set series_x($arm) [expr {$axis_gap + [dict get $gs ring_x]}]
-    set shunt_y($arm)  [expr {[dict get $gh ring_y] - [dict get $gs ring_y]}]
-    set series_outer [expr {$axis_gap + 2 * [dict get $gs ring_x]}]
-    set shunt_inner  [expr {$shunt_x - [dict get $gh ring_x]}]
-    if {$shunt_inner - $series_outer < $ring_gap} {
-        fail "$series is too wide for the core: its ring ends at [format %.2f $series_outer] um and the ring of $shunt starts at [format %.2f $shunt_inner] um"
+    set gs [geometry [dict get $devices $series] 1]
+    set gh [geometry [dict get $devices $shunt] 0]
+    foreach {device g} [list $series $gs $shunt $gh] {
+        foreach {axis column} {x well_w y well_l} {
+            set need [dict get $g need_$axis]
+            if {2 * [dict get $g well_$axis] < $need - 1e-6} {
+                fail "$device: $column [format %.3f [expr {2 * [dict get $g well_$axis]}]] um is less than the [format %.3f $need] um its device needs"
+            }
+        }
     }
-    if {$shunt_x + [dict get $gh ring_x] > 88.0} {
-        fail "$shunt is too wide for the core"
+    set series_ring [expr {$series_x + [dict get $gs well_x] + $sub_gap + $sub_width}]
+    set shunt_ring  [expr {$shunt_x - [dict get $gh well_x] - $sub_gap - $sub_width}]
+    if {$shunt_ring - $series_ring < 2 * ($well_offset + $well_pitch) + 2.0} {
+        fail "$series and $shunt wells leave [format %.2f [expr {$shunt_ring - $series_ring}]] um for the well resistors"
     }
-    if {[dict get $gs ring_y] > $cap_edge - 4.0 || [dict get $gs ring_y] > -$g_y - 1.5} {
-        fail "$series is too tall for the core: [expr {2 * [dict get $gs ring_y]}] um"
-    }
-    if {[dict get $gh ring_y] > [dict get $gs ring_y]} {
-        fail "$shunt is taller than $series"
+    foreach {device g} [list $series $gs $shunt $gh] {
+        set reach [expr {[dict get $g well_y] + $sub_gap + $sub_width}]
+        if {$reach > $cap_edge - 1.0 || -$reach < $bypass_edge + 1.0} {
+            fail "$device: its well's substrate ring runs under a capacitor"
+        }
+        if {$reach - 0.07 < 0.44 - $well_body} {
+            fail "$device: its well's substrate ring ends short of the well resistors' lower ends"
+        }
     }
 }
 
@@ -411,125 +324,185 @@ place $blocking 0 $cap_y C_BA
 rect  metal5 -5 [expr {$cap_y + 26.0}] 5 [expr {$cap_y + 38.0}]
 stack -5 [expr {$cap_y + 28.0}] 5 [expr {$cap_y + 38.0}] 5 7
 
+# anti on TopMetal1 and TopMetal2 down to both series devices
+foreach s {-1 1} {
+    rect  metal6 [expr {$s * 19.0}] -8.6 [expr {$s * 29.0}] [expr {$cap_y - 24.0}]
+    stack [expr {$s * 19.0}] -8.6 [expr {$s * 29.0}] 17.5 6 7
+}
+tag anti metal6 -24.0 14.0
+
 # ==============================================================================
 # Arms, mirrored about ANT
 # ==============================================================================
-proc arm {s key rf series_name shunt_name block_name bypass_name gate_s gate_sh} {
-    global devices blocking bypass series_x shunt_x shunt_y cap_y bypass_y row_y \
-           g_y t_y u_y h_y lengths anti_plates
+proc arm {s rf series_name shunt_name block_name bypass_name gate_s gate_sh} {
+    global devices blocking bypass series_x shunt_x cap_y bypass_y row_y lengths \
+           g_y t_y u_y h_y vddh_y well_body well_offset well_pitch
 
-    place $blocking [expr {$s * $shunt_x}] $cap_y  $block_name
-    place $bypass   [expr {$s * $shunt_x}] $bypass_y $bypass_name
-
-    # Series device: lower plate (even columns) on the RF node, upper on
-    # anti; gate out on the side of the ANT axis.  Shunt: lower plate on the
-    # source, upper on the RF node; gate out on the side of the series device.
-    set xs [expr {$s * $series_x($key)}]
+    set xs [expr {$s * $series_x}]
     set xh [expr {$s * $shunt_x}]
-    set ds [device $series_name [dict get $devices $series_name] $xs 0.0 [expr {-$s}] $g_y]
-    set dh [device $shunt_name [dict get $devices $shunt_name] $xh $shunt_y($key) [expr {-$s}] $h_y]
-    lappend anti_plates $ds
+    set gs [geometry [dict get $devices $series_name] 1]
+    set gh [geometry [dict get $devices $shunt_name] 0]
 
-    # RF node: the series lower plate and the shunt upper plate joined
-    # between the rings, where both overlap in y, from Metal5 up as the
-    # plates are
-    set lo [expr {max([dict get $ds ybot], [dict get $dh split])}]
-    set hi [expr {min([dict get $ds split], [dict get $dh ytop])}]
-    if {$s < 0} {
-        set xa [dict get $dh xr]
-        set xb [dict get $ds xl]
-    } else {
-        set xa [dict get $ds xr]
-        set xb [dict get $dh xl]
+    # Devices: the series one turned so that its fingers point at the ANT
+    # axis, with the even diffusions' vias on the outer half
+    place [device_cell [dict get $devices $series_name]] $xs 0 $series_name [expr {$s < 0 ? 90 : 270}]
+    place [device_cell [dict get $devices $shunt_name]]  $xh 0 $shunt_name
+    place $blocking $xh $cap_y    $block_name
+    place $bypass   $xh $bypass_y $bypass_name
+    set rs [well $gs $xs 0.0]
+    set rh [well $gh $xh 0.0]
+
+    # Series source and drain straps on Metal3: outer half to the RF node
+    # (even diffusions), inner half to anti (odd diffusions)
+    dict with gs {}
+    set half  [expr {$w / 2.0}]
+    for {set i 0} {$i <= $nf} {incr i} {
+        set y [expr {-$across + $px * $i}]
+        set side [expr {$i % 2 == 0 ? $s : -$s}]
+        rect via2 [expr {$xs + $side * 1.1}] [expr {$y - 0.145}] \
+                  [expr {$xs + $side * ($half - 0.7)}] [expr {$y + 0.145}]
     }
-    plate $xa $lo $xb $hi ns 5
+    set top [expr {$across + 0.3}]
+    stack [expr {$xs + $s * 1.0}] -$top [expr {$xs + $s * ($half - 0.6)}] $top 3 6
+    stack [expr {$xs - $s * 1.0}] -$top [expr {$xs - $s * ($half - 0.6)}] $top 3 6
 
-    # RF node on TopMetal1 and TopMetal2 from the shunt's upper plate to the
-    # blocking capacitor. TopMetal2 stops short of the capacitor to keep
-    # TopVia2 off the MIM.
-    set top_lo [expr {[dict get $dh split] + 1.0}]
-    rect  metal6 [expr {$xh - 5.0}] $top_lo [expr {$xh + 5.0}] [expr {$cap_y - 24.0}]
-    stack [expr {$xh - 5.0}] $top_lo [expr {$xh + 5.0}] 17.5 6 7
-    tag $rf metal6 $xh 14.0
+    # Series gate: the pads at both finger ends strapped on Metal2 and
+    # taken down to a Metal2 track, then to R_G
+    foreach side {-1 1} {
+        set xa [expr {$xs + $side * ($half + 0.18)}]
+        set xb [expr {$xs + $side * ($half + 0.43)}]
+        rect metal2 $xa [expr {$across - 0.3}] $xb [expr {$g_y - 0.25}]
+    }
+    rect metal2 [expr {$s * 2.2}] [expr {$g_y - 0.25}] [expr {$xs + $s * ($half + 0.43)}] [expr {$g_y + 0.25}]
+    rect metal2 [expr {$s * 2.2}] [expr {$g_y - 0.25}] [expr {$s * 2.8}] [expr {$row_y + [dict get $lengths leota_rh_2p4] + 0.28}]
+    tag $gate_s metal2 [expr {$s * 12.0}] $g_y
+
+    # RF node to R_B on Metal3, down from the middle of the outer plate
+    set x [expr {$xs + $s * $half / 2.0}]
+    rect metal3 [expr {$x - 0.5}] -$top [expr {$x + 0.5}] [expr {$t_y - 0.25}]
+    rect metal3 [expr {$s * 4.7}] [expr {$t_y - 0.25}] [expr {$x + $s * 0.5}] [expr {$t_y + 0.25}]
+    rect metal3 [expr {$s * 4.7}] [expr {$t_y - 0.25}] [expr {$s * 5.3}] [expr {$row_y + [dict get $lengths leota_rh_3p35] + 0.28}]
+    set anti_x [expr {$xs - $s * ($half - 1.1)}]
+    set anti_y [expr {-[dict get $rs sub_y] - 0.6}]
+
+    # Shunt straps: upper half to the RF node (odd), lower to the source (even)
+    dict with gh {}
+    set half [expr {$w / 2.0}]
+    for {set i 0} {$i <= $nf} {incr i} {
+        set x [expr {$xh - $across + $px * $i}]
+        if {$i % 2 == 1} {
+            rect via2 [expr {$x - 0.145}] 1.1 [expr {$x + 0.145}] [expr {$half - 0.7}]
+        } else {
+            rect via2 [expr {$x - 0.145}] -1.1 [expr {$x + 0.145}] [expr {0.7 - $half}]
+        }
+    }
+    set edge [expr {$across + 0.3}]
+    stack [expr {$xh - $edge}] 1.0 [expr {$xh + $edge}] [expr {$half - 0.6}] 3 6
+    stack [expr {$xh - $edge}] -1.0 [expr {$xh + $edge}] [expr {0.6 - $half}] 3 6
+
+    # Shunt gate: pads strapped at both ends, the lower strap taken straight
+    # down on the axis side to a Metal2 track and along it to R_G
+    set strap [expr {$across - 0.3}]
+    rect metal2 [expr {$xh - $strap}] [expr {$half + 0.18}] [expr {$xh + $strap}] [expr {$half + 0.43}]
+    rect metal2 [expr {$xh - $strap}] [expr {-$half - 0.43}] [expr {$xh + $strap}] [expr {-$half - 0.18}]
+    set x [expr {$xh - $s * ($strap - 0.3)}]
+    rect metal2 [expr {$x - 0.3}] [expr {-$half - 0.18}] [expr {$x + 0.3}] [expr {$h_y - 0.25}]
+    rect metal2 [expr {$s * 7.2}] [expr {$h_y - 0.25}] [expr {$x + $s * 0.3}] [expr {$h_y + 0.25}]
+    rect metal2 [expr {$s * 7.2}] [expr {$h_y - 0.25}] [expr {$s * 7.8}] [expr {$row_y + [dict get $lengths leota_rh_4p8] + 0.28}]
+    tag $gate_sh metal2 [expr {$s * 30.0}] $h_y
+
+    # RF node on TopMetal1 and TopMetal2, from the blocking capacitor to both
+    # devices. TopMetal2 stops short of the capacitor to keep TopVia2 off the
+    # MIM.
+    rect  metal6 [expr {$s * 57.0}] 1.0 [expr {$s * 67.0}] [expr {$cap_y - 24.0}]
+    rect  metal6 [expr {$s * 31.0}] -8.6 [expr {$s * 41.0}] [expr {$cap_y - 24.0}]
+    stack [expr {$s * 57.0}] 1.0 [expr {$s * 67.0}] 17.5 6 7
+    stack [expr {$s * 31.0}] -8.6 [expr {$s * 41.0}] 17.5 6 7
+    tag $rf metal6 [expr {$s * 36.0}] 14.0
 
     # Outer plate: bottom-plate tab to a TopMetal2 pad
     rect  metal5 [expr {$s * 88.0}] [expr {$cap_y - 5.0}] [expr {$s * 100.0}] [expr {$cap_y + 5.0}]
     stack [expr {$s * 90.0}] [expr {$cap_y - 5.0}] [expr {$s * 100.0}] [expr {$cap_y + 5.0}] 5 7
 
-    # Shunt source node on TopMetal1 and TopMetal2 from the shunt's lower
-    # plate to the bypass capacitor
+    # Shunt source node on TopMetal1 and TopMetal2 to the bypass capacitor
     set source [expr {$s > 0 ? "rss" : "tss"}]
-    set low_hi [expr {[dict get $dh split] - 1.0}]
-    rect  metal6 [expr {$xh - 5.0}] [expr {$bypass_y + 27.0}] [expr {$xh + 5.0}] $low_hi
-    stack [expr {$xh - 5.0}] [expr {$bypass_y + 30.5}] [expr {$xh + 5.0}] $low_hi 6 7
-    tag $source metal6 $xh -15.0
+    rect  metal6 [expr {$s * 57.0}] -1.2 [expr {$s * 67.0}] [expr {$bypass_y + 27.0}]
+    stack [expr {$s * 57.0}] -1.2 [expr {$s * 67.0}] [expr {$bypass_y + 30.5}] 6 7
+    tag $source metal6 $xh -5.0
 
-    # Bypass bottom plate and both guard rings to VSS: the shunt ring's
-    # outer side out and down to a stack onto Metal5, the series ring to the
-    # shunt ring on Metal1 between them.  Metal1 joins the rings at their
-    # sides, where the gate buses inside stand 0.26 um off, enough for the
-    # wide-metal spacing.
-    set xo [expr {$s > 0 ? [dict get $dh ring_r] : [dict get $dh ring_l]}]
-    stack [expr {$xo + $s * 1.0}] -21.0 [expr {$xo + $s * 6.0}] $g_y 1 5
-    rect metal1 [expr {$xo - $s * 0.1}] [expr {[dict get $dh ring_b] + 0.5}] \
-                [expr {$xo + $s * 6.0}] [expr {[dict get $dh ring_b] + 1.5}]
-    rect metal1 [expr {$xo + $s * 1.0}] [expr {[dict get $dh ring_b] + 1.5}] \
-                [expr {$xo + $s * 6.0}] $g_y
-    if {$s < 0} {
-        set xa [expr {[dict get $dh ring_r] - 0.1}]
-        set xb [expr {[dict get $ds ring_l] + 0.1}]
-    } else {
-        set xa [expr {[dict get $ds ring_r] - 0.1}]
-        set xb [expr {[dict get $dh ring_l] + 0.1}]
+    # Shunt source to R_B on Metal3
+    rect metal3 [expr {$xh - 0.5}] [expr {0.6 - $half}] [expr {$xh + 0.5}] [expr {$u_y - 0.25}]
+    rect metal3 [expr {$s * 9.7}] [expr {$u_y - 0.25}] [expr {$xh + $s * 0.5}] [expr {$u_y + 0.25}]
+    rect metal3 [expr {$s * 9.7}] [expr {$u_y - 0.25}] [expr {$s * 10.3}] [expr {$row_y + 2.7 + 0.28}]
+
+    # Bypass bottom plate and the shunt's substrate ring to VSS, and the
+    # series substrate ring to the shunt's across the gap above the well
+    # resistors
+    set ring [expr {$xh + $s * [dict get $rh sub_x]}]
+    stack [expr {$s * 69.5}] -21.0 [expr {$s * 74.0}] -13.0 1 5
+    rect metal1 [expr {$ring - $s * 0.08}] -13.5 [expr {$s * 74.0}] -12.0
+    set xa [expr {$xs + $s * ([dict get $rs sub_x] - 0.08)}]
+    set xb [expr {$xh - $s * ([dict get $rh sub_x] - 0.08)}]
+    set ya [expr {[dict get $rs sub_y] - 0.08}]
+    rect metal1 $xa $ya $xb [expr {$ya + 0.5}]
+
+    # Well and ring resistors between the wells, each pair beside its own
+    # well: R_W from the guard ring (the well's tap) to the substrate ring,
+    # R_N from the ntap ring to VDDH.  Their wires leave each well on the
+    # side facing the gap, clear of the RF plates, on Metal2.
+    set low    [expr {$well_body - 0.28}]
+    set high   [expr {$well_body + 20.28}]
+    set wire_w [expr {min([dict get $gs guard_y], [dict get $gh guard_y]) - 1.0}]
+    set wire_n [expr {$wire_w - 1.0}]
+    set vddh_x 0.0
+    foreach {name d r xc} [list $series_name $s $rs $xs $shunt_name [expr {-$s}] $rh $xh] {
+        set key  [string range $name 2 end]
+        set ring [expr {$xc + $d * [dict get $r sub_x]}]
+        set x_w  [expr {$ring + $d * $well_offset}]
+        set x_n  [expr {$x_w + $d * $well_pitch}]
+        place leota_rh_20p0 [expr {$x_w - 0.5}] $well_body R_W$key
+        place leota_rh_20p0 [expr {$x_n - 0.5}] $well_body R_N$key
+
+        # Guard ring pad, its via clear of the series gate strap
+        set guard [expr {$xc + $d * [dict get $r guard_x]}]
+        rect  metal1 [expr {$guard - $d * 0.08}] [expr {$wire_w - 0.25}] [expr {$guard + $d * 0.42}] [expr {$wire_w + 0.25}]
+        stack [expr {$guard + $d * 0.10}] [expr {$wire_w - 0.25}] [expr {$guard + $d * 0.42}] [expr {$wire_w + 0.25}] 1 2
+        rect  metal2 [expr {$guard + $d * 0.10}] [expr {$wire_w - 0.15}] [expr {$x_w + $d * 0.15}] [expr {$wire_w + 0.15}]
+        rect  metal2 [expr {$x_w - 0.15}] [expr {$wire_w - 0.15}] [expr {$x_w + 0.15}] $high
+        terminal $x_w $high 2
+        tag W_$key metal1 $guard $wire_w
+
+        # ntap ring pad
+        set tap [expr {$xc + $d * [dict get $r tap_x]}]
+        stack [expr {$tap - 0.15}] [expr {$wire_n - 0.3}] [expr {$tap + 0.15}] [expr {$wire_n + 0.3}] 1 2
+        rect  metal2 $tap [expr {$wire_n - 0.15}] [expr {$x_n + $d * 0.15}] [expr {$wire_n + 0.15}]
+        rect  metal2 [expr {$x_n - 0.15}] [expr {$wire_n - 0.15}] [expr {$x_n + 0.15}] $high
+        terminal $x_n $high 2
+        tag N_$key metal1 $tap [expr {$wire_n - 0.8}]
+
+        # R_W to the substrate ring beside it, R_N down to the VDDH bus
+        terminal $x_w $low 1
+        rect metal1 $x_w [expr {$low - 0.16}] [expr {$ring - $d * 0.08}] [expr {$low + 0.16}]
+        terminal $x_n $low 4
+        rect metal4 [expr {$x_n - 0.3}] $low [expr {$x_n + 0.3}] [expr {$vddh_y - 0.3}]
+        set vddh_x [expr {max($vddh_x, abs($x_n))}]
     }
-    set yb [expr {max([dict get $ds ring_b], [dict get $dh ring_b]) + 0.05}]
-    rect metal1 $xa $yb $xb [expr {$yb + 0.5}]
-
-    # Series gate: from the bus down to a jog and along to R_G
-    set gx [dict get $ds gate_x]
-    set rx [expr {$s * 2.5}]
-    rect metal2 [expr {$gx - 0.15}] [expr {$g_y - 0.25}] [expr {$rx - $s * 0.3}] [expr {$g_y + 0.25}]
-    rect metal2 [expr {$rx - 0.3}] [expr {$g_y + 0.25}] [expr {$rx + 0.3}] [expr {$row_y + [dict get $lengths leota_rh_2p4] + 0.28}]
-    tag $gate_s metal2 [expr {($gx + $rx) / 2.0}] $g_y
-
-    # Shunt gate: from the bus down to a Metal2 track and along to R_G
-    set gx [dict get $dh gate_x]
-    rect metal2 [expr {$gx - 0.15}] [expr {$h_y - 0.25}] [expr {$s * 7.2}] [expr {$h_y + 0.25}]
-    rect metal2 [expr {$s * 7.2}] [expr {$h_y - 0.25}] [expr {$s * 7.8}] [expr {$row_y + [dict get $lengths leota_rh_4p8] + 0.28}]
-    tag $gate_sh metal2 [expr {$s * 30.0}] $h_y
-
-    # RF node to R_B on Metal3, down from the bottom
-    # pad of an even column of the series device
-    set x [even_column $ds [expr {$s * 35.0}]]
-    rect metal3 [expr {$x - 0.15}] [expr {[dict get $ds ybot] + 0.1}] [expr {$x + 0.15}] [expr {$t_y - 0.25}]
-    rect metal3 [expr {$s * 4.7}] [expr {$t_y - 0.25}] [expr {$x + $s * 0.15}] [expr {$t_y + 0.25}]
-    rect metal3 [expr {$s * 4.7}] [expr {$t_y - 0.25}] [expr {$s * 5.3}] [expr {$row_y + [dict get $lengths leota_rh_3p35] + 0.28}]
-
-    # Shunt source to R_B on Metal3, down from the bottom
-    # pad of an even column of the shunt device
-    set x [even_column $dh $xh]
-    rect metal3 [expr {$x - 0.15}] [expr {[dict get $dh ybot] + 0.1}] [expr {$x + 0.15}] [expr {$u_y - 0.25}]
-    rect metal3 [expr {$s * 9.7}] [expr {$u_y - 0.25}] [expr {$x + $s * 0.15}] [expr {$u_y + 0.25}]
-    rect metal3 [expr {$s * 9.7}] [expr {$u_y - 0.25}] [expr {$s * 10.3}] [expr {$row_y + [dict get $lengths leota_rh_2p7] + 0.28}]
+    return [dict create anti_x $anti_x anti_y $anti_y vddh_x $vddh_x]
 }
 
-set anti_plates {}
-arm -1 tx txi M_TS M_TSH C_BT C_ST g_ts g_tsh
-arm  1 rx rxi M_RS M_RSH C_BR C_SR g_rs g_rsh
+set tx [arm -1 txi M_TS M_TSH C_BT C_ST g_ts g_tsh]
+set rx [arm  1 rxi M_RS M_RSH C_BR C_SR g_rs g_rsh]
 
 # ==============================================================================
-# anti
+# anti to R_BA
 # ==============================================================================
-# Both series upper plates joined across the axis, on TopMetal1 and
-# TopMetal2 up to the blocking capacitor, and to R_BA on Metal3
-lassign $anti_plates tx rx
-set lo [expr {max([dict get $tx split], [dict get $rx split])}]
-set hi [expr {min([dict get $tx ytop], [dict get $rx ytop])}]
-plate [dict get $tx xr] $lo [dict get $rx xl] $hi s
-rect  metal6 -12.0 [expr {$lo + 1.0}] 12.0 [expr {$cap_y - 24.0}]
-stack -12.0 [expr {$lo + 1.0}] 12.0 17.5 6 7
-rect metal3 -0.3 [expr {$lo + 0.5}] 0.3 [expr {$row_y + [dict get $lengths leota_rh_3p35] + 0.28}]
-tag anti metal6 0.0 14.0
+# From the TX series device's inner plate on Metal3, straight across its
+# well's rings and along just below them
+set x [dict get $tx anti_x]
+set y [dict get $tx anti_y]
+rect metal3 [expr {$x - 0.5}] [expr {$y - 0.25}] [expr {$x + 0.5}] -8.6
+rect metal3 [expr {$x - 0.5}] [expr {$y - 0.25}] 0.3 [expr {$y + 0.25}]
+rect metal3 -0.3 [expr {$y - 0.25}] 0.3 [expr {$row_y + [dict get $lengths leota_rh_3p35] + 0.28}]
 
 # ==============================================================================
 # Gate and RF-node bias resistors
@@ -636,9 +609,14 @@ for {set k 0} {$k < [llength $t_x]} {incr k} {
     }
 }
 set first [lindex $t_x 0]
-terminal $first $low 3
+terminal $first $low 4
 rect metal3 [expr {$first - 0.3}] $low [expr {$first + 0.3}] $bottom
 tag VDDH metal3 $first [expr {$bottom + 0.3}]
+
+# VDDH on Metal4 up over the first R_T piece to the ring resistors' bus
+set reach [expr {max([dict get $tx vddh_x], [dict get $rx vddh_x]) + 0.3}]
+rect metal4 [expr {$first - 0.3}] $low [expr {$first + 0.3}] $vddh_y
+rect metal4 -$reach [expr {$vddh_y - 0.3}] $reach [expr {$vddh_y + 0.3}]
 
 # R_D: VSS at the top of the first piece, VB at the top of the last
 for {set k 0} {$k < [llength $d_x]} {incr k} {

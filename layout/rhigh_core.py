@@ -14,6 +14,7 @@ import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 
 # Cell name and length in um, all 1 um wide with no bends
 CELLS = {
+    "leota_rh_20p0": 20.0,
     "leota_rh_16p5": 16.5,
     "leota_rh_16p0": 16.0,
     "leota_rh_4p8":  4.8,

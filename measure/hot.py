@@ -18,15 +18,15 @@ DEVICES = {
     "m_rsh": ("g_rsh", "rxi", "rss"),
 }
 
-# Drain and source node of each switch device, each against the body under its own junction
-JUNCTIONS = {
-    "m_ts": (("txi", "body_m_ts_d"), ("anti", "body_m_ts_s")),
-    "m_tsh": (("tss", "body_m_tsh_d"), ("txi", "body_m_tsh_s")),
-    "m_rs": (("rxi", "body_m_rs_d"), ("anti", "body_m_rs_s")),
-    "m_rsh": (("rss", "body_m_rsh_d"), ("rxi", "body_m_rsh_s")),
+# Isolated p-well and n-well ring of each switch device
+WELLS = {
+    "m_ts": ("w_ts", "n_ts"),
+    "m_tsh": ("w_tsh", "n_tsh"),
+    "m_rs": ("w_rs", "n_rs"),
+    "m_rsh": ("w_rsh", "n_rsh"),
 }
 
-# A body that never leaves VSS by this much is taken as tied to it
+# A well that never leaves VSS by this much is taken as tied to it
 TIED_BODY_V = 1e-6
 
 
@@ -40,16 +40,24 @@ def stress(table):
 
 
 def junctions(table):
-    """Lowest voltage of either n+ node of each device over the body under its junction."""
+    """Lowest voltage of either n+ node of each device over its own well."""
     found = {}
-    for device, pairs in JUNCTIONS.items():
-        lowest = []
-        for node, body in pairs:
-            body_wave = wrdata.column(table, body)
-            if np.max(np.abs(body_wave)) < TIED_BODY_V:
-                raise MeasureError(f"{body} never leaves VSS, so it is not the floating body of {device}")
-            lowest.append(float(np.min(wrdata.column(table, node) - body_wave)))
-        found[device] = min(lowest)
+    for device, (_, *nodes) in DEVICES.items():
+        well = WELLS[device][0]
+        well_wave = wrdata.column(table, well)
+        if np.max(np.abs(well_wave)) < TIED_BODY_V:
+            raise MeasureError(f"{well} never leaves VSS, so it is not the floating well of {device}")
+        found[device] = min(float(np.min(wrdata.column(table, node) - well_wave)) for node in nodes)
+    return found
+
+
+def well_diodes(table):
+    """Least reverse voltage of each well's isolbox diodes: the well to its
+    ring, and the ring to the substrate."""
+    found = {}
+    for device, (well, ring) in WELLS.items():
+        ring_wave = wrdata.column(table, ring)
+        found[device] = (float(np.min(ring_wave - wrdata.column(table, well))), float(np.min(ring_wave)))
     return found
 
 
@@ -100,6 +108,12 @@ def main():
     for device, value in bodies.items():
         wrdata.emit(f"junction_{device}_v", value)
     wrdata.emit("lowest_junction_v", min(bodies.values()))
+    diodes = well_diodes(table)
+    for device, (well, ring) in diodes.items():
+        wrdata.emit(f"well_reverse_{device}_v", well)
+        wrdata.emit(f"ring_reverse_{device}_v", ring)
+    wrdata.emit("least_well_reverse_v", min(well for well, _ in diodes.values()))
+    wrdata.emit("least_ring_reverse_v", min(ring for _, ring in diodes.values()))
 
 
 if __name__ == "__main__":

@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# arms.py   Types out the switch arm netlists from the instance table
+# arms.py   Types out the arm and well netlists from the device table
 # ------------------------------------------------------------------------------
 """Writes spice/leota_arm_tx.spice and spice/leota_arm_rx.spice, one
-sg13_hv_nmos instance per guard ring of spice/leota_devices.tab, their
-body-margin copies, and spice/leota_core_wired.spice.
+sg13_hv_nmos instance per finger of spice/leota_devices.tab with its body on
+its well's net, and spice/leota_wells.spice, the isolbox diode of each well
+at its drawn size and the copy with each area doubled.
 
     python3 spice/arms.py                 the netlists of the project
     python3 spice/arms.py --check         fails if a written netlist is stale
@@ -17,10 +18,8 @@ from pathlib import Path
 FOLDER = Path(__file__).resolve().parent
 TABLE = FOLDER / "leota_devices.tab"
 
-END_DIFF = 0.34     # um, outer diffusion of a row's end fingers
+END_DIFF = 0.34     # um, outer diffusion of the end fingers
 SHARED_DIFF = 0.38  # um, diffusion shared by two fingers
-CARD_BODY = 0.002   # ohm*m, rbulko = rwello = 0.002*ng/w of the HV NMOS card
-MARGIN_SPLIT = 3    # body resistance taken three times nearer the loss peak
 
 ARMS = {
     "tx": {"title": "Transmit", "rf": "TXI"},
@@ -29,24 +28,23 @@ ARMS = {
 
 NOTES = {
     "series": """\
-* Narrow fingers in one ring give a body resistance far above the
-* junctions' reactance, so the junctions follow the signal and load the RF
-* nodes little.  The width sets R_on near 9 ohm at ss_hot.""",
+* The width sets R_on near 11 ohm at ss_hot.  Each finger's junctions reach
+* the well directly below them, so wide fingers cost no loss and keep the
+* instance count of every transient bench low.""",
     "shunt": """\
-* The width sets TX to RX isolation against the drawn core's coupling
-* across the off series device, and holds txi below V_B + V_F when a
+* The width sets TX to RX isolation and holds txi below V_B + V_F when a
 * 14 dBm PA drives an isolated or receiving switch.""",
 }
 
 
 # ==============================================================================
-# Instance table
+# Device table
 # ==============================================================================
-COLUMNS = ("device", "arm", "role", "finger_w", "length", "fingers", "rows", "rings")
+COLUMNS = ("device", "arm", "role", "finger_w", "length", "fingers", "well_w", "well_l")
 
 
 def read_table(path=TABLE):
-    """Rows of the instance table as dicts; a malformed row raises."""
+    """Rows of the device table as dicts; a malformed row raises."""
     devices = []
     for number, line in enumerate(Path(path).read_text().splitlines(), 1):
         text = line.split("#", 1)[0].split()
@@ -55,66 +53,65 @@ def read_table(path=TABLE):
         if len(text) != len(COLUMNS):
             raise ValueError(f"{path}:{number}: {len(text)} columns, expected {len(COLUMNS)}")
         row = dict(zip(COLUMNS, text))
-        for key in ("finger_w", "length"):
+        for key in ("finger_w", "length", "well_w", "well_l"):
             row[key] = float(row[key])
-        for key in ("fingers", "rows", "rings"):
-            row[key] = int(row[key])
-            if row[key] < 1:
-                raise ValueError(f"{path}:{number}: {key} must be at least 1")
-        if row["fingers"] % 2:
-            raise ValueError(f"{path}:{number}: fingers per row must be even")
+            if row[key] <= 0:
+                raise ValueError(f"{path}:{number}: {key} must be positive")
+        row["fingers"] = int(row["fingers"])
+        if row["fingers"] < 2 or row["fingers"] % 2:
+            raise ValueError(f"{path}:{number}: fingers must be even and at least 2")
         if row["role"] not in NOTES or row["arm"] not in ARMS:
             raise ValueError(f"{path}:{number}: unknown arm or role")
+        if not row["device"].startswith("M_"):
+            raise ValueError(f"{path}:{number}: device names start with M_")
         devices.append(row)
     if not devices:
         raise ValueError(f"{path}: no devices")
     return devices
 
 
+def well_net(device):
+    """The p-well net of a device (M_TS: W_TS)."""
+    return "W_" + device["device"][2:]
+
+
+def ring_net(device):
+    """The n-well ring net of a device's well (M_TS: N_TS)."""
+    return "N_" + device["device"][2:]
+
+
 # ==============================================================================
-# Junctions of one ring
+# Fingers
 # ==============================================================================
-def junctions(finger_w, fingers, rows):
-    """Drain and source area (um2) and perimeter (um) of one ring.
+def finger_junctions(finger_w, fingers, index):
+    """Drain-side and source-side junction (area um2, perimeter um) of one
+    finger.  Diffusion k lies left of finger k; the two end diffusions are
+    the finger's own, and a shared one is split evenly between its fingers.
+    Perimeters take the gate edges too, as Magic's extraction and the card's
+    own formulas do."""
+    def side(diffusion):
+        if diffusion in (0, fingers):
+            return finger_w * END_DIFF, 2 * (END_DIFF + finger_w)
+        return finger_w * SHARED_DIFF / 2, SHARED_DIFF + finger_w
+    left, right = side(index), side(index + 1)
+    return left, right
 
-    Each row has fingers + 1 diffusions.  The even ones, both row ends among
-    them, go to the first net and the odd ones to the second.  Perimeters
-    take the gate edges too, as Magic's extraction and the card's own
-    formulas do."""
-    half = fingers // 2
-    even_area = finger_w * (2 * END_DIFF + (half - 1) * SHARED_DIFF) * rows
-    even_perim = 2 * ((2 * END_DIFF + (half - 1) * SHARED_DIFF) + (half + 1) * finger_w) * rows
-    odd_area = finger_w * half * SHARED_DIFF * rows
-    odd_perim = 2 * (half * SHARED_DIFF + half * finger_w) * rows
-    return (even_area, even_perim), (odd_area, odd_perim)
 
-
-def ring_lines(device, even, gate, odd, margin):
-    """Instances of one device: one per ring, or in the margin variant each
-    ring split into MARGIN_SPLIT parallel instances of the same fingers."""
+def finger_lines(device, even, gate, odd, body):
+    """One instance per finger, its body on body.  Even diffusions, both row
+    ends among them, go to the first net, so even fingers have it as drain
+    and odd fingers as source."""
     w = device["finger_w"]
-    per_ring = device["fingers"] * device["rows"]
-    (area_e, perim_e), (area_o, perim_o) = junctions(w, device["fingers"], device["rows"])
     lines = []
-    for ring in range(device["rings"]):
-        parts = [per_ring]
-        if margin:
-            base = per_ring // MARGIN_SPLIT
-            parts = [base] * MARGIN_SPLIT
-            parts[-1] += per_ring - base * MARGIN_SPLIT
-        for index, fingers in enumerate(parts):
-            share = fingers / per_ring
-            name = f"X{device['device']}"
-            if device["rings"] > 1:
-                name += f"_{ring}"
-            if len(parts) > 1:
-                name += f"_{chr(ord('a') + index)}"
-            lines.append(
-                f"{name:<10s} {even:<5s} {gate:<4s} {odd:<5s} VSS  sg13_hv_nmos  "
-                f"w={w * fingers:g}u l={device['length']:g}u ng={fingers} "
-                f"ad={area_e * share:.3f}p as={area_o * share:.3f}p "
-                f"pd={perim_e * share:.3f}u ps={perim_o * share:.3f}u"
-            )
+    for index in range(device["fingers"]):
+        (area_d, perim_d), (area_s, perim_s) = finger_junctions(w, device["fingers"], index)
+        drain, source = (even, odd) if index % 2 == 0 else (odd, even)
+        name = f"X{device['device']}_{index}"
+        lines.append(
+            f"{name:<10s} {drain:<5s} {gate:<4s} {source:<5s} {body:<4s} sg13_hv_nmos  "
+            f"w={w:g}u l={device['length']:g}u ng=1 "
+            f"ad={area_d:.3f}p as={area_s:.3f}p pd={perim_d:.3f}u ps={perim_s:.3f}u"
+        )
     return lines
 
 
@@ -127,90 +124,84 @@ def terminals(device, rf):
     return "SS", "GSH", rf
 
 
-def arm_netlist(key, devices, margin=False):
+def arm_devices(key, devices):
+    chosen = {row["role"]: row for row in devices if row["arm"] == key}
+    if set(chosen) != set(NOTES):
+        raise ValueError(f"arm {key} needs one series and one shunt device")
+    return chosen["series"], chosen["shunt"]
+
+
+def arm_netlist(key, devices):
     arm = ARMS[key]
-    suffix = "_margin" if margin else ""
-    form = "each ring split in three" if margin else "one instance per guard ring"
+    series, shunt = arm_devices(key, devices)
     lines = [
         "* " + "-" * 78,
-        f"* leota_arm_{key}{suffix}.spice   {arm['title']} series-shunt arm, {form}",
+        f"* leota_arm_{key}.spice   {arm['title']} series-shunt arm, one instance per finger",
         "* " + "-" * 78,
         "* Generated by spice/arms.py from spice/leota_devices.tab; edit those, not",
         "* this netlist.",
         "",
-        f".subckt leota_arm_{key}{suffix} {arm['rf']} ANTI GS GSH SS VSS",
+        f".subckt leota_arm_{key} {arm['rf']} ANTI GS GSH SS WS WSH",
     ]
-    for device in devices:
-        if device["arm"] != key:
-            continue
+    for device, body in ((series, "WS"), (shunt, "WSH")):
         even, gate, odd = terminals(device, arm["rf"])
-        per_ring = device["fingers"] * device["rows"]
-        body = CARD_BODY / (device["finger_w"] * 1e-6)
+        fingers = device["fingers"]
         lines += [
             "",
             "* " + "=" * 78,
             f"* {device['role'].capitalize()} device {device['device']}",
             "* " + "=" * 78,
             NOTES[device["role"]],
-            f"* {device['rings']} x {per_ring} fingers of {device['finger_w']:g} um "
-            f"({per_ring * device['finger_w']:g} um a ring), card body resistance {body:.0f} ohm a ring.",
-            *ring_lines(device, even, gate, odd, margin),
+            f"* {fingers} fingers of {device['finger_w']:g} um ({fingers * device['finger_w']:g} um), "
+            f"bodies on the well {body}.",
+            *finger_lines(device, even, gate, odd, body),
         ]
-    lines += ["", f".ends leota_arm_{key}{suffix}"]
+    lines += ["", f".ends leota_arm_{key}"]
     return "\n".join(lines) + "\n"
 
 
 # ==============================================================================
-# Cores with the drawn wiring
+# Well diodes
 # ==============================================================================
-def wire_ports(wires_text):
-    """Ports of leota_wires, which are named after the core's nets."""
-    for line in wires_text.splitlines():
-        tokens = line.split()
-        if tokens[:2] == [".subckt", "leota_wires"] and len(tokens) > 3:
-            return tokens[2:]
-    raise ValueError("spice/leota_wires.spice: no .subckt leota_wires with ports")
+def wells_subckt(name, devices, copies):
+    """The isolbox of every well; copies (the model's mf) multiplies each
+    diode's area and perimeter."""
+    wells = " ".join(well_net(device) for device in devices)
+    rings = " ".join(ring_net(device) for device in devices)
+    lines = [f".subckt {name} {wells} {rings} VSS"]
+    for device in devices:
+        size = f"w={device['well_w']:g}u l={device['well_l']:g}u"
+        if copies != 1:
+            size += f" mf={copies}"
+        lines.append(
+            f"XI_{device['device'][2:]:<5s} {well_net(device):<6s} {ring_net(device):<6s} VSS  isolbox  {size}"
+        )
+    lines.append(f".ends {name}")
+    return lines
 
 
-def wired_cores(core_text, wires_text):
-    """The core as drawn, with the wiring of spice/leota_wires.spice, and its
-    body-margin copy, both typed out from spice/leota_core.spice."""
-    body = core_text[core_text.index(".subckt leota_core "):]
-    wires = f"xwires   {' '.join(wire_ports(wires_text))}  leota_wires\n"
-    body = body.replace("\n.ends leota_core", "\n" + wires + "\n.ends leota_core")
-    plain = body.replace(".subckt leota_core ", ".subckt leota_core_wired ")
-    plain = plain.replace(".ends leota_core", ".ends leota_core_wired")
-    margin = body.replace(".subckt leota_core ", ".subckt leota_core_margin ")
-    margin = margin.replace(".ends leota_core", ".ends leota_core_margin")
-    for arm in ARMS:
-        margin = margin.replace(f" leota_arm_{arm}\n", f" leota_arm_{arm}_margin\n")
+def wells_netlist(devices):
     banner = "* " + "-" * 78
-    head = [
+    lines = [
         banner,
-        "* leota_core_wired.spice   Core with its drawn wiring, nominal and margin",
+        "* leota_wells.spice   Isolated p-well diodes of the switch devices",
         banner,
-        "* Generated by spice/arms.py from spice/leota_core.spice; edit that, not",
-        "* this netlist.  leota_core_margin splits each ring's instance in three,",
-        "* a third of the card's body resistance.",
+        "* Generated by spice/arms.py from spice/leota_devices.tab; edit those, not",
+        "* this netlist.  netgen does not know the isolbox and Magic does not",
+        "* extract it, so the diodes sit one level above the drawn core, on its",
+        "* well and ring ports.  w and l are the drawn nBuLay size.",
         "",
-        ".include leota_arm_tx.spice",
-        ".include leota_arm_rx.spice",
-        ".include leota_arm_tx_margin.spice",
-        ".include leota_arm_rx_margin.spice",
-        ".include leota_bias.spice",
-        ".include leota_wires.spice",
+        *wells_subckt("leota_wells", devices, 1),
         "",
+        "* Each well's diode doubled, for the loss margin of the body network",
+        *wells_subckt("leota_wells_margin", devices, 2),
     ]
-    return "\n".join(head) + plain.rstrip() + "\n\n" + margin.rstrip() + "\n"
+    return "\n".join(lines) + "\n"
 
 
 def outputs(devices):
-    core = (FOLDER / "leota_core.spice").read_text()
-    files = {}
-    for key in ARMS:
-        files[f"leota_arm_{key}.spice"] = arm_netlist(key, devices)
-        files[f"leota_arm_{key}_margin.spice"] = arm_netlist(key, devices, margin=True)
-    files["leota_core_wired.spice"] = wired_cores(core, (FOLDER / "leota_wires.spice").read_text())
+    files = {f"leota_arm_{key}.spice": arm_netlist(key, devices) for key in ARMS}
+    files["leota_wells.spice"] = wells_netlist(devices)
     return files
 
 

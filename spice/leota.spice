@@ -4,6 +4,7 @@
 .include leota_core.spice
 .include leota_ls.spice
 .include leota_ind.spice
+.include leota_wells.spice
 
 .subckt leota TX RX ANT EN_TX EN_RX VB VDDH VDDL VSS
 
@@ -19,9 +20,11 @@ xind_rx   RX   rxp   VSS  leota_ind  rsh={tm2_rsh}
 xind_ant  ANT  antp  VSS  leota_ind  rsh={tm2_rsh}
 
 * ==============================================================================
-* Switch core and gate drive
+* Switch core, well diodes and gate drive
 * ==============================================================================
-xcore     txp rxp antp dts dtsh drs drsh VB VDDH VSS  leota_core
+xcore     txp rxp antp dts dtsh drs drsh VB VDDH VSS
++         w_ts w_tsh w_rs w_rsh n_ts n_tsh n_rs n_rsh  leota_core
+xwells    w_ts w_tsh w_rs w_rsh n_ts n_tsh n_rs n_rsh VSS  leota_wells
 xls_tx    EN_TX  VDDL VDDH VSS  dts  dtsh  leota_ls
 xls_rx    EN_RX  VDDL VDDH VSS  drs  drsh  leota_ls
 

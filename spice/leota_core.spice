@@ -5,7 +5,10 @@
 .include leota_arm_rx.spice
 .include leota_bias.spice
 
+* The well and ring nets are ports because their isolbox diodes are placed
+* one level up (spice/leota_wells.spice), where LVS does not reach.
 .subckt leota_core TXP RXP ANTP DTS DTSH DRS DRSH VB VDDH VSS
++ W_TS W_TSH W_RS W_RSH N_TS N_TSH N_RS N_RSH
 
 * ==============================================================================
 * Blocking capacitors
@@ -19,9 +22,27 @@ XC_BR   rxi   RXP   cap_cmim  w=51.6u  l=51.6u
 * ==============================================================================
 * Arms and bias
 * ==============================================================================
-xarm_tx  txi  anti  g_ts  g_tsh  tss  VSS  leota_arm_tx
-xarm_rx  rxi  anti  g_rs  g_rsh  rss  VSS  leota_arm_rx
+xarm_tx  txi  anti  g_ts  g_tsh  tss  W_TS  W_TSH  leota_arm_tx
+xarm_rx  rxi  anti  g_rs  g_rsh  rss  W_RS  W_RSH  leota_arm_rx
 xbias    txi  anti  rxi  tss  rss  VB  g_ts  g_tsh  g_rs  g_rsh
 +        DTS  DTSH  DRS  DRSH  VDDH  VSS  leota_bias
+
+* ==============================================================================
+* Well and ring bias
+* ==============================================================================
+* Each p-well sits on VSS through 30 kohm, about 500 times the 60 ohm of its
+* 0.46 pF (isolbox and junctions, 3.3 V reverse) at 5.8 GHz, so the body
+* follows the signal.  R*C is 20 ns at ss_cold (wcs and cold), so a gate
+* edge's kick into the well has decayed within the 50 ns settling row.
+XR_WTS  W_TS   VSS   VSS  rhigh   w=1u  l=20u             $ 30 kohm
+XR_WTSH W_TSH  VSS   VSS  rhigh   w=1u  l=20u
+XR_WRS  W_RS   VSS   VSS  rhigh   w=1u  l=20u
+XR_WRSH W_RSH  VSS   VSS  rhigh   w=1u  l=20u
+* Each n-well ring and its nBuLay reach VDDH through 30 kohm as well, so
+* the ring follows the well at 5.8 GHz and the well's diode loads it less.
+XR_NTS  N_TS   VDDH  VSS  rhigh   w=1u  l=20u             $ 30 kohm
+XR_NTSH N_TSH  VDDH  VSS  rhigh   w=1u  l=20u
+XR_NRS  N_RS   VDDH  VSS  rhigh   w=1u  l=20u
+XR_NRSH N_RSH  VDDH  VSS  rhigh   w=1u  l=20u
 
 .ends leota_core

@@ -10,13 +10,14 @@
 *   STI 0.40 + ILD0 0.64 + M1..M5 2.38 + ILD1..ILD4 2.16 + ILDTM1 0.85
 *   + TM1 2.00 + ILTM2 2.80 = 11.23 um.
 
-* The default spiral, 1.5 turns of 24 um track in 250 um, tunes out the
-* node capacitance of the drawn core, whose junctions float on the body
-* network of each ring, at the least TX to ANT loss at ss_hot.  The sheet resistance is the corner's tm2_rsh.  The half turn
+* The default spiral, 1.5 turns of 24 um track in 180 um, tunes out the
+* node capacitance of the extracted core with its wells (1.55 dB TX to ANT
+* at ss_hot against 1.48 dB at 225 um) and keeps the whole IP under
+* 0.15 mm2.  The sheet resistance is the corner's tm2_rsh.  The half turn
 * puts A and B on opposite sides, in line with the signal path.  The 5 um
 * space is the TopMetal2 rule for lines wider than 5 um.
 .subckt leota_ind A B VSS
-+ turns=1.5 dout=250u width=24u space=5u
++ turns=1.5 dout=180u width=24u space=5u
 + f0=5.8g rsh=11m thick=3u height=11.23u
 
 * ==============================================================================

@@ -76,49 +76,67 @@ def test_oxide_without_supply_fails():
 
 
 # ==============================================================================
-# Junctions against their own body
+# Junctions against their own well
 # ==============================================================================
-def junction_table(ts_drain=(0.0, 0.5), rs_drain=(1.0, 0.2)):
-    """txi swings to 0.3 V and rxi only to 1.3 V; each body is a level plus a share of the tone."""
+def well_table(ts_well=(0.0, 0.3), rs_well=(1.0, 0.2)):
+    """txi swings 1.2 V, anti 0.1 V and rxi 0.2 V about 1.5 V; each well is a level plus a share of the tone."""
     data = nodes(swing_txi=1.2, swing_rxi=0.2)
     tone = np.sin(2 * np.pi * 5.8e9 * data["time"])
-    for pairs in hot.JUNCTIONS.values():
-        for _, body in pairs:
-            data[body] = 0.2 * tone
-    data["body_m_ts_d"] = ts_drain[0] + ts_drain[1] * tone
-    data["body_m_tsh_s"] = -0.9 + 0.05 * tone
-    data["body_m_rs_d"] = rs_drain[0] + rs_drain[1] * tone
+    data["w_ts"] = ts_well[0] + ts_well[1] * tone
+    data["w_tsh"] = -0.9 + 0.05 * tone
+    data["w_rs"] = rs_well[0] + rs_well[1] * tone
+    data["w_rsh"] = 0.2 * tone
+    for device, (well, ring) in hot.WELLS.items():
+        data[ring] = 3.3 + 0.5 * data[well]
     return data
 
 
-def test_junction_against_its_own_body():
-    # rxi over its body reaches 0.5 V, below txi over either of its bodies, though txi falls lower.
-    data = junction_table()
+def test_junction_against_its_own_well():
+    # anti over the RX series well reaches 0.4 V, below txi over its well, though txi falls lowest.
+    data = well_table()
     found = hot.junctions(data)
-    assert np.min(data["txi"]) < np.min(data["rxi"])
-    assert found["m_ts"] == pytest.approx(0.8, abs=0.01)
+    assert np.min(data["txi"]) < np.min(data["anti"])
+    assert found["m_ts"] == pytest.approx(0.6, abs=0.01)
     assert found["m_tsh"] == pytest.approx(1.25, abs=0.01)
-    assert found["m_rs"] == pytest.approx(0.5, abs=0.01)
+    assert found["m_rs"] == pytest.approx(0.4, abs=0.01)
     assert found["m_rsh"] == pytest.approx(1.3, abs=0.01)
     assert min(found, key=found.get) == "m_rs"
 
 
 def test_lowest_junction_either_order():
-    first = hot.junctions(junction_table(ts_drain=(0.0, 0.5), rs_drain=(1.0, 0.2)))
-    second = hot.junctions(junction_table(ts_drain=(0.6, 0.5), rs_drain=(0.6, 0.2)))
-    assert min(first, key=first.get) == "m_rs" and min(first.values()) == pytest.approx(0.5, abs=0.01)
-    assert min(second, key=second.get) == "m_ts" and min(second.values()) == pytest.approx(0.2, abs=0.01)
+    first = hot.junctions(well_table(ts_well=(0.0, 0.3), rs_well=(1.0, 0.2)))
+    second = hot.junctions(well_table(ts_well=(0.5, 0.3), rs_well=(0.6, 0.2)))
+    assert min(first, key=first.get) == "m_rs" and min(first.values()) == pytest.approx(0.4, abs=0.01)
+    assert min(second, key=second.get) == "m_ts" and min(second.values()) == pytest.approx(0.1, abs=0.01)
 
 
-def test_missing_body_fails():
-    data = junction_table()
-    del data["body_m_rsh_d"]
+def test_missing_well_fails():
+    data = well_table()
+    del data["w_rsh"]
     with pytest.raises(MeasureError):
         hot.junctions(data)
 
 
-def test_body_tied_to_vss_fails():
-    data = junction_table()
-    data["body_m_ts_s"] = np.zeros_like(data["time"])
+def test_well_tied_to_vss_fails():
+    data = well_table()
+    data["w_ts"] = np.zeros_like(data["time"])
     with pytest.raises(MeasureError):
         hot.junctions(data)
+
+
+def test_well_diodes_reverse_voltage():
+    # ring = 3.3 + 0.5 * well, so the well to ring diode holds 3.3 - 0.5 * well
+    found = hot.well_diodes(well_table())
+    assert found["m_ts"][0] == pytest.approx(3.3 - 0.15, abs=0.01)
+    assert found["m_ts"][1] == pytest.approx(3.3 - 0.15, abs=0.01)
+    assert found["m_tsh"][0] == pytest.approx(3.3 + 0.45 - 0.025, abs=0.01)
+    assert found["m_tsh"][1] == pytest.approx(3.3 - 0.45 - 0.025, abs=0.01)
+    assert found["m_rs"][0] == pytest.approx(3.3 - 0.5 - 0.1, abs=0.01)
+    assert found["m_rs"][1] == pytest.approx(3.3 + 0.5 - 0.1, abs=0.01)
+
+
+def test_missing_ring_fails():
+    data = well_table()
+    del data["n_tsh"]
+    with pytest.raises(MeasureError):
+        hot.well_diodes(data)
