@@ -54,46 +54,89 @@ Channel to body, on (fF)                     0.115   0.109    0.111   0.114    0
 3 Form of the switch devices
 ============================
 
-Loss against the body resistance of a ring rises from a few ohms to a peak
-near 100 ohm at these sizes, and falls again above it. On the near side the
-junctions are held at VSS and load every RF node with their full
-capacitance. On the far side they float with the signal. The forms below
-were compared at ss_hot on the schematic, each with its spiral re-tuned.
-Compression and junction onset come from 20 ns tone runs at 0, 10, 14, 17,
-20 and 23 dBm with the bias of the operating point, so they describe the
-start of a burst and not the settled bias of the p1db bench. The junction
-figure is the lowest voltage of any n+ node of M_TS or M_TSH against the
-body node that its junction sees. CPU time is that of one such run with
-every node saved.
+Each switch device is written as one sg13_hv_nmos instance per finger, 20
+fingers of 20 um for a series device and 10 for a shunt, at L = 0.45 um.
+The card's per-finger body network then ties every junction to the node
+that the drawing sets, and the forms below differ only in that node and in
+how its isolation is biased. All five come from the same core netlist. The
+bench places the well diodes (leota_wells, or leota_wells_margin with each
+isolbox doubled) and ties the well and ring ports, and each form has its
+spiral re-centred.
 
-==================================  ======  ======  ======  ========  ========  ======  ===========  =====
-Form                                IL      Iso     RL ANT  Onset     P1dB      Spiral  Rings        CPU
-                                    (dB)    (dB)    (dB)    (dBm)     (dBm)     (um)    (um²)        (s)
-==================================  ======  ======  ======  ========  ========  ======  ===========  =====
-One finger of 20 um per ring,       2.06    34.8    16.3    14.4      16.3      260     about 4,700  17.3
-16 series and 8 shunt fingers
-One ring per device, 0.6 um         1.39    27.9    21.1    20.5      above 23  180     about 2,600  11.0
-fingers, 504 and 252 um
-Three rings per device, 0.6 um      1.59    28.1    22.2    19.6      above 23  180     about 3,200  11.8
-fingers
-Isolated p-well per device,         2.21    32.6    19.5    below 0   above 20  200     about 2,100  14.8
-20 um fingers
-Isolated p-well per device,         1.26    28.0    21.3    below 0   above 23  180     about 7,200  10.5
-0.6 um fingers
-==================================  ======  ======  ======  ========  ========  ======  ===========  =====
+The figures come from the schematic at ss_hot (``make sweep-body``, record
+doc/records/body_forms.csv, 1.7 CPU-minutes for the five forms). Each form
+sweeps the outer diameter of the three spirals from 150 to 320 um in 10 um
+steps, and the table gives it at its own best spiral, the one of least loss
+with ANT return loss of at least 10 dB. The record keeps every point. Loss
+TX to ANT and isolation TX to RX are at 5.8 GHz in the TX state, and ANT
+return loss is the worst from 5 to 6 GHz.
 
-With one finger per ring the junctions are held at VSS and conduct from
-14.4 dBm, and the loss does not reach 2.0 dB with wiring added, so that side
-of the peak is closed. The isolated p-wells take their bias from V_B through
-30 kohm, so the n+ to p-well junctions have no DC reverse bias and conduct
-from below 0 dBm on the start of a burst. The kit's isolbox model describes
-the reverse direction only and has no bipolar effect, so the vertical NPN
-that each forward peak drives is not simulated, and netgen does not know the
-isolbox device. The wells with narrow fingers give the least loss, but that
-figure rests on conduction that the kit does not model. One ring per device
-of 0.6 um fingers is chosen. It has the most margin on every row that rests
-on modelled behaviour, and its three-ring split (Section 4) stays within the
-limit.
+=============================================  ======  ======  ======  ======
+Form                                           Spiral  IL      Iso     RL ANT
+                                               (um)    (dB)    (dB)    (dB)
+=============================================  ======  ======  ======  ======
+Bodies on VSS                                  260     1.676   33.8    22.1
+Isolated wells, ring on VDDH                   230     1.508   29.6    21.4
+Isolated wells, ring through rhigh (drawn)     180     1.445   27.0    19.2
+Well diodes doubled, ring through rhigh        190     1.456   27.6    19.4
+Well diodes doubled, ring on VDDH              240     1.553   30.9    21.6
+=============================================  ======  ======  ======  ======
+
+The large-signal figures come from the same runs, at each form's best
+spiral, with 17 dBm available at TX from a 5.8 GHz tone behind 50 ohm. The
+tone runs 30 ns from the operating point, so it shows the start of a burst.
+Compression is the loss fitted over the last 5 ns against a 0 dBm run of the
+same length, which reads 0.02 to 0.03 dB above the S-parameter loss. The junction
+figure is the lowest voltage of any drain or source of the four devices
+against its own well net, which is VSS in the first form. The well diode
+figures are the least reverse voltage of any well to its ring and of any
+ring to VSS.
+
+=============================================  ===========  ========  ===========  ===========
+Form                                           Compression  Junction  Well to      Ring to
+                                               (dB)         (V)       ring (V)     VSS (V)
+=============================================  ===========  ========  ===========  ===========
+Bodies on VSS                                  1.12         -0.88     no diode     no diode
+Isolated wells, ring on VDDH                   0.20         -0.65     2.10         3.00
+Isolated wells, ring through rhigh (drawn)     0.13         -0.22     2.76         1.41
+Well diodes doubled, ring through rhigh        0.14         -0.36     2.80         1.62
+Well diodes doubled, ring on VDDH              0.28         -0.79     2.43         3.00
+=============================================  ===========  ========  ===========  ===========
+
+The lowest junction is at txi against M_TSH's well in every form with
+wells, and at txi against VSS with bodies on VSS. The least reverse voltage
+of the diodes is at M_TS's well in every form.
+
+With bodies on VSS the form is the per-finger schematic of the guard-ring
+layout, and its 1.676 dB is close to the 1.68 dB that the design review gave
+for that form (R22). The junctions are held at VSS, load every RF node with their whole
+capacitance and conduct at 17 dBm. Isolated wells take 0.23 dB off the loss
+and most of the compression, and cost 6.8 dB of isolation, which stays
+above the 20 dB limit.
+
+The measurements favour the ring left to its rhigh. Held on VDDH, the ring
+puts the well's isolbox capacitance from the well to an AC ground, so the
+well follows the signal less and the junctions load the RF nodes more, at a
+cost of 0.06 dB of loss and a 230 um spiral in place of 180 um. On its
+resistor the ring follows the well, so the loss moves by only 0.011 dB when
+the diodes are doubled (0.045 dB with the ring on VDDH), and at 17 dBm its
+most forward junction reaches -0.22 V against -0.65 V.
+
+The guard-ring forms that these replace were run by the design review
+(Leota design review, Review of the drawn and signed-off switch, R29). Its
+figures are on the schematic with the drawn wiring, except the last row,
+which is Magic's own extraction. They are given in the following table.
+
+=============================================  ======  ======
+Guard-ring form, ss_hot                        IL      RL ANT
+                                               (dB)    (dB)
+=============================================  ======  ======
+Card, one instance per ring                    1.78    17.3
+Ring split in 3                                1.981
+Ring split in 10                               2.552   15.5
+Ring split in 28                               3.478   12.3
+Magic per-finger extraction, junctions at VSS  3.425   6.1
+=============================================  ======  ======
 
 4 Body-network margin
 =====================
