@@ -36,7 +36,7 @@ xwells w_ts w_tsh w_rs w_rsh n_ts n_tsh n_rs n_rsh 0  leota_wells
 * only the RF nodes follow the rectified junction current, within their own
 * R_B*C_B.  The curve is the one at the start of a burst, not the settled one
 * of the p1db bench, whose bias has risen with power.
-* The ramp stops at 27 dBm, 3.6 dB past the highest P1dB of any corner.
+* The ramp stops at 27 dBm, about 3 dB past its own 1 dB point at every corner.
 * Near 29 dBm the nodes swing into the isolbox and drain breakdown region,
 * where the time step collapses (5 min of CPU for one ramp against 8 s).
 .param p_start=-6 p_stop=27 tramp=40n

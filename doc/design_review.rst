@@ -334,3 +334,52 @@ fixes are listed in the following table.
        (own stretch row p1db_over_grounded_all).
      - p1db bench, tests/test_p1db_steady.py
 
+
+6 Review of the guard-ring form
+===============================
+
+The guard-ring form was reviewed by its own body-network sweep (each ring
+split into more instances), by Magic's own per-finger extraction of its
+drawing, and by trial runs of isolated p-wells. The findings and their
+fixes are listed in the following table. R30, on the devices' voltage
+ratings, is recorded with the ratings work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R29
+     - The ring form's loss rested on the card's body network, not the
+       drawing's. The card gives every instance 3.3 kohm whatever its
+       finger count, while the drawn ring of 840 fingers, tied at its edge,
+       has of the order of 50 to 250 ohm, near the loss peak. At ss_hot the
+       loss was 1.78 dB with the card's value, 2.55 dB with each ring split
+       in ten and 3.43 dB in Magic's per-finger extraction, against the
+       2.0 dB limit.
+     - serious
+     - Each switch device sits in its own isolated p-well (nBuLay, an
+       n-well ring with its own 30 kohm rhigh to VDDH, the guard ring as
+       the well's tap and a 30 kohm rhigh to VSS), and every finger of
+       20 um is one instance with its body on the well's net, in the
+       schematic, the device table and Magic's own extraction, which is
+       the netlist signed off. The isolbox diode of each well is simulated
+       beside the core at the drawn size (spice/leota_wells.spice), and
+       layout/wells.py compares the drawn wells with it, because LVS does
+       not (pending row lvs_isolbox). Extracted at ss_hot the loss is
+       1.546 dB, and 1.59 dB with each well's diode doubled.
+     - rows il_tx_ant, core_il_tx_ant, il_body_margin, hot_junction,
+       hot_well_reverse and hot_ring_reverse; make test (layout/wells.py)
+   * - R31
+     - The device-form choice rested on trial runs that the project did
+       not name, and the compression records predated the form.
+     - moderate
+     - The body-form comparison is a make target with a record
+       (``make sweep-body``, doc/records/body_forms.csv), and the error
+       budget's form table, Section 3, takes its figures from it. The
+       compression and wideband records are made again on the form drawn.
+     - make sweep-body; error budget, Section 3

@@ -7,30 +7,29 @@ Leota switch core: loss error budget
 
 The core is a series-shunt SPDT of sg13_hv_nmos at L = 0.45 um with every
 RF node biased at V_B = k·VDDH, k = 0.42. The series devices M_TS and M_RS
-are 504 um and the shunts M_TSH and M_RSH are 302 um, all in fingers of
-0.6 um. Each device is drawn as one guard ring holding an array of 42
-fingers by 20 rows (shunts 12 rows), and the schematic writes it as one
-sg13_hv_nmos instance with that finger count. The table
-spice/leota_devices.tab holds these instances, and both spice/arms.py and
-layout/leota_core.tcl read it. Each port reaches its RF node through a
-1.5-turn TopMetal2 spiral of 250 um outer diameter and a 4 pF cap_cmim
-blocking capacitor. Pads are 30 fF.
+are 400 um in 20 fingers of 20 um and the shunts M_TSH and M_RSH are 200 um
+in 10 fingers. Each device is drawn as one generator device in its own
+isolated p-well: nBuLay under it, an n-well ring that reaches VDDH through
+a 30 kohm rhigh, and the device's guard ring as the well's tap, which
+reaches VSS through another 30 kohm rhigh. The schematic writes every
+finger as one instance with its body on the well's net, as Magic extracts
+it. The table spice/leota_devices.tab holds the devices and the drawn well
+sizes, and both spice/arms.py and layout/leota_core.tcl read it. Each
+port reaches its RF node through a 1.5-turn TopMetal2 spiral of 180 um
+outer diameter and a 4 pF cap_cmim blocking capacitor. Pads are 30 fF.
 
-The kit's HV NMOS card sets the body network of an instance from its finger
-width alone (rbulko = rwello = 0.002·ng/w, that is 0.002/finger width), so
-each ring carries 3.3 kohm. That is far above the reactance of the drain
-and source junctions at 5.8 GHz, so the junctions follow the signal on the
-body network and load the RF nodes little. The extracted rows simulate the
-same form. layout/merge_rings.py writes Magic's extraction with the
-fingers of each ring as one instance (ng, widths, junction areas and
-perimeters summed per net), and signoff's ``extracted`` key takes that
-netlist. layout/wires.py types the extraction's wiring capacitance out into
-spice/leota_wires.spice, so the schematic with wire loads
-(spice/leota_core_wired.spice) carries the capacitance of the drawing.
+The well is held at VSS by a resistor many times the reactance of its own
+capacitance at 5.8 GHz, so each finger's junctions see a body that follows
+the signal and keep V_B of DC reverse bias. The card's per-finger body
+network (0.002/finger width, 100 ohm for a 20 um finger) has an R·C_j of
+about 0.02 of a period, so it ties each junction to the well directly below
+it, and the netlist that is signed off is Magic's own extraction. Each
+well's diode is the kit's isolbox at the drawn nBuLay size
+(spice/leota_wells.spice), placed beside the core because neither Magic nor
+netgen knows it.
 
-Figures are at 5.8 GHz and ss_hot, the corner of highest loss. Section 3
-comes from trial runs of the schematic outside the project, with 30 fF of
-wiring on each RF node. The other sections name their runs.
+Figures are at 5.8 GHz and ss_hot, the corner of highest loss, and each
+section names its run.
 
 2 Device figures
 ================
@@ -141,67 +140,51 @@ Magic per-finger extraction, junctions at VSS  3.425   6.1
 4 Body-network margin
 =====================
 
-The card fits a ring's body network from finger width alone, so the loss
-row must not rest on that fit. The own row il_body_margin judges the loss
-on the schematic with wire loads, with each ring's instance split in three,
-a third of the card's body resistance (leota_core_margin, typed out by
-spice/arms.py). The limit is the specification's 2.0 dB. At ss_hot the
-margin copy reads 1.981 dB against 1.78 dB for the schematic with wire
-loads (``signoff sim signoff/leota.toml il_body_margin --corner ss_hot``),
-so the row holds by 0.02 dB. Narrower fingers would widen that margin, but
-the core's floorplan does not fit a wider or taller array.
+The well's capacitance sets how far the body follows the signal, and the
+isolbox model is the only account of it. The own row il_body_margin
+therefore judges the extracted core with pads and spirals with each well's
+isolbox doubled (leota_wells_margin, mf = 2), against the specification's
+2.0 dB. At ss_hot it reads 1.590 dB against 1.548 dB for the same bench
+with the drawn diodes (``signoff sim signoff/leota.toml il_body_margin
+--corner ss_hot`` and ``signoff sim signoff/leota_core.toml core_il
+--corner ss_hot``), so doubling the wells costs 0.04 dB and the row holds
+by 0.41 dB.
 
 5 Insertion loss
 ================
 
 The TX-to-ANT loss at ss_hot on the extracted core is split in the table
-below. The spiral term was taken by setting tm2_rsh to zero in the sparam
-bench, and the series term is 20·log10(1 + R_on/100 ohm) with the model
-bench's fitted R_on of 9.10 ohm. The remainder holds the junctions, the
-wiring capacitance, the bias and gate resistors and the residual mismatch.
+below. The spiral term was taken by setting tm2_rsh to 1e-6 ohm/sq in the
+sparam bench, and the series term is 20·log10(1 + R_on/100 ohm) with the
+model bench's fitted R_on of 10.9 ohm. The remainder holds the junctions,
+the wiring capacitance, the bias and gate resistors and the residual
+mismatch.
 
 =============================================  =========  =============================================
 Term                                           Loss (dB)  Run
 =============================================  =========  =============================================
-Series on-resistance, M_TS 9.10 ohm            0.76       model bench, r_on_tx_ohm at ss_hot
-Spiral metal loss, two spirals                 0.45       sparam, tm2_rsh = 0 against the corner's value
-Junctions, wiring, resistors and mismatch      0.53       remainder
-Total, extracted                               1.74       sparam, ss_hot
+Series on-resistance, M_TS 10.9 ohm            0.90       model bench, r_on_tx_ohm at ss_hot
+Spiral metal loss, two spirals                 0.27       sparam, tm2_rsh = 1e-6 against the corner's value
+Junctions, wiring, resistors and mismatch      0.37       remainder
+Total, extracted                               1.546      sparam, ss_hot
 =============================================  =========  =============================================
 
-The drawn core carries far more wiring capacitance than the schematic's
-first estimate. The source and drain columns of 840 fingers run at a
-0.83 um pitch, and 80 fF lie across each series device and 54 fF across
-each shunt (spice/leota_wires.spice). Staggering the Metal2 columns so that
-each runs under the other net's plate only, and strapping the gates at the
-array ends only, took the extracted loss at ss_hot from 2.19 to 1.92 dB with
-the first spirals, and the 250 um spiral then gave 1.74 dB. The schematic
-with wire loads reads 1.78 dB and ANT return loss 17.3 dB at ss_hot
-(core_wired), against 1.745 dB and 18.2 dB for the extracted core
-(core_il), within 0.05 dB and 2 dB.
-
-The loss is compared with the limit in the next table.
-
-=====================================  =========
-Item at ss_hot                         Loss (dB)
-=====================================  =========
-Schematic with wire loads, core_wired  1.78
-Extracted, sparam                      1.74
-Body-network margin, il_body_margin    1.98
-Specification limit, extracted         2.00
-=====================================  =========
+The spiral was re-centred on the extracted core. Its outer diameter moves
+the loss at ss_hot only slowly near the optimum (1.546 dB at 180 um,
+1.487 dB at 210 um, 1.483 dB at 225 um and 1.495 dB at 240 um, sparam
+bench), so the 180 um spiral is kept. It meets the design's aim of at most
+1.6 dB at ss_hot and keeps the whole IP under 0.15 mm², which the 225 um
+spiral would not.
 
 6 Return loss and isolation
 ===========================
 
-ANT return loss is 18.2 dB at ss_hot extracted (sparam), so reflection is
-not a loss term of note there. The spiral is centred on the least loss at
-ss_hot, and the lowest return loss over the corners falls at ff_cold.
-
-Isolation is set by the RX shunt and by the capacitance across the off M_RS, which the wiring doubles. The RX
-shunt was widened from 252 to 302 um for that reason, which took TX to RX
-isolation at ss_hot from 22.6 to 23.7 dB and the 2.4 GHz figure from 29.8
-to 30.5 dB at a cost of 0.01 dB of loss.
+ANT return loss at 180 um is 15.4 dB at ss_hot extracted, the lowest of the
+five corners (sparam), so reflection is not a loss term of note. Isolation
+is set by the shunts and by the capacitance across the off series device.
+It is lowest at ss_hot, 26.2 dB at 5.8 GHz and 33.5 dB at 2.4 GHz. The
+wells cost some of it against bodies on VSS (Section 3), because the off
+series device's junctions now reach the far node through the floating well.
 
 7 Results at every corner
 =========================

@@ -466,3 +466,58 @@ within 0.3 dB of the signed-off figures at every corner (21.74 against
 21.44 dBm at ff_cold) and cut the p1db bench from 77.6 to 63.7 minutes of
 ngspice CPU over the five corners, not enough to reach the budget, so it
 was not taken either. The budget stays open.
+
+8. Isolated p-wells
+===================
+
+8.1 The ring form's loss rested on the card's fit
+-------------------------------------------------
+
+The guard-ring form met the loss row with the card's body network of
+3.3 kohm a ring, which the card gives any instance of 0.6 um fingers. The
+drawn ring of 840 fingers, tied at its edge only, has far less, near the
+loss peak, and Magic's own per-finger extraction of that drawing lost
+3.43 dB at ss_hot (design review, R29). Each switch device now sits in its
+own isolated p-well with one instance per finger whose body is the well's
+net, so the netlist signed off is Magic's own extraction and the body
+network is the one that the drawing sets.
+
+8.2 The model's power ramp stalled above 28 dBm
+-----------------------------------------------
+
+On the well form the model bench's ramp to 30 dBm ran for over 15 minutes
+of CPU at ss_hot and had not ended, where a ramp to 28 dBm took 8 s. Past
+about 28 dBm the RF nodes swing into the breakdown region of the isolbox
+and drain junctions, and the time step collapses. The ramp now stops at
+27 dBm, about 3 dB past its own 1 dB point at every corner, which leaves the Rapp
+fit its compressed points.
+
+8.3 Well contact rings failed M1.c1
+-----------------------------------
+
+The first well rings were painted as four overlapping ntapc or ptapc
+rectangles, so a contact landed at each Metal1 corner and the corners
+failed M1.c1. The rings now have Metal1 all round and contacts along the
+sides only, stopping 0.4 um short of each corner.
+
+8.4 Ring on VDDH cost loss and junction headroom
+------------------------------------------------
+
+With each n-well ring tied to VDDH, the well's isolbox capacitance runs
+from the well to an AC ground, so the well follows the signal less. On the
+schematic at ss_hot that form lost 1.508 dB at its best spiral and its most
+forward junction reached -0.65 V at 17 dBm (``make sweep-body``). Each ring
+now reaches VDDH through its own 30 kohm rhigh and follows the well, which
+gives 1.445 dB and -0.22 V.
+
+8.5 The bias search closed its interval short of the root
+---------------------------------------------------------
+
+On the extracted well form at ss_hot the settled P1dB search stopped at
+20.49 dBm with no figure. It bounds the root by assuming that the drift per
+divider time constant falls with the bias at a slope of at least -0.5, but
+there it was about -0.4 between the runs at 1.216 and 1.383 V of bias. The
+bound fell short of the root, and the interval closed with the drift still
+positive. The least slope is now -0.2,
+and the search settles at 20.61 dBm in 18 fixed-power runs (p1db bench,
+ss_hot, 7.7 minutes of ngspice CPU).

@@ -30,10 +30,11 @@ xbias    txi  anti  rxi  tss  rss  VB  g_ts  g_tsh  g_rs  g_rsh
 * ==============================================================================
 * Well and ring bias
 * ==============================================================================
-* Each p-well sits on VSS through 30 kohm, about 500 times the 60 ohm of its
-* 0.46 pF (isolbox and junctions, 3.3 V reverse) at 5.8 GHz, so the body
-* follows the signal.  R*C is 20 ns at ss_cold (wcs and cold), so a gate
-* edge's kick into the well has decayed within the 50 ns settling row.
+* Each p-well sits on VSS through 30 kohm, some 400 times the 80 ohm of its
+* own capacitance at 5.8 GHz (about 0.35 pF of isolbox and finger junctions
+* for a series well), so the body follows the signal.  R*C is about 15 ns
+* at ss_cold (wcs and cold), so a gate edge's kick into the well decays
+* well within the 50 ns settling row.
 XR_WTS  W_TS   VSS   VSS  rhigh   w=1u  l=20u             $ 30 kohm
 XR_WTSH W_TSH  VSS   VSS  rhigh   w=1u  l=20u
 XR_WRS  W_RS   VSS   VSS  rhigh   w=1u  l=20u

@@ -49,9 +49,10 @@ def test_secant_root_below_start():
 
 
 def test_secant_without_root_fails():
+    # A start near the upper bound lets the interval close before the runs run out.
     drift, calls = counted(lambda x: 0.15)
-    with pytest.raises(MeasureError):
-        steady.secant(drift, 1.30, -1)
+    with pytest.raises(MeasureError, match="no settled bias"):
+        steady.secant(drift, 2.90, -1)
     assert len(calls) < steady.ITERATIONS
 
 
