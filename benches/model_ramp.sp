@@ -36,10 +36,11 @@ xwells w_ts w_tsh w_rs w_rsh n_ts n_tsh n_rs n_rsh 0  leota_wells
 * only the RF nodes follow the rectified junction current, within their own
 * R_B*C_B.  The curve is the one at the start of a burst, not the settled one
 * of the p1db bench, whose bias has risen with power.
-* The ramp stops at 27 dBm, about 3 dB past its own 1 dB point at every corner.
-* Near 29 dBm the nodes swing into the isolbox and drain breakdown region,
-* where the time step collapses (5 min of CPU for one ramp against 8 s).
-.param p_start=-6 p_stop=27 tramp=40n
+* The ramp stops at 25 dBm.  Above about 25.5 dBm at tt the n-well ring of
+* M_TS, which follows its well, forward-biases to the substrate and the
+* time step collapses.  The fit extrapolates where the ramp compresses
+* less than 1 dB (sf_cold, ff_cold).
+.param p_start=-6 p_stop=25 tramp=40n
 .param a_stop={sqrt(0.4*10**(p_stop/10))}
 .param growth={log(10)*(p_stop - p_start)/20/tramp}
 bsrc  src  0  v = {a_stop}*exp({growth}*(time - {tramp}))*sin(2*3.14159265358979*5.8g*time)

@@ -482,15 +482,22 @@ own isolated p-well with one instance per finger whose body is the well's
 net, so the netlist signed off is Magic's own extraction and the body
 network is the one that the drawing sets.
 
-8.2 The model's power ramp stalled above 28 dBm
------------------------------------------------
+8.2 The model's power ramp stalled at its top
+---------------------------------------------
 
 On the well form the model bench's ramp to 30 dBm ran for over 15 minutes
-of CPU at ss_hot and had not ended, where a ramp to 28 dBm took 8 s. Past
-about 28 dBm the RF nodes swing into the breakdown region of the isolbox
-and drain junctions, and the time step collapses. The ramp now stops at
-27 dBm, about 3 dB past its own 1 dB point at every corner, which leaves the Rapp
-fit its compressed points.
+of CPU at ss_hot on the schematic and had not ended, where a ramp to 28 dBm
+took 8 s. A ramp to 27 dBm then passed at ss_hot but stopped with "Timestep
+too small" on the extracted core at tt (25.5 dBm, also at half the time
+step) and at ff_cold (26.7 dBm), in the clean-clone CI run at 805fd26. At
+25.5 dBm at tt, txi swings from -4.1 to 8.2 V and the n-well ring of M_TS,
+which follows its well, falls to -0.21 V, so its junction to the substrate
+is forward-biased, far beyond any rating. The ramp now stops at 25 dBm. It
+then compresses by 0.44 dB at ff_cold and by less than 1 dB at sf_cold, so
+the Rapp fit takes ramps of at least 0.3 dB of compression, and the model's
+ramp 1 dB point at those corners (26.5 dBm) is an extrapolation of the fit.
+A test recovers the 1 dB point of a known curve within 0.05 dB from a ramp
+that stops at 0.4 dB of compression.
 
 8.3 Well contact rings failed M1.c1
 -----------------------------------

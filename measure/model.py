@@ -62,7 +62,7 @@ SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9}
 # Ramp fit
 RAMP_START = 2e-9
 RAMP_WINDOW_CYCLES = 2
-LEAST_COMPRESSION_DB = 1.0
+LEAST_COMPRESSION_DB = 0.3
 
 # Gate fit
 EDGE_LOW = 0.1

@@ -180,6 +180,16 @@ def test_rapp_p1db_known_answer():
     assert compression == pytest.approx(1.0, abs=1e-9)
 
 
+def test_rapp_p1db_from_a_ramp_that_stops_short_of_it():
+    # The ramp ends where the curve is compressed by about 0.4 dB, as at ff_cold.
+    gain, saturation, smoothness = 0.85, 2.5, 2.6
+    incident, outgoing = rapp_points(gain, saturation, smoothness)
+    kept = 20 * np.log10(gain * incident / outgoing) <= 0.4
+    assert 0.3 < 20 * np.log10(gain * incident[kept][-1] / outgoing[kept][-1]) <= 0.4
+    fitted = model.fit_rapp(incident[kept], outgoing[kept])[:3]
+    assert model.rapp_p1db(*fitted) == pytest.approx(model.rapp_p1db(gain, saturation, smoothness), abs=0.05)
+
+
 def test_rapp_needs_compression():
     incident, outgoing = rapp_points()
     with pytest.raises(MeasureError):
