@@ -167,6 +167,7 @@ SWEEP         := python3 sweeps/sweep.py
 CURVE_CORNERS := tt ss_hot
 SPIRAL_RSH    := 0.0075,0.011,0.0145,0.022,0.033,0.044
 BODY_FORMS    := 1,2,3,4,5
+DRAWN_FORMS   := 2,3,4
 
 sweeps: sweep-compression sweep-sparam sweep-spiral sweep-switching sweep-body
 
@@ -184,12 +185,15 @@ sweep-spiral: rtl venv layout
 	$(SWEEP) $(RECORDS)/spiral_q.csv summary.csv "benches/sparam_wide.sp and measure/sparam_wide.py" -- \
 	    signoff sim $(SWEEPS) sparam_wide --corner tt --at tm2_rsh=$(SPIRAL_RSH) -j 2
 
-# The body forms are compared on the schematic, whatever layout the core has.
-# Each form sweeps its spirals inside one run, and --at sets the form as a
-# deck .param.
-sweep-body: venv netlists
+# Every body form is compared on the schematic, and the forms with wells
+# again on the extracted core, whose ring and well wiring the schematic
+# lacks. Each form sweeps its spirals inside one run, and --at sets the form
+# as a deck .param.
+sweep-body: venv netlists layout
 	$(SWEEP) $(RECORDS)/body_forms.csv body_forms.csv "benches/body_forms.sp and measure/body_forms.py" -- \
 	    signoff sim $(SWEEPS) body_forms --schematic --corner ss_hot --at form=$(BODY_FORMS) -j 2
+	$(SWEEP) $(RECORDS)/body_forms_extracted.csv body_forms.csv "benches/body_forms.sp and measure/body_forms.py" -- \
+	    signoff sim $(SWEEPS) body_forms --corner ss_hot --at form=$(DRAWN_FORMS) -j 2
 
 # The switching bench is the sign-off's own, and its envelope is decimated into
 # the record.

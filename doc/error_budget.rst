@@ -121,6 +121,28 @@ resistor the ring follows the well, so the loss moves by only 0.011 dB when
 the diodes are doubled (0.045 dB with the ring on VDDH), and at 17 dBm its
 most forward junction reaches -0.22 V against -0.65 V.
 
+The schematic lacks the wiring of the drawn wells and rings, which could
+pull a ring back toward AC ground. The forms with wells were therefore run
+again on Magic's extraction of the drawn core, where only the ring and well
+ties differ from the drawing (``make sweep-body``, record
+doc/records/body_forms_extracted.csv, ss_hot). They are compared in the
+following table, at each form's own best spiral and with 17 dBm for the
+large-signal figures.
+
+=============================================  ======  ======  ======  ======  ===========  ========
+Form, extracted core                           Spiral  IL      Iso     RL ANT  Compression  Junction
+                                               (um)    (dB)    (dB)    (dB)    (dB)         (V)
+=============================================  ======  ======  ======  ======  ===========  ========
+Isolated wells, ring on VDDH                   270     1.540   27.5    23.2    0.22         -0.70
+Isolated wells, ring through rhigh (drawn)     220     1.485   25.8    20.8    0.12         -0.29
+Well diodes doubled, ring through rhigh        230     1.492   26.2    21.1    0.13         -0.42
+=============================================  ======  ======  ======  ======  ===========  ========
+
+The extraction keeps the order of the schematic. With the ring on its rhigh
+the loss is 0.055 dB lower and the most forward junction at 17 dBm is
+0.41 V further from conduction, so the drawn form is kept. The signed-off
+spiral is 180 um rather than this sweep's 220 um, for the area (Section 5).
+
 The guard-ring forms that these replace were run by the design review
 (Leota design review, Review of the drawn and signed-off switch, R29). Its
 figures are on the schematic with the drawn wiring, except the last row,
