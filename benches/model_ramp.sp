@@ -39,7 +39,7 @@ xwells w_ts w_tsh w_rs w_rsh n_ts n_tsh n_rs n_rsh 0  leota_wells
 * The ramp stops at 25 dBm.  Above about 25.5 dBm at tt the n-well ring of
 * M_TS, which follows its well, forward-biases to the substrate and the
 * time step collapses.  The fit extrapolates where the ramp compresses
-* less than 1 dB (sf_cold, ff_cold).
+* less than 1 dB (tt, sf_cold, ff_cold).
 .param p_start=-6 p_stop=25 tramp=40n
 .param a_stop={sqrt(0.4*10**(p_stop/10))}
 .param growth={log(10)*(p_stop - p_start)/20/tramp}

@@ -493,9 +493,10 @@ step) and at ff_cold (26.7 dBm), in the clean-clone CI run at 805fd26. At
 25.5 dBm at tt, txi swings from -4.1 to 8.2 V and the n-well ring of M_TS,
 which follows its well, falls to -0.21 V, so its junction to the substrate
 is forward-biased, far beyond any rating. The ramp now stops at 25 dBm. It
-then compresses by 0.44 dB at ff_cold and by less than 1 dB at sf_cold, so
-the Rapp fit takes ramps of at least 0.3 dB of compression, and the model's
-ramp 1 dB point at those corners (26.5 dBm) is an extrapolation of the fit.
+then compresses by 0.44 dB at ff_cold and by less than 1 dB at tt and
+sf_cold, so the Rapp fit takes ramps of at least 0.3 dB of compression, and
+the model's ramp 1 dB point at those corners (25.3 to 26.5 dBm) is an
+extrapolation of the fit.
 A test recovers the 1 dB point of a known curve within 0.05 dB from a ramp
 that stops at 0.4 dB of compression.
 

@@ -10,22 +10,29 @@ Leota verification: time and solver checks
 ========
 
 The sign-off judges every row at five corners (tt, ss_cold, ss_hot, sf_cold,
-ff_cold) with the core and the level shifters extracted, and with each
-switch device written as one instance per guard ring, as the merged
-extraction of the core has it. CI runs the
-measurement tests and then ``signoff run`` on every configuration, and it is
-budgeted at 120 CPU-minutes once the whole specification is built
-(Leota architecture, Section 3.6). Every bench runs one ngspice process on
-one thread, except the two P1dB benches, which run at most two at a time.
-``.ci/run`` prints its own wall time and the user and system time of
-everything it ran as its last two lines.
+ff_cold) with the core and the level shifters extracted. Each switch device
+sits in its own isolated p-well and is written as one sg13_hv_nmos instance
+per 20 um finger with its body on the well's net, as Magic's own extraction
+of the core has it, and the isolbox diodes of the four wells are placed one
+level above the core. CI runs the measurement tests, the comparison of the
+drawn wells with their isolbox sizes (layout/wells.py) and then
+``signoff run`` on every configuration. It is budgeted at 120 CPU-minutes
+once the whole specification is built (Leota architecture, Section 3.6).
+Every bench runs one ngspice process on one thread, except the two P1dB
+benches and the model bench, which run at most two at a time. ``.ci/run``
+prints its own wall time and the user and system time of everything it ran
+as its last two lines.
 
-The figures of Sections 2 to 5 are schematic figures with estimated wire
-loads, taken before the core and the level shifter were drawn, on the
-earlier switch devices of 20 um fingers written one instance per finger,
-except where a table names the CI run at 3d23d4e. Section 6
-compares the extraction with the schematic, and Section 7 gives the CI run
-with both cells extracted. CPU times are the user and system time of
+Three forms of the switch devices appear below. The per-finger form had
+20 um fingers written one instance per finger with their bodies on VSS and
+spirals of 290 um. The guard-ring form had one instance per ring of 0.6 um
+fingers and spirals of 250 um. The isolated-well form is the one drawn now.
+The measurements of Sections 2, 4 and 5 chose the run lengths and the
+solver settings. They were made on the per-finger form, on its schematic
+with estimated wire loads unless a table says otherwise, and were not
+repeated on the later forms, except where a table names the clean-clone CI
+run at ed795a0. Sections 3, 6, 7 and 8 give that CI run. CPU times of the
+trials are the user and system time of
 ``signoff sim signoff/leota.toml BENCH --corner CORNER`` under
 ``/usr/bin/time``, one corner at a time, on the shared eight-core machine
 with other runs beside them, so they scatter by about 10%.
@@ -33,12 +40,12 @@ with other runs beside them, so they scatter by about 10%.
 2 Simulation time
 =================
 
-The CPU time of each bench at each corner is given in the next table, in
-CPU-minutes. bbm at tt is the nominal run and its ten mismatch samples
-together, and the other corners are the nominal run alone (``--samples 0``),
-as ``signoff run`` simulates them. The earlier column is the bench before
-this change, measured the same way at tt. The benches left unchanged
-(sparam, idle, powerup) have none.
+The CPU time of each bench at each corner on the schematic of the per-finger
+form is given in the next table, in CPU-minutes. bbm at tt is the nominal
+run and its ten mismatch samples together, and the other corners are the
+nominal run alone (``--samples 0``), as ``signoff run`` simulates them. The
+earlier column is the bench before this change, measured the same way at tt.
+The benches left unchanged (sparam, idle, powerup) have none.
 
 =============  ========  =====  =======  ======  =======  =======  =====  ======
 Bench          Earlier   tt     ss_cold  ss_hot  sf_cold  ff_cold  Total  Budget
@@ -67,10 +74,9 @@ hot runs held 187.5 ns per state at reltol 1e-3, and the earlier p1db ran a
 earlier function and p1db_compare benches were not run again, and their
 last measured wall times were about 13 and 15 minutes.
 
-That estimate no longer holds. On the extracted ring form the settled
-search of Section 3 takes 12 to 20 CPU-minutes per corner, and the
-clean-clone CI run at 3d23d4e took 145.7 CPU-minutes, and a later one of
-the same code 121.9 (Section 7).
+That estimate no longer holds. On the extracted isolated-well form the
+settled search of Section 3 takes 10 to 14 CPU-minutes per corner, and the
+clean-clone CI run at ed795a0 took 146.7 CPU-minutes (Section 7).
 
 3 Settled P1dB
 ==============
@@ -91,16 +97,16 @@ divider time constant.
 The bias search at one power finds the bias at which the drift of vb is
 zero, whether that bias lies above or below the small-signal level, within
 0.2 to 3.3 V. The drift is taken as the shift of vb over one divider time
-constant. The divider alone gives it a slope of -1 in vb and the junctions
-only steepen it, so each run places the settled bias on one side of it and
-within twice its drift of it, the factor of two covering the error in the
-time constant. Each step is a secant through the last two runs, at most
-0.15 V and kept within the interval that the runs leave. A step that would
-leave the interval, or follows two runs that did not halve it, bisects it.
-Far from the settled level vb moves by a few tenths of a volt within one
-run, so each drift is taken at the level the run reaches, not at its
-preset, and each run is preset back by the amount the last run moved on its
-own.
+constant. The divider alone gives it a slope of -1 in vb, but on the
+extracted isolated-well form at ss_hot the slope was about -0.4 (Leota
+design failures, 8.5). The search therefore takes the slope to be -0.2 or
+steeper, so each run places the settled bias on one side of it and within
+five times its drift of it. Each step is a secant through the last two runs,
+at most 0.15 V and kept within the interval that the runs leave. A step that
+would leave the interval, or follows two runs that did not halve it, bisects
+it. Far from the settled level vb moves by a few tenths of a volt within one
+run, so each drift is taken at the level the run reaches, not at its preset,
+and each run is preset back by the amount the last run moved on its own.
 
 A power is settled by the first of these rules that holds:
 
@@ -137,68 +143,66 @@ settled powers either side of 1 dB lie within 1 dB of each other, or one of
 them is within 0.1 dB of 1 dB, and the 1 dB point is interpolated between
 them. The ramp run of the earlier search is gone.
 
-The bench also prints the node swing power (junction_onset_dbm), the
-incident power at which txi or anti first falls below -0.45 V. On the ring
-form the bodies float with the signal, so that figure describes the swing
-of the nodes and not the bias of a junction, which the hot bench judges
-against the body under it. Its runs start from the 0 dBm bias, and the
+The bench also prints the junction onset power (junction_onset_dbm), the
+incident power at which txi or anti first falls below -0.45 V with the bias
+settled. It is taken against VSS, not against the well. On the
+isolated-well form the well follows the signal, so that figure describes
+the swing of the nodes and not the bias of a junction, which the hot bench
+judges against its own well. Its runs start from the 0 dBm bias, and the
 swing is scaled from run to run until the lower node lands within 25 mV of
 -0.45 V. The search and the onset run side by side, two simulations at a
 time.
 
-The figures of the search at each corner in the CI run at 3d23d4e, with
-the core and level shifters extracted, are given in the next table. The
+The figures of the search at each corner in the clean-clone CI run at
+ed795a0, with the core and level shifters extracted, are given in the next
+table. The vb shift and the lowest txi are those at the 1 dB point. The
 runs are the fixed-power runs of the switch and the grounded copy together,
 and the CPU time is the bench's own count of its ngspice runs.
 
 ============  ==========  ============  ========  ===========  ====  =====
-Corner        P1dB        Node swing    vb shift  Lowest txi   Runs  CPU
-              (dBm)       power (dBm)   (mV)      (V)                (min)
+Corner        P1dB        Junction      vb shift  Lowest txi   Runs  CPU
+              (dBm)       onset (dBm)   (mV)      (V)                (min)
 ============  ==========  ============  ========  ===========  ====  =====
-tt            23.40       14.61         -430.6    -3.036       20    13.3
-ss_cold       22.23       13.92         -519.9    -2.714       31    19.8
-ss_hot        20.62       13.83         149.6     -2.126       27    12.2
-sf_cold       22.53       15.17         -768.6    -2.731       31    17.2
-ff_cold       21.44       15.31         -830.8    -2.360       30    15.1
+tt            22.60       14.95         +174.9    -2.764       21    13.0
+ss_cold       23.37       14.23         -270.5    -3.320       22    13.8
+ss_hot        20.61       14.04         +150.7    -2.257       18    10.6
+sf_cold       25.18       15.57         -217.5    -3.847       16    10.0
+ff_cold       25.52       15.73         -282.2    -3.830       22    14.2
 ============  ==========  ============  ========  ===========  ====  =====
 
-Every power of the search gave a result at every corner, and no run stopped
-with "Timestep too small", so the half-step rerun was not used. The
-gain-settled rule was needed once, at sf_cold at 20.09 dBm. There the drift
-stayed negative from 1.517 V down to 1.063 V until the interval closed,
-while the seven runs gave gains within 0.025 dB. The run at 1.218 V, of
-least drift, was taken. That power lies below the two that bracket the 1 dB
-point (22.42 and 22.58 dBm). At tt the search at 21.42 dBm ended by the 0.02
-dB rule, with two runs 39 mV apart whose gains differ by 0.008 dB. At
-ff_cold the 0 dBm run drifted by -4.4 mV/us, 13 mV per time constant, within
-the 30 mV limit, and was taken off every later run.
+Every power of the search found its settled bias at every corner, and no
+run stopped with "Timestep too small". Neither the acceptance of an
+unsettled power by its gain nor the half-step rerun was used. The 0 dBm run drifted by at most -0.127 mV/us (ff_cold), 0.4 mV per
+time constant, far within the 30 mV limit, and was taken off every later
+run.
 
-A trial with fixed-power runs of 30 ns in place of 40 ns, on the same
-extracted cells, gave the same P1dB at ss_hot (20.62 dBm), but at tt a bias
+A trial with fixed-power runs of 30 ns in place of 40 ns, on the extracted
+guard-ring form, gave the same P1dB at ss_hot (20.62 dBm), but at tt a bias
 search neither settled nor passed the gain-settled rule, its gain moving
-0.055 dB over 0.434 V of bias. The runs were therefore kept at 40 ns.
+0.055 dB over 0.434 V of bias. The runs were therefore kept at 40 ns, and
+the trial was not repeated on the isolated-well form.
 
 The earlier search (a 1.28 us ramp, then 100 ns runs settled to 3 mV at
 three powers) gave 17.90 dBm at tt in 27.9 CPU-minutes, with vb 430.6 mV
 above its small-signal level and txi at -0.762 V at the 1 dB point. The new
 settled search of that time gave 17.89 dBm, 431.6 mV and -0.756 V in 3.1
 CPU-minutes. Those runs were of the per-finger form, where the junctions
-were held at VSS and conducted above the onset. On the ring form P1dB lies
-6.1 dB (ff_cold) to 8.8 dB (tt) above the node swing power, and the search
-takes 12 to 20 CPU-minutes per corner.
+were held at VSS and conducted above the onset. On the isolated-well form
+P1dB lies 6.6 dB (ss_hot) to 9.8 dB (ff_cold) above the junction onset
+power, and the search takes 10 to 14 CPU-minutes per corner.
 
 The p1db_compare bench runs the same search on the switch and on a copy
 whose VB port is held at ground, at tt, and the p1db bench runs the copy at
 every corner. The copy has no slow bias, so at each power it only carries
 its RF node offsets from run to run until they move less than 10 mV. In the
-CI run at 3d23d4e p1db_compare gave 23.40 dBm for the switch and 17.44 dBm
-for the copy, so p1db_gain_db is 5.961 dB against the stretch row's 1.5 dB,
-in 19 runs and 12.8 CPU-minutes. Its runs of the switch repeat the search
-runs of the p1db bench at tt with the same biases and gains. The p1db bench
-puts the copy at 17.44, 17.52, 19.77, 16.69 and 14.94 dBm at tt, ss_cold,
-ss_hot, sf_cold and ff_cold, so p1db_gain_db is 5.961, 4.713, 0.851, 5.835
-and 6.505 dB. The own stretch row p1db_over_grounded_all is missed at
-ss_hot, and signoff/pending lists it.
+CI run at ed795a0 p1db_compare gave 22.60 dBm for the switch and 18.15 dBm
+for the copy, so p1db_gain_db is 4.452 dB against the stretch row's 1.5 dB,
+in 20 runs and 12.5 CPU-minutes. Its runs of the switch repeat the search
+runs of the p1db bench at tt with the same biases and gains, without the
+onset run. The p1db bench puts the copy at 18.15, 18.50, 19.49, 18.07 and
+16.79 dBm at tt, ss_cold, ss_hot, sf_cold and ff_cold, so p1db_gain_db is
+4.452, 4.869, 1.115, 7.104 and 8.731 dB. The own stretch row
+p1db_over_grounded_all is missed at ss_hot, and signoff/pending lists it.
 
 4 Mode benches
 ==============
@@ -231,13 +235,14 @@ reltol 1e-4, xtrtol 70, 10 ps               44          1.525
 reltol 1e-4, xtrtol 70, 14 ps               37          1.830
 ==========================================  ==========  ==============
 
-That table was run on the schematic before the cells were drawn. On the
-extracted cells, the switching deck now runs ``method=trap``, whose
-trapezoidal rule has none of gear's damping, at a maximum step of 12.5 ps,
-and so does function. The next table compares the settings over the whole
-switching deck at tt on the extracted cells (TX to ANT loss of the first TX
-hold, with sparam at 1.413 dB at the same corner), each run beside seven
-others on the eight cores. KLU, now the solver of every bench through
+That table was run on the schematic of the per-finger form before the
+cells were drawn. Once the cells were drawn, the switching deck was moved
+to ``method=trap``, whose trapezoidal rule has none of gear's damping, at a
+maximum step of 12.5 ps, and so was function. The next table compares the
+settings over the whole switching deck at tt on the extracted cells of the
+per-finger form (TX to ANT loss of the first TX hold, with sparam at
+1.413 dB at the same corner), each run beside seven others on the eight
+cores. KLU, now the solver of every bench through
 the configurations' spice options, gave the same figures as Sparse to the
 last digit printed in 0.8 of its time, in a 187.5 ns run at tt.
 
@@ -255,12 +260,13 @@ The step from 6 ps to 12.5 ps under trap moves the loss by 0.022 dB, under a
 tenth of the row's 0.54 dB margin at tt, and settling by 0.01 ns. The change
 of method moves the loss toward the S-parameter figure by 0.04 dB at tt and
 by 0.04 and 0.05 dB at ss_hot, where gear's 2.00 and 2.02 dB had broken the
-state-error row; that move is the removal of a numerical error and larger
-than a tenth of the 0.107 dB margin that sparam leaves there. A 12 ps step
-stopped with "timestep too small" at a CLK edge with either method, so the
-step divides the 12.5 ns clock period. hot and the P1dB point runs keep gear
-at 6 ps: hot takes its peaks from the raw samples, and the P1dB fit
-resamples the wave linearly, which read the source 0.15 dB low at 12.5 ps.
+state-error row. That move is the removal of a numerical error, and it is
+larger than a tenth of the 0.107 dB margin that sparam left there. A 12 ps
+step stopped with "timestep too small" at a CLK edge with either method, so
+the step divides the 12.5 ns clock period. hot and the P1dB point runs keep
+gear at 6 ps, because hot takes its peaks from the raw samples and the P1dB
+fit resamples the wave linearly, which read the source 0.15 dB low at
+12.5 ps.
 
 Each mode bench prints its bias drift (drift_mv): the largest change of vb
 between the ends of two successive holds of the same state, taken from a
@@ -273,12 +279,12 @@ are given in the next table.
 ============  ====  =======  ======  =======  =======
 Bench (mV)    tt    ss_cold  ss_hot  sf_cold  ff_cold
 ============  ====  =======  ======  =======  =======
-switching     1.47  1.53     1.38    1.52     2.16
-function      2.38
-hot           2.40  2.29     2.29    2.63     2.54
+switching     1.76  1.19     1.37    1.41     2.52
+function      2.01
+hot           1.90  1.52     1.79    1.51     2.62
 ============  ====  =======  ======  =======  =======
 
-These are the figures of the CI run at 3d23d4e, extracted. With the
+These are the figures of the CI run at ed795a0, extracted. With the
 earlier reltol 1e-3 and the new holds, the drift at tt was 3.82 mV in
 switching and 5.44 mV in hot, over the limit.
 
@@ -330,10 +336,10 @@ drifts (Leota design review, R16), against 312.5 ns now, and the cause was
 not separated further. With the new holds the lowest txi at 14 dBm is
 -0.297, -0.419, -0.416, -0.176 and -0.166 V at tt, ss_cold, ss_hot,
 sf_cold and ff_cold, where an earlier run had given -0.68 V at ss_hot. On
-the ring form the bodies float, and hot_junction judges the lowest drain or
-source of any switch device against the body under its junction. In the CI
-run at 3d23d4e that is 0.249, 0.171, 0.127, 0.387 and 0.351 V at the five
-corners, while txi falls to -0.292, -0.420, -0.452, -0.147 and -0.137 V
+the isolated-well form hot_junction judges the lowest drain or source of any
+switch device against its own well. In the CI run at ed795a0 that is
+-0.090, -0.168, -0.183, -0.011 and -0.001 V at the five corners, always at
+M_TSH, while txi falls to -0.233, -0.376, -0.422, -0.087 and -0.062 V
 against VSS.
 
 6 Extraction
@@ -341,94 +347,109 @@ against VSS.
 
 The core and the level shifter are drawn, and every bench of
 signoff/leota.toml simulates them as Magic extracts them (capacitance
-only). Magic extracts every finger of the core as a device of its own, and
-layout/merge_rings.py merges the fingers of each guard ring into one
-instance, so the card gives the extracted ring the body network of the
-schematic's instance. The extraction of each cell in the CI run at 3d23d4e
-is compared with its schematic in the next table, with the results of the
-DRC, LVS and extraction checks of signoff/leota_core.toml and
-signoff/leota_ls.toml in the same run. The DRC check ran without the density
-rules, which sign-off runs only on cells marked for them, and without the
-antenna rules.
+only). Magic extracts every finger of the core as a device of its own with
+its body on the net of its well, and that netlist is the one signed off
+(Leota design review record, R29). The well junctions are not in it,
+because Magic does not extract the isolbox, so the benches place the
+isolbox diodes of spice/leota_wells.spice on the core's well and ring
+ports. The extraction of each cell in the CI run at ed795a0 is compared
+with its schematic in the next table, with the results of the DRC, LVS and
+extraction checks of signoff/leota_core.toml and signoff/leota_ls.toml in
+the same run. The DRC check ran without the density rules, which sign-off
+runs only on cells marked for them, and without the antenna rules.
 
 =================================  ==========================  ==========================
 Figure                             leota_core                  leota_ls
 =================================  ==========================  ==========================
-Devices in the schematic           21 (4 switch devices)       53 (59 with fingers apart)
-Devices extracted by Magic         2,724 (2,688 fingers,       77 (fingers apart)
-                                   divider in pieces)
-Devices after merging the rings    40
-Parasitic capacitors               337                         183
-Wiring capacitance                 1,098 fF                    553 fF
+Devices in the schematic           85 (60 fingers, 19 rhigh,   53 (59 with fingers apart)
+                                   6 cap_cmim)
+Devices extracted by Magic         104 (60 fingers, 38 rhigh   77 (fingers apart)
+                                   with the divider in 21
+                                   pieces, 6 cap_cmim)
+Parasitic capacitors               470                         183
+Wiring capacitance                 723.4 fF                    553 fF
 DRC                                no violation                no violation
-LVS                                21 devices and 10 ports     53 devices and 6 ports
+LVS                                85 devices and 18 ports     53 devices and 6 ports
                                    match                       match
 =================================  ==========================  ==========================
+
+The 38 extracted rhigh of the core are 9 bias and gate resistors, the
+divider's 19 pieces and its 2 dummies, and the 8 well and ring resistors.
+The 18 ports of leota_core include the four well nets (W_TS, W_TSH, W_RS,
+W_RSH) and the four ring nets (N_TS, N_TSH, N_RS, N_RSH), which carry the
+isolbox diodes one level up. LVS does not compare those diodes, and
+signoff/pending lists that as lvs_isolbox. layout/wells.py reads each drawn
+nBuLay from the GDS and holds it to the isolbox w and l, and in the CI run
+all four wells matched (24.3 x 20.8 um for the series wells, 12.5 x 24.3 um
+for the shunt wells). In the same extraction most of each well net's
+capacitance lies to its own gate and RF plates over it. W_TS holds 35.1 fF,
+of which 22.4 fF is to g_ts and 6.6 fF to txi, and each well net has 0.5 fF
+to VSS.
 
 7 CI run
 ========
 
-``bash .ci/run`` on a clean clone of 3d23d4e, with an empty HOME and CI=true, on the eight-core machine
-printed a wall time of 22.7 minutes and a CPU time of 145.7 minutes (user
+``bash .ci/run`` on a clean clone of ed795a0, on the eight-core machine,
+printed a wall time of 23.1 minutes and a CPU time of 146.7 minutes (user
 and system of all children), and exited with 0. The start test of the
-sequencer caught its planted copy, and the 228 measurement tests passed.
-signoff/leota.toml ended SIGNOFF PASS with 27 of 27 gating rows, and its
-three planted faults were caught. signoff/leota_core.toml ended SIGNOFF PASS
-with DRC, LVS, extraction and core_il_tx_ant (1.745 dB at ss_hot against
-2.0 dB), and LVS caught its planted fault swapped_gate_wires.
-signoff/leota_ls.toml ended SIGNOFF PASS with DRC, LVS, extraction and both
-overlap rows (3.750 ns at ff_cold and 4.035 ns over the samples at tt,
-against 1 ns). A second clean-clone run at 9d94c74, whose commits after
-3d23d4e change only documents and signoff/pending, ended SIGNOFF PASS on
-all three configurations with the same row figures and printed 19.5 minutes
-of wall time and 121.9 CPU-minutes. Nothing else ran on the machine during
-it. The cause of the difference between the two runs was not found. The figures of the README and the datasheet are those of
-this run.
+sequencer caught its planted copy, the 255 measurement tests passed, and
+layout/wells.py matched all four wells. signoff/leota.toml ended SIGNOFF
+PASS with 27 of 27 gating rows, and its three planted faults were caught.
+signoff/leota_core.toml ended SIGNOFF PASS with DRC,
+LVS, extraction and core_il_tx_ant (1.548 dB at ss_hot against 2.0 dB), and
+LVS caught its planted fault swapped_gate_wires. signoff/leota_ls.toml
+ended SIGNOFF PASS with DRC, LVS, extraction and both overlap rows
+(3.684 ns at ff_cold and 4.022 ns over the samples at tt, against 1 ns). The
+figures of the README and the datasheet are those of this run. The run at
+805fd26 failed on the model's power ramp (Leota design failures, 8.2), and
+none of its figures is used.
 
 The CPU time is over the 120 CPU-minutes of the budget (Leota architecture,
-Section 3.6), and most of it goes to the settled P1dB search of Section 3.
-By their own count the p1db bench used 77.6 CPU-minutes of ngspice over
-the five corners and p1db_compare 12.8 at tt, 90.4 CPU-minutes together.
-Fixed-power runs of 30 ns were tried to shorten the search and were not
-taken, because the search at tt then did not settle (Section 3).
+Section 3.6), so the budget is not met, and signoff/pending keeps it open.
+The three clean-clone runs of the guard-ring form took 121.9 to 145.7
+CPU-minutes. Most of the time goes to the settled P1dB search of Section 3.
+By their own count the p1db bench used 61.5 CPU-minutes of ngspice over the
+five corners and p1db_compare 12.5 at tt, 74.0 CPU-minutes together, against
+90.4 on the guard-ring form at 3d23d4e.
 
 sign-off reports no CPU time per run, so the next table gives the wall time
 of each run from the times of the files in its run folder (from the first
 file written to the last, links left out). Each run is one ngspice process
-on one thread, except p1db and p1db_compare, which run two at a time, so
-the wall time of a run is close to its CPU time while the machine has a
-free core. bbm at tt and ls_overlap at tt hold the nominal run and its ten
-mismatch samples. core_il belongs to signoff/leota_core.toml and
+on one thread, except p1db, p1db_compare and model, which run two at a
+time, so the wall time of a run is close to its CPU time while the machine
+has a free core. bbm at tt and ls_overlap at tt hold the nominal run and its
+ten mismatch samples. core_il belongs to signoff/leota_core.toml and
 ls_overlap to signoff/leota_ls.toml. The earlier column is the total of the
-CI run at 645494e on the per-finger form, measured the same way. The runs
-of signoff/leota.toml add up to 136.8 minutes, of which p1db and
-p1db_compare take 86.0, and its spec check took 18.7 minutes of wall time.
+CI run at 3d23d4e on the guard-ring form, measured the same way. The runs
+of signoff/leota.toml add up to 140.1 minutes, of which p1db and
+p1db_compare take 71.9, and its spec check took 19.5 minutes of wall time.
 
 ===============  =====  =======  ======  =======  =======  =====  =======
 Run (min)        tt     ss_cold  ss_hot  sf_cold  ff_cold  Total  Earlier
 ===============  =====  =======  ======  =======  =======  =====  =======
-sparam           0.06   0.03     0.06    0.05     0.04     0.25   0.34
-p1db             13.97  18.65    9.44    16.00    14.19    72.26  23.45
-switching        2.61   2.58     2.04    1.94     1.79     10.96  13.55
-hot              3.33   3.66     3.58    3.37     3.29     17.22  24.63
-function         3.30                                      3.30   5.02
-bbm              7.16   0.49     0.67    0.78     0.74     9.83   11.51
-powerup          0.82   0.90     0.83    0.82     0.95     4.31   5.63
-idle             0.22                                      0.22   0.41
-p1db_compare     13.72                                     13.72  5.91
-model            0.27   0.27     0.26    0.30     0.26     1.37   2.00
-seq              2.17                                      2.17   1.61
-flow             1.09                                      1.09   1.21
-core_wired       0.01   0.01     0.01    0.01     0.01     0.04
-il_body_margin   0.01   0.01     0.01    0.01     0.01     0.05
-core_il          0.01   0.01     0.01    0.01     0.01     0.04
-ls_overlap       1.12   0.09     0.09    0.17     0.10     1.58
+sparam           0.09   0.05     0.04    0.05     0.04     0.28   0.25
+p1db             12.76  12.37    9.42    10.57    13.73    58.85  72.26
+switching        3.57   3.54     2.82    2.50     2.49     14.92  10.96
+hot              4.66   5.04     5.11    4.35     4.12     23.28  17.22
+function         4.99                                      4.99   3.30
+bbm              9.14   0.65     0.83    0.90     1.01     12.53  9.83
+powerup          1.24   1.23     1.15    1.11     1.40     6.13   4.31
+idle             0.42                                      0.42   0.22
+p1db_compare     13.07                                     13.07  13.72
+model            0.51   0.53     0.42    0.52     0.43     2.41   1.37
+seq              2.06                                      2.06   2.17
+flow             1.08                                      1.08   1.09
+il_body_margin   0.02   0.01     0.01    0.01     0.01     0.06   0.05
+core_il          0.01   0.01     0.01    0.01     0.01     0.05   0.04
+ls_overlap       1.52   0.12     0.12    0.12     0.11     1.99   1.58
 ===============  =====  =======  ======  =======  =======  =====  =======
 
-The p1db runs at ss_cold and sf_cold took 31 fixed-power runs of 40 ns
-each, the most of any corner (Section 3). The fault check of
-signoff/leota.toml took 96 s of wall time and that of
-signoff/leota_core.toml 12 s.
+The mode benches (switching, hot, function and bbm) took 1.3 to 1.5 times
+their wall time of the run at 3d23d4e. Their core netlist now holds 60
+switch-device instances where the merged ring extraction held four, and
+the share of that change in the difference was not measured. The fault
+check of signoff/leota.toml took 93 s of wall time and that of
+signoff/leota_core.toml 3.5 s.
 
 8 Model, sequencer and flow
 ===========================
@@ -437,18 +458,18 @@ The model bench fits the timed model at each corner from block runs of the
 extracted core and level shifter, runs the model in Icarus and compares its
 TX to ANT loss with an S-parameter run of the whole switch at the same
 corner. Its figures are given in the next table, from the CI run at
-3d23d4e. The CPU time is the bench's own count of its ngspice and Icarus
-children, 18.7 s at tt and 18.2 s at ss_hot.
+ed795a0. The CPU time is the bench's own count of its ngspice and Icarus
+children, 36.7 s at tt and 36.1 s at ss_hot.
 
 =======  ========  ===========  =========  ========  ===========  ============
 Corner   Model IL  Transistors  Error      Model     Model        Fit residual
          (dB)      IL (dB)      (dB)       bbm (ns)  settle (ns)
 =======  ========  ===========  =========  ========  ===========  ============
-tt       1.341     1.338        0.00334    7.20      33.25        2.09e-4
-ss_cold  1.218     1.215        0.00273    5.35      35.05        2.04e-4
-ss_hot   1.747     1.743        0.00390    6.05      35.85        3.08e-4
-sf_cold  1.098     1.096        0.00205    6.10      34.75        1.63e-4
-ff_cold  1.054     1.051        0.00292    8.55      31.60        1.53e-4
+tt       1.150     1.148        0.00212    7.60      32.35        9.04e-6
+ss_cold  1.081     1.079        0.00150    6.10      34.00        1.37e-5
+ss_hot   1.549     1.546        0.00301    6.80      35.20        1.56e-5
+sf_cold  0.8958    0.8953       0.00059    6.30      33.15        9.89e-6
+ff_cold  0.8861    0.8846       0.00150    8.55      30.40        1.17e-5
 =======  ========  ===========  =========  ========  ===========  ============
 
 The elements come from a least-squares fit of Kirchhoff's current law at
@@ -456,45 +477,52 @@ every node of the core over three port drives, which fails the run if more
 than 1e-3 of the currents is left unexplained. The agreement therefore
 tests the model's composition of those elements with the spirals, pads and
 wiring, and not a fit to the whole switch. The model's break-before-make is
-5.35 to 8.55 ns over the five corners, and the bbm bench gives 5.83 to
-8.00 ns over the same corners (7.02 to 7.33 ns over its ten samples at tt).
-The model's interval therefore lies about 0.5 ns below the bench's lowest
-figure at ss_cold and about 0.55 ns above its highest at ff_cold.
+6.10 to 8.55 ns over the five corners, and the bbm bench gives 6.58 to
+8.51 ns over the same corners (7.61 to 7.82 ns over its ten samples at tt).
+The model's interval therefore lies 0.48 ns below the bench's lowest figure
+at ss_cold and 0.04 ns above its highest at ff_cold.
+
+The model's compression comes from a power ramp of the core from TX to ANT
+that stops at 25 dBm (Leota design failures, 8.2). Its Rapp fit puts the
+ramp's 1 dB point at 25.29, 24.01, 23.97, 26.48 and 26.48 dBm at tt,
+ss_cold, ss_hot, sf_cold and ff_cold. At tt, sf_cold and ff_cold that point
+lies above the end of the ramp, so there it is an extrapolation of the fit.
 
 The sequencer bench (``signoff sim signoff/leota.toml seq``) runs
-rtl/leota_seq.sv inside the model at its typical parameters. A cycle
-reference predicts both enables at every CLK edge, and each state is judged
-50 ns after its edge from the model's loss, isolation and tone amplitudes,
-with the two series gates required to cross 1.26 V (0.42 of the lowest
-VDDH) at least 1 ns apart. The reset test asserts RST_N with every register
-unknown and the clock stopped, then checks every output of the sequencer
-and of the model for X, Z or a value that is not finite at each clock edge.
-The results of the CI run at 3d23d4e are given in the next table, with the
-wall time of each run (Section 7).
+rtl/leota_seq.sv inside the model at its default parameters, a typical fit
+made on the per-finger form and not refitted since. A cycle reference
+predicts both enables at every CLK edge, and each state is judged 50 ns
+after its edge from the model's loss, isolation and tone amplitudes, with
+the two series gates required to cross 1.26 V (0.42 of the lowest VDDH) at
+least 1 ns apart. The reset test asserts RST_N with every register unknown
+and the clock stopped, then checks every output of the sequencer and of the
+model for X, Z or a value that is not finite at each clock edge. The
+results of the CI run at ed795a0 are given in the next table, with the wall
+time of each run (Section 7).
 
 =======================================  ==============  =========
 Figure                                   Value           Wall time
 =======================================  ==============  =========
-seq.failures                             0               130 s
+seq.failures                             0               124 s
 seq.unknown_outputs                      0               same run
 CLK edges compared with the reference    769
 Enable rises, series-gate rises          109, 108
 States judged, random resets             114, 7
 Shortest series-gate gap                 6.95 ns
-flow.violations                          0               66 s
+flow.violations                          0               65 s
 flow.setup_slack_ns (slow, fast)         8.986, 9.518    same run
 flow.hold_slack_ns (slow, fast)          0.6005, 0.1962  same run
 flow.density_markers                     15              same run
 =======================================  ==============  =========
 
-Two planted faults guard these parts. fault_halved_series_width halves the
-finger width of M_TS and M_RS in the instance table (0.3 um). In the CI run
-at 3d23d4e it raised the model's own loss to 2.004 dB at ss_hot, against the
-2.0 dB of its row, and to between 1.097 and 1.474 dB at the other corners,
-so it is caught at ss_hot alone and by 0.004 dB. The transistors gave
-2.00 dB at ss_hot in the same runs, on the limit of the locked il_tx_ant
-row. fault_zero_dead_time gave 115 failures
-in the sequencer bench.
+Two planted faults guard these parts. fault_halved_series_width sets the
+finger width of M_TS and M_RS to 10 um in the device table, which the arm
+netlists and the core's layout script both read, so LVS still matches. In
+the CI run at ed795a0 it raised the model's own loss to 2.205 dB at ss_hot,
+against the 2.0 dB of its row, and to between 1.127 and 1.560 dB at the
+other corners, so it is caught at ss_hot alone, by 0.205 dB. The
+transistors gave 2.203 dB at ss_hot in the same runs. fault_zero_dead_time
+gave 115 failures in the sequencer bench.
 
 9 Sweeps
 ========
@@ -503,17 +531,22 @@ The sweeps of the datasheet run outside CI through sweeps/leota_sweeps.toml.
 Their CPU time is given in the next table, from the header of each record
 in doc/records.
 
-==========================  ===============================  ========
-Target                      Run                              CPU min
-==========================  ===============================  ========
-make sweep-compression      compression, tt                  14.0
-make sweep-compression      compression, ss_hot              14.8
-make sweep-sparam           sparam_wide, tt and ss_hot       0.3
-make sweep-spiral           sparam_wide, six tm2_rsh, tt     0.8
-make sweep-switching        switching, tt                    3.0
-make sweep-model-switching  model, 400 MODE changes          2.6
-==========================  ===============================  ========
+==========================  ====================================  ========
+Target                      Run                                   CPU min
+==========================  ====================================  ========
+make sweep-compression      compression, tt                       10.4
+make sweep-compression      compression, ss_hot                   11.3
+make sweep-sparam           sparam_wide, tt and ss_hot            0.2
+make sweep-spiral           sparam_wide, six tm2_rsh, tt          0.4
+make sweep-switching        switching, tt                         2.2
+make sweep-body             body_forms, five forms, ss_hot        1.7
+make sweep-model-switching  model, 400 MODE changes               none
+==========================  ====================================  ========
 
-The records were made on the earlier design, with 20 um fingers written one
-instance per finger and 290 um spirals, and have not been run again on the
-ring form.
+The compression, wideband, spiral and switching records were made on the
+isolated-well form with the core and level shifters extracted by Magic.
+The body-form record was made on the schematic of leota_core at ss_hot,
+each form at its own spiral (Leota loss error budget, Section 3). The
+model's switching record comes from the model alone at its default
+parameters, which were fitted on the per-finger form, predates the
+isolated-well form, and carries no CPU time in its header.
