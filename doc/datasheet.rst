@@ -551,7 +551,8 @@ switch, while at the other corners it lies 4.452 to 8.731 dB below it
 (Section 5.2). The stretch row of the specification, p1db_over_grounded,
 is judged at tt alone and is met with 4.452 dB.
 
-The same run took 146.7 CPU-minutes, over the 120 CPU-minutes that the
+The same run took 146.7 CPU-minutes, and a later run of the same circuits
+and benches at c7c90e1 took 183.4, both over the 120 CPU-minutes that the
 Leota architecture, Section 3.6, allows CI, so that budget is not met and
 signoff/pending keeps it. Most of that time goes to the settled P1dB search
 (Leota verification record, Section 7).

@@ -391,7 +391,11 @@ to VSS.
 
 ``bash .ci/run`` on a clean clone of ed795a0, on the eight-core machine,
 printed a wall time of 23.1 minutes and a CPU time of 146.7 minutes (user
-and system of all children), and exited with 0. The start test of the
+and system of all children), and exited with 0. A second clean-clone run at
+c7c90e1, whose commits after ed795a0 change only documents, records, plots
+and signoff/pending, gave the same row figures and verdicts and took 28.5
+minutes and 183.4 CPU-minutes, with the same number of P1dB runs at about
+25% more ngspice CPU each. The start test of the
 sequencer caught its planted copy, the 255 measurement tests passed, and
 layout/wells.py matched all four wells. signoff/leota.toml ended SIGNOFF
 PASS with 27 of 27 gating rows, and its three planted faults were caught.

@@ -269,7 +269,12 @@ took 23.1 minutes of wall time and 146.7 CPU-minutes, over the 120
 CPU-minute budget of the architecture, Section 3.6, so that budget is not
 met and signoff/pending keeps it. Most of the time goes to the settled P1dB
 search, as the p1db bench at the five corners and p1db_compare at tt count
-74.0 CPU-minutes of ngspice between them.
+74.0 CPU-minutes of ngspice between them. A later clean-clone run at
+c7c90e1, whose commits after ed795a0 change only documents, records, plots
+and signoff/pending, gave the same figures and ended SIGNOFF PASS on all
+three configurations, but took 28.5 minutes and 183.4 CPU-minutes. Its P1dB
+searches made the same number of runs, and each took about 25% more
+ngspice CPU, so the difference lies in the machine and not in the work.
 
 Five planted faults guard the design, and the CI run at ed795a0 caught
 every one. ls_min_pulldown puts the latch pull-downs of the level shifter at
