@@ -63,7 +63,7 @@ isolbox doubled) and ties the well and ring ports, and each form has its
 spiral re-centred.
 
 The figures come from the schematic at ss_hot (``make sweep-body``, record
-doc/records/body_forms.csv, 1.7 CPU-minutes for the five forms). Each form
+doc/records/body_forms.csv, 2.2 CPU-minutes for the five forms). Each form
 sweeps the outer diameter of the three spirals from 150 to 320 um in 10 um
 steps, and the table gives it at its own best spiral, the one of least loss
 with ANT return loss of at least 10 dB. The record keeps every point. Loss
@@ -75,10 +75,10 @@ Form                                           Spiral  IL      Iso     RL ANT
                                                (um)    (dB)    (dB)    (dB)
 =============================================  ======  ======  ======  ======
 Bodies on VSS                                  260     1.676   33.8    22.1
-Isolated wells, ring on VDDH                   230     1.508   29.6    21.4
-Isolated wells, ring through rhigh (drawn)     180     1.445   27.0    19.2
-Well diodes doubled, ring through rhigh        190     1.456   27.6    19.4
-Well diodes doubled, ring on VDDH              240     1.553   30.9    21.6
+Isolated wells, ring on VDDH                   220     1.490   29.1    20.9
+Isolated wells, ring through rhigh (drawn)     180     1.443   26.9    19.5
+Well diodes doubled, ring through rhigh        190     1.452   27.4    19.7
+Well diodes doubled, ring on VDDH              240     1.534   30.4    21.9
 =============================================  ======  ======  ======  ======
 
 The large-signal figures come from the same runs, at each form's best
@@ -96,10 +96,10 @@ Form                                           Compression  Junction  Well to   
                                                (dB)         (V)       ring (V)     VSS (V)
 =============================================  ===========  ========  ===========  ===========
 Bodies on VSS                                  1.12         -0.88     no diode     no diode
-Isolated wells, ring on VDDH                   0.20         -0.65     2.10         3.00
-Isolated wells, ring through rhigh (drawn)     0.13         -0.22     2.76         1.41
-Well diodes doubled, ring through rhigh        0.14         -0.36     2.80         1.62
-Well diodes doubled, ring on VDDH              0.28         -0.79     2.43         3.00
+Isolated wells, ring on VDDH                   0.18         -0.55     1.96         3.00
+Isolated wells, ring through rhigh (drawn)     0.13         -0.18     2.73         1.39
+Well diodes doubled, ring through rhigh        0.14         -0.31     2.76         1.57
+Well diodes doubled, ring on VDDH              0.23         -0.73     2.30         3.00
 =============================================  ===========  ========  ===========  ===========
 
 The lowest junction is at txi against M_TSH's well in every form with
@@ -110,16 +110,16 @@ With bodies on VSS the form is the per-finger schematic of the guard-ring
 layout, and its 1.676 dB is close to the 1.68 dB that the design review gave
 for that form (R22). The junctions are held at VSS, load every RF node with their whole
 capacitance and conduct at 17 dBm. Isolated wells take 0.23 dB off the loss
-and most of the compression, and cost 6.8 dB of isolation, which stays
+and most of the compression, and cost 7.0 dB of isolation, which stays
 above the 20 dB limit.
 
 The measurements favour the ring left to its rhigh. Held on VDDH, the ring
 puts the well's isolbox capacitance from the well to an AC ground, so the
 well follows the signal less and the junctions load the RF nodes more, at a
-cost of 0.06 dB of loss and a 230 um spiral in place of 180 um. On its
-resistor the ring follows the well, so the loss moves by only 0.011 dB when
-the diodes are doubled (0.045 dB with the ring on VDDH), and at 17 dBm its
-most forward junction reaches -0.22 V against -0.65 V.
+cost of 0.05 dB of loss and a 220 um spiral in place of 180 um. On its
+resistor the ring follows the well, so the loss moves by only 0.009 dB when
+the diodes are doubled (0.044 dB with the ring on VDDH), and at 17 dBm its
+most forward junction reaches -0.18 V against -0.55 V.
 
 The schematic lacks the wiring of the drawn wells and rings, which could
 pull a ring back toward AC ground. The forms with wells were therefore run

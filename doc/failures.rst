@@ -513,10 +513,11 @@ sides only, stopping 0.4 um short of each corner.
 
 With each n-well ring tied to VDDH, the well's isolbox capacitance runs
 from the well to an AC ground, so the well follows the signal less. On the
-schematic at ss_hot that form lost 1.508 dB at its best spiral and its most
-forward junction reached -0.65 V at 17 dBm (``make sweep-body``). Each ring
+schematic at ss_hot that form lost 1.490 dB at its best spiral and its most
+forward junction reached -0.55 V at 17 dBm (``make sweep-body``). Each ring
 now reaches VDDH through its own 30 kohm rhigh and follows the well, which
-gives 1.445 dB and -0.22 V.
+gives 1.443 dB and -0.18 V, and on the extracted core 1.485 dB and -0.29 V
+against 1.540 dB and -0.70 V.
 
 8.5 The bias search closed its interval short of the root
 ---------------------------------------------------------

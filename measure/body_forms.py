@@ -100,16 +100,6 @@ def available_dbm(table, source="tone"):
     return 10 * math.log10(drive ** 2 / (8 * 50) / 1e-3)
 
 
-def junctions(table, source="tone"):
-    """Lowest voltage of either n+ node of each device over its own well net,
-    which is VSS in the form with bodies on VSS."""
-    found = {}
-    for device, (_, *nodes) in hot.DEVICES.items():
-        well = wrdata.column(table, hot.WELLS[device][0], source)
-        found[device] = min(float(np.min(wrdata.column(table, node, source) - well)) for node in nodes)
-    return found
-
-
 def constant(table, name, source="tone"):
     values = wrdata.column(table, name, source)
     if np.ptp(values) > 1e-9:
@@ -136,7 +126,7 @@ def tone_figures(small, large, diodes):
         "tone_loss_db": tone_loss_db(large, LARGE),
     }
     found["compression_db"] = found["tone_loss_db"] - found["small_loss_db"]
-    bodies = junctions(large, LARGE)
+    bodies = hot.junctions(large, floating=diodes)
     found["lowest_junction_v"] = min(bodies.values())
     for device, value in bodies.items():
         found[f"junction_{device}_v"] = value

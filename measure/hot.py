@@ -39,13 +39,14 @@ def stress(table):
     return found
 
 
-def junctions(table):
-    """Lowest voltage of either n+ node of each device over its own well."""
+def junctions(table, floating=True):
+    """Lowest voltage of either n+ node of each device over its own well,
+    which must float unless floating is false (wells tied to VSS)."""
     found = {}
     for device, (_, *nodes) in DEVICES.items():
         well = WELLS[device][0]
         well_wave = wrdata.column(table, well)
-        if np.max(np.abs(well_wave)) < TIED_BODY_V:
+        if floating and np.max(np.abs(well_wave)) < TIED_BODY_V:
             raise MeasureError(f"{well} never leaves VSS, so it is not the floating well of {device}")
         found[device] = min(float(np.min(wrdata.column(table, node) - well_wave)) for node in nodes)
     return found

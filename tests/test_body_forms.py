@@ -27,7 +27,8 @@ def spiral_table(folder, dout_um, loss_db, isolation_db, return_db):
 
 
 def tone_table(path, form=3, dout_um=180, available_dbm=17.0, loss_db=1.5, txi_low=-0.3, well_low=0.0):
-    """A tone run sampled unevenly, with txi's lowest point at 20 ns."""
+    """A tone run sampled unevenly, with txi's lowest point at 20 ns and every
+    well self-biased 20 mV below VSS."""
     steps = np.random.default_rng(1).uniform(4e-12, 6e-12, 6000)
     time = np.concatenate([[0.0], np.cumsum(steps)])
     phase = 2 * np.pi * TONE * time
@@ -42,7 +43,7 @@ def tone_table(path, form=3, dout_um=180, available_dbm=17.0, loss_db=1.5, txi_l
         "tss": flat + 1.26, "rss": flat + 1.26,
     }
     for device, (well, ring) in body_forms.hot.WELLS.items():
-        columns[well] = flat + (well_low * dip if device == "m_ts" else 0.0)
+        columns[well] = flat - 0.02 + (well_low * dip if device == "m_ts" else 0.0)
         columns[ring] = flat + 3.0
     return write_table(path, columns)
 
@@ -102,10 +103,10 @@ def test_tone_loss_and_available_power(tmp_path):
 def test_junction_taken_against_own_well(tmp_path):
     from measure import wrdata
     table = wrdata.read(tone_table(tmp_path / "tone.txt", txi_low=-0.7, well_low=-0.5))
-    found = body_forms.junctions(table)
-    assert found["m_ts"] == pytest.approx(-0.2, abs=1e-3)
-    assert found["m_tsh"] == pytest.approx(-0.7, abs=1e-3)
-    assert found["m_rsh"] == pytest.approx(1.26, abs=1e-6)
+    found = body_forms.hot.junctions(table)
+    assert found["m_ts"] == pytest.approx(-0.18, abs=1e-3)
+    assert found["m_tsh"] == pytest.approx(-0.68, abs=1e-3)
+    assert found["m_rsh"] == pytest.approx(1.28, abs=1e-6)
 
 
 def test_bench_writes_sweep_and_tone_figures(tmp_path, monkeypatch, capsys):
@@ -120,27 +121,22 @@ def test_bench_writes_sweep_and_tone_figures(tmp_path, monkeypatch, capsys):
     best = rows[2]
     assert best["form_name"] == "wells_ring_rhigh"
     assert float(best["compression_db"]) == pytest.approx(0.5, abs=1e-3)
-    assert float(best["lowest_junction_v"]) == pytest.approx(-0.4, abs=1e-3)
-    assert float(best["least_well_reverse_v"]) == pytest.approx(3.0, abs=1e-6)
+    assert float(best["lowest_junction_v"]) == pytest.approx(-0.38, abs=1e-3)
+    assert float(best["least_well_reverse_v"]) == pytest.approx(3.02, abs=1e-6)
     assert rows[0]["compression_db"] == ""
     assert "best_dout_um = 180" in capsys.readouterr().out
 
 
-def test_tones_at_another_spiral_fail(tmp_path, monkeypatch):
+@pytest.mark.parametrize("tones, message", [
+    ({"dout_um": 190}, "190 um spiral"),
+    ({"form": 7}, "form 7"),
+])
+def test_tones_of_another_run_fail(tmp_path, monkeypatch, tones, message):
     sweep(tmp_path)
-    tone_table(tmp_path / body_forms.SMALL, dout_um=190)
-    tone_table(tmp_path / body_forms.LARGE, dout_um=190)
+    tone_table(tmp_path / body_forms.SMALL, **tones)
+    tone_table(tmp_path / body_forms.LARGE, **tones)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    with pytest.raises(MeasureError, match="190 um spiral"):
-        body_forms.main()
-
-
-def test_unknown_form_fails(tmp_path, monkeypatch):
-    sweep(tmp_path)
-    tone_table(tmp_path / body_forms.SMALL, form=7)
-    tone_table(tmp_path / body_forms.LARGE, form=7)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    with pytest.raises(MeasureError, match="form 7"):
+    with pytest.raises(MeasureError, match=message):
         body_forms.main()
 
 

@@ -140,3 +140,12 @@ def test_missing_ring_fails():
     del data["n_tsh"]
     with pytest.raises(MeasureError):
         hot.well_diodes(data)
+
+
+def test_wells_tied_to_vss_pass_when_allowed():
+    data = well_table()
+    for well, _ in hot.WELLS.values():
+        data[well] = np.zeros_like(data["time"])
+    found = hot.junctions(data, floating=False)
+    assert found["m_ts"] == pytest.approx(0.3, abs=0.01)
+    assert found["m_rs"] == pytest.approx(1.3, abs=0.01)
