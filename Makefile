@@ -158,13 +158,12 @@ crossings: rtl venv layout
 # ==============================================================================
 # Sweeps, outside CI
 # ==============================================================================
-# Each sweep keeps its table in doc/records, failed runs included. The
-# compression bench runs two ngspice processes itself, so its corners run one
-# after the other.
+# Each sweep keeps its table in doc/records, failed runs included.
 SWEEPS        := sweeps/leota_sweeps.toml
 RECORDS       := doc/records
 SWEEP         := python3 sweeps/sweep.py
 CURVE_CORNERS := tt ss_hot
+CURVE_POWERS  := 0:24:2
 SPIRAL_RSH    := 0.0075,0.011,0.0145,0.022,0.033,0.044
 BODY_FORMS    := 1,2,3,4,5
 DRAWN_FORMS   := 2,3,4
@@ -173,7 +172,7 @@ sweeps: sweep-compression sweep-sparam sweep-spiral sweep-switching sweep-body
 
 sweep-compression: rtl venv layout
 	status=0; for corner in $(CURVE_CORNERS); do \
-	    $(SWEEP) $(RECORDS)/compression_$$corner.csv curve.csv "measure/p1db_steady.py --curve 0:20:1" -- \
+	    $(SWEEP) $(RECORDS)/compression_$$corner.csv curve.csv "measure/p1db.py --curve $(CURVE_POWERS)" -- \
 	        signoff sim $(SWEEPS) compression --corner $$corner -j 1 || status=1; \
 	done; exit $$status
 

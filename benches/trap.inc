@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------------------
-* trap.inc   Solver settings of the two-tone mode benches (switching, function)
+* trap.inc   Solver settings of the mode and hot benches
 * ------------------------------------------------------------------------------
 * The including deck defines tstop and sets xtrtol in its control section.
 * reltol 1e-3 let vb drift by tens of mV over the run. reltol stays at 1e-4

@@ -104,20 +104,22 @@ def compression_plot():
     for corner in CORNERS:
         rows = read_record(RECORDS / f"compression_{corner}.csv")
         colour = COLOURS[corner]
-        curve = [row for row in rows if row["kind"] == "curve" and row["status"] == "settled"]
-        onset = [row for row in rows if row["kind"] == "onset"]
-        if not curve or len(onset) != 1:
-            raise RecordError(f"compression_{corner}.csv: needs settled powers and one onset row")
-        power = numbers(curve, "power_dbm")
-        gain.plot(power, [-value for value in numbers(curve, "gain_db")], color=colour, marker=".", label=f"{corner}")
-        lowest.plot(power, numbers(curve, "lowest_txi_v"), color=colour, marker=".", label=f"lowest txi, {corner}")
-        lowest.plot(power, [value / 1e3 for value in numbers(curve, "vb_shift_mv")], color=colour, linestyle="--",
+        if not rows:
+            raise RecordError(f"compression_{corner}.csv: no settled power")
+        power = numbers(rows, "power_dbm")
+        compression = numbers(rows, "compression_db")
+        gain.plot(power, [-value for value in numbers(rows, "gain_db")], color=colour, marker=".", label=f"{corner}")
+        lowest.plot(power, numbers(rows, "lowest_txi_v"), color=colour, marker=".", label=f"lowest txi, {corner}")
+        lowest.plot(power, [value / 1e3 for value in numbers(rows, "vb_shift_mv")], color=colour, linestyle="--",
                     label=f"vb shift, {corner}")
-        onset_dbm = float(onset[0]["power_dbm"])
-        for axis in (gain, lowest):
-            axis.axvline(onset_dbm, color=colour, linewidth=0.8, linestyle=":")
-        gain.annotate(f"junction onset {onset_dbm:.1f} dBm", (onset_dbm, 0.02), xycoords=("data", "axes fraction"),
-                      rotation=90, fontsize=6, color=colour, ha="right", va="bottom")
+        above = [index for index, value in enumerate(compression) if value >= 1]
+        if above and above[0] > 0:
+            low, high = above[0] - 1, above[0]
+            share = (1 - compression[low]) / (compression[high] - compression[low])
+            p1db_dbm = power[low] + share * (power[high] - power[low])
+            gain.axvline(p1db_dbm, color=colour, linewidth=0.8, linestyle=":")
+            gain.annotate(f"P1dB {p1db_dbm:.1f} dBm", (p1db_dbm, 0.02), xycoords=("data", "axes fraction"),
+                          rotation=90, fontsize=6, color=colour, ha="right", va="bottom")
     gain.set_ylabel("Loss TX to ANT (dB)")
     gain.invert_yaxis()
     lowest.set_ylabel("Volts")

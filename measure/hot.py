@@ -29,13 +29,22 @@ WELLS = {
 # A well that never leaves VSS by this much is taken as tied to it
 TIED_BODY_V = 1e-6
 
+# Ratings of the 0.45 um switch devices. The SG13G2 Process Specification
+# rates V_GS at 3.3 V only from L = 0.6 um (Sections 2.4 and 2.6), so the
+# card's SOA figure of 3.0 V holds gate-source, gate-drain and drain-source,
+# well inside the 5.2 V least BVDSS of the isolated device at 0.45 um.
+RATING_V = 3.0
+JUNCTION_V = -0.45
+
 
 def stress(table):
-    """Largest |V_GS| or |V_GD| of each device over the run."""
+    """Largest |V_GS|, |V_GD| or |V_DS| of each device over the run."""
     found = {}
     for device, (gate, *nodes) in DEVICES.items():
         gate_wave = wrdata.column(table, gate)
-        found[device] = max(float(np.max(np.abs(gate_wave - wrdata.column(table, node)))) for node in nodes)
+        first, second = (wrdata.column(table, node) for node in nodes)
+        found[device] = max(float(np.max(np.abs(wave))) for wave in (gate_wave - first, gate_wave - second,
+                                                                     first - second))
     return found
 
 

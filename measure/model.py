@@ -16,7 +16,7 @@ import numpy as np
 
 from . import tones, wrdata
 from .bbm import crossing
-from .p1db_steady import compose, simulate, stop_running
+from .spicerun import compose, simulate, stop_running
 from .wrdata import MeasureError
 
 ROOT = Path(__file__).resolve().parents[1]

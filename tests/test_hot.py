@@ -149,3 +149,13 @@ def test_wells_tied_to_vss_pass_when_allowed():
     found = hot.junctions(data, floating=False)
     assert found["m_ts"] == pytest.approx(0.3, abs=0.01)
     assert found["m_rs"] == pytest.approx(1.3, abs=0.01)
+
+
+def test_drain_source_counts_where_it_is_largest():
+    # Gates that follow part of the swing, so that drain-source is the largest
+    data = nodes(swing_txi=2.4, swing_rxi=0.2)
+    data["g_tsh"] = 1.5 + 0.5 * (data["txi"] - 1.5)
+    data["g_ts"] = 1.5 + 0.9 * (data["txi"] - 1.5)
+    found = hot.stress(data)
+    assert found["m_tsh"] == pytest.approx(2.4, abs=0.01)
+    assert found["m_ts"] == pytest.approx(2.4 - 0.1, abs=0.01)

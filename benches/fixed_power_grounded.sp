@@ -1,17 +1,16 @@
-Leota TX to ANT at one fixed input power from a preset bias
+Leota copy with its RF nodes at ground, TX to ANT at one fixed input power
 * ------------------------------------------------------------------------------
-* p1db_point.sp   One power level of the steady P1dB search
+* fixed_power_grounded.sp   One power level of the grounded copy in TX
 * ------------------------------------------------------------------------------
 .include enables.inc
 .param en_tx=1 en_rx=0
 
 * ==============================================================================
-* Search point
+* Power and preset
 * ==============================================================================
-* The search sets these after the template: available power in dBm, trial
-* bias of vb, and each RF node's offset from it carried over from the last
-* run. The amplitude is sqrt(8 * 50 ohm * 1 mW * 10^(P/10)).
-.param p_in=0 vb0=1.4 tstop=40n
+* Available power in dBm, and each RF node's preset level, vb0 plus its
+* offset. The amplitude is sqrt(8 * 50 ohm * 1 mW * 10^(P/10)).
+.param p_in=0 vb0=0 tstop=40n
 .param off_txi=0 off_anti=0 off_rxi=0 off_tss=0 off_rss=0
 .param amplitude={sqrt(0.4 * 10**(p_in/10))}
 
@@ -20,20 +19,17 @@ rtx   src_tx  tx  50
 rant  ant     0   50
 rrx   rx      0   50
 
+* The VB port is held at ground, which pulls every RF node to 0 V.
+vgnd  vb  0  0
 xdut  tx rx ant en_tx en_rx vb vddh vddl 0  leota
 
-* The operating point holds these nodes, so the blocking and bypass
-* capacitors start charged to the trial bias instead of the bias divider's.
-.ic v(vb)={vb0}
-+   v(xdut.xcore.txi)={vb0 + off_txi}   v(xdut.xcore.anti)={vb0 + off_anti}
+.ic v(xdut.xcore.txi)={vb0 + off_txi}   v(xdut.xcore.anti)={vb0 + off_anti}
 +   v(xdut.xcore.rxi)={vb0 + off_rxi}   v(xdut.xcore.tss)={vb0 + off_tss}
 +   v(xdut.xcore.rss)={vb0 + off_rss}
 
-* With reltol 1e-3, vb drifted by -67 mV/us at 0 dBm at ss_hot with no
-* conduction, a Newton error and not the circuit, so the search would settle
-* 0.2 V low. reltol stays at 1e-4 and trtol 70 keeps the time step of 1e-3.
-.options reltol=1e-4 trtol=70
-.tran 5p {tstop} 0 6p
+* Solver settings as in fixed_power.sp
+.options reltol=1e-4 trtol=70 method=trap
+.tran 5p {tstop} 0 12.5p
 
 .control
 set wr_singlescale
