@@ -31,9 +31,9 @@ SWING_NODES = ("txi", "anti")
 
 # The bias network's charge sits on C_VB and on the blocking and bypass
 # capacitors behind each R_B. Its level is their charge over their sum, which
-# a run's fast exchange through R_B (R_B*C_B near 34 ns) leaves alone, so its
-# slope is the drift the divider will settle, however far the nodes' offsets
-# from vb still are from their own rest.
+# the fast exchange through R_B (R_B*C_B near 34 ns) leaves alone. Offsets
+# far from their rest still change what the junctions inject, so the drift
+# is read only after they have settled.
 HOLDING_PF = {"vb": 2.0, "txi": 4.0, "anti": 4.0, "rxi": 4.0, "tss": 5.0, "rss": 5.0}
 
 # Fixed-power runs. With a preset from a settled run, the nodes' offsets
@@ -56,7 +56,9 @@ LARGEST_STEP_V = 0.3
 SETTLE_RUNS = 6
 OFFSET_TOLERANCE_V = 10e-3
 
-# Power search
+# Power search. The 1 dB point lay 6.6 to 9.8 dB above the scaled onset of
+# the 0 dBm run at the five corners, and the grounded copy's 4.5 dB below
+# the switch's at tt.
 ONSET_V = -0.45
 ABOVE_ONSET_DB = 7.5
 COMPRESSION_SLOPE = 0.5
