@@ -167,9 +167,7 @@ Available power at TX, any state                14     dBm
 
 The gate stress, junction and well-diode rows of Section 5.3 are held at
 14 dBm available at TX in the TX, RX and isolate states and across each
-edge. No maximum input power is rated yet. That rating belongs to the later
-work on the devices' voltage ratings (Leota architecture, Section 3.3), and
-the P1dB figures of Section 5.2 are not a rating.
+edge.
 
 The five sign-off corners combine these ranges as the next table shows. The
 spiral's TopMetal2 sheet resistance follows the corner.
@@ -201,6 +199,32 @@ After VDDH rises, vb needs a wake time of 20.9 us (VDDH at 90% to vb within
 1%, worst at ss_cold, powerup bench, extracted) before the loss and
 compression figures apply. RST_N must be held low until VDDL and CLK are
 stable (Section 6).
+
+4.1 Absolute maximum ratings
+----------------------------
+
+The ratings in the next table must not be exceeded. The input power rating
+is the lowest available power at TX at which, in the TX, RX or isolate
+state, a switch device reaches its voltage rating or an n+ node reaches
+-0.45 V against its own well, at the worst corner (abs_max bench, CI run at
+CIRUN, extracted).
+
+=============================================  ========  ====  ====================================
+Parameter                                      Rating    Unit  Basis
+=============================================  ========  ====  ====================================
+Available input power at TX, any state         17.39     dBm   M_TSH gate-drain in TX at sf_cold
+Switch device V_GS, V_GD and V_DS              3.0       V     card SOA, L = 0.45 um
+n+ node of a switch device against its well    -0.45     V     junction forward voltage at 85 C
+=============================================  ========  ====  ====================================
+
+The SG13G2 Process Specification rates V_GS of the HV NMOS at 3.3 V only for
+L of 0.6 um or more (Sections 2.4 and 2.6), and gives a least BVDSS of
+5.2 V for the isolated device at 0.45 um. The switch devices are drawn at
+0.45 um, so the kit card's 3.0 V holds all three device voltages. The
+choice of L is measured in the Leota loss error budget, Section 8. The
+absolute maximum input power lies 3.4 dB above the 14 dBm at which the
+specification asks for P1dB. Every P1dB figure of Section 5 lies above it
+and is compression data, not a rating.
 
 5 Electrical characteristics
 ============================

@@ -228,7 +228,9 @@ given.
      - The p1db bench prints the junction onset power (txi or anti first
        below -0.45 V) beside P1dB, 13.94 to 15.23 dBm over the corners,
        and the README's claim is stated with that bound.
-     - p1db bench, figure junction_onset_dbm
+     - abs_max bench, row abs_max_input_power, which judges every n+ node
+       against its own well (R30); the p1db bench no longer prints the
+       onset
    * - R20
      - The kit's card scales body resistance per instance, so one instance
        of many fingers carries hundreds of ohms where the extracted fingers
@@ -332,7 +334,8 @@ fixes are listed in the following table.
        measured at every corner (20.62 to 23.40 dBm extracted), and the p1db bench runs
        the grounded copy too, so the difference is printed at every corner
        (own stretch row p1db_over_grounded_all).
-     - p1db bench, tests/test_p1db_steady.py
+     - p1db bench, tests/test_p1db.py (the search itself was replaced
+       with the ratings work of R30, Leota design failures, 9.2)
 
 
 6 Review of the guard-ring form
@@ -341,8 +344,7 @@ fixes are listed in the following table.
 The guard-ring form was reviewed by its own body-network sweep (each ring
 split into more instances), by Magic's own per-finger extraction of its
 drawing, and by trial runs of isolated p-wells. The findings and their
-fixes are listed in the following table. R30, on the devices' voltage
-ratings, is recorded with the ratings work.
+fixes are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -374,6 +376,28 @@ ratings, is recorded with the ratings work.
        1.546 dB, and 1.59 dB with each well's diode doubled.
      - rows il_tx_ant, core_il_tx_ant, il_body_margin, hot_junction,
        hot_well_reverse and hot_ring_reverse; make test (layout/wells.py)
+   * - R30
+     - The off devices were over their voltage rating below the published
+       P1dB. At ff_cold in the TX state the ring form's M_TSH reached
+       3.79 V gate-drain at 20 dBm, and 4.56 V gate-drain and 4.90 V
+       drain-source at its 21.44 dBm P1dB, while hot_stress judged
+       gate-source and gate-drain at 14 dBm only, against 3.3 V. The
+       datasheet gave no maximum input power next to P1dB figures of 20.6
+       to 23.4 dBm.
+     - serious
+     - The SG13G2 Process Specification rates V_GS at 3.3 V only from
+       L = 0.6 um (Sections 2.4 and 2.6). The devices stay at 0.45 um and
+       are judged at the card's 3.0 V for gate-source, gate-drain and
+       drain-source (error budget, Section 8, gives the measured choice).
+       hot_stress holds all three at 14 dBm in every state and across each
+       edge. The abs_max bench finds the lowest available power at which,
+       in the TX, RX or isolate state, any device reaches 3.0 V or any n+
+       node -0.45 V against its well: 17.39 dBm at sf_cold (M_TSH
+       gate-drain, TX), held at 14 dBm or more by its own row. The
+       datasheet states it as the absolute maximum input power and marks
+       the P1dB figures above it as compression data.
+     - rows hot_stress and abs_max_input_power; abs_max bench,
+       tests/test_abs_max.py and tests/test_hot.py
    * - R31
      - The device-form choice rested on trial runs that the project did
        not name, and the compression records predated the form.

@@ -213,3 +213,63 @@ series device's junctions now reach the far node through the floating well.
 
 The figures at every corner are in the datasheet, Section 5, from the CI
 run that it names.
+
+8 Voltage ratings and channel length
+====================================
+
+The SG13G2 Process Specification rates V_GS of the HV NMOS at 3.3 V at 27 C
+only for L of 0.6 um or more (Sections 2.4 and 2.6), and gives a BVDSS of
+at least 5.3 V (5.2 V for the isolated device) at W x L = 10 x 0.45 um. It
+gives no gate rating at 0.45 um. The kit's HV MOS card holds V_GS, V_GD and
+V_DS to 3.0 V in its SOA parameters. The switch devices are drawn at
+0.45 um, so they are judged at 3.0 V between any two of gate, source and
+drain, well inside the 5.2 V least breakdown. Every n+ node is held at
+-0.45 V or more against its own well, the forward voltage at 85 C.
+
+The choice between 0.45 um at 3.0 V and 0.6 um at 3.3 V was made on the
+schematic with the runs in the next table (sparam at ss_hot, TX state
+voltages at 16 dBm at sf_cold from the operating point). The 0.6 um form
+that keeps R_on has 30 series and 14 shunt fingers, because the R_on of a
+20 um finger rises 1.49 times at 0.6 um (AC run at ss_hot, 1.26 V on source
+and drain, gate at 3.0 V).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 10 10 12 12
+
+   * - Form
+     - Spiral (um)
+     - Loss (dB)
+     - Isolation (dB)
+     - M_TSH gate-drain (V)
+     - M_TSH drain-source (V)
+   * - 0.45 um, 20 and 10 fingers (drawn)
+     - 180
+     - 1.441
+     - 26.85
+     - 2.669
+     - 2.072
+   * - 0.6 um, same fingers
+     - 180
+     - 1.843
+     - 25.10
+     - not run
+     - not run
+   * - 0.6 um, 30 and 14 fingers
+     - 200
+     - 1.534
+     - 22.92
+     - 2.675
+     - 2.085
+
+The voltages do not move with L, because the swing sets them, so the
+longer channel buys only the 0.3 V of rating. At 3.3 V the M_TSH gate-drain
+crossing would move about 1.6 dB higher, and the junction of M_TSH at
+ss_hot, which reaches -0.45 V just above 18.0 dBm (abs_max bench), would
+bind instead, so the absolute maximum input power would rise by about
+0.7 dB. For it the 0.6 um form pays 0.09 dB of loss at
+its best spiral, 3.9 dB of isolation, a 200 um spiral that takes the whole
+IP over its 0.15 mm² aim, and 88 finger instances in place of 60 in every
+transient bench. The 0.45 um form is kept, and its absolute maximum input
+power of 17.39 dBm lies 3.4 dB above the 14 dBm at which the specification
+asks for P1dB.

@@ -530,3 +530,62 @@ bound fell short of the root, and the interval closed with the drift still
 positive. The least slope is now -0.2,
 and the search settles at 20.61 dBm in 18 fixed-power runs (p1db bench,
 ss_hot, 7.7 minutes of ngspice CPU).
+
+9. Ratings and the P1dB bench
+=============================
+
+9.1 Off devices over their rating below the published P1dB
+----------------------------------------------------------
+
+hot_stress judged only gate-source and gate-drain, at 14 dBm and against
+3.3 V, a gate rating that the SG13G2 Process Specification gives only from
+L = 0.6 um. At ff_cold the ring form's M_TSH reached 4.56 V gate-drain and
+4.90 V drain-source at its 21.44 dBm P1dB (design review, R30), and the
+datasheet gave no maximum input power. The 0.45 um devices are now judged
+at the card's 3.0 V for all three voltages, and the abs_max bench finds
+the lowest available power at which any device reaches it or any n+ node
+falls to -0.45 V against its well, 17.39 dBm at sf_cold.
+
+9.2 The settled P1dB search took half of CI
+-------------------------------------------
+
+The search of Section 7 settled vb alone, from 40 ns runs with the RF node
+offsets carried over. With R_B*C_B near 34 ns the offsets were still moving
+at the end of a run, and their exchange with vb through R_B read as drift.
+The drift then depended on the preset offsets by tens of mV/us, the bias
+search needed 16 to 22 runs a corner, and with the grounded copy at every
+corner the two P1dB benches took 74.0 CPU-minutes. The bench
+(measure/p1db.py) now reads the drift of the bias network's level, its
+capacitors' charge over their sum, over the last 20 ns of a 60 ns run. It
+steps by the drift times the restoring time and interpolates once two runs
+bracket the rest. Runs are trapezoidal at 12.5 ps, half the CPU of gear at
+6 ps for the same compression (0.974 against 0.971 dB at 22.56 dBm at tt).
+The grounded copy runs at tt only, in p1db_compare. The five corners took
+4 to 11 runs and 17.2 minutes of ngspice CPU, and p1db_compare 2.8 minutes
+(single-bench runs at 5be2712).
+
+9.3 The even-grid fit read the tone low on trapezoidal runs
+-----------------------------------------------------------
+
+At 12.5 ps a trapezoidal run holds about 14 samples a period, and the fit
+on an even grid drawn with straight lines between them read the source at
+22.45 dBm where it gave 22.60 dBm, so the bench's power check failed. The
+P1dB bench now fits the tone by least squares on the solver's own samples
+(tones.fit_samples).
+
+9.4 A first run from rest misled the settling step
+--------------------------------------------------
+
+The first run at a power starts far from its nodes' rest, and its drift is
+a poor guide to the slope. At ff_cold and 23.19 dBm the runs read -85 mV/us
+at 1.494 V, -290 mV/us at 1.271 V and +196 mV/us at 0.989 V. A secant
+through the first two runs stepped past the rest, and a run at 21.54 dBm at
+sf_cold was not settled after five runs. The restoring time is now measured
+only where two runs give one between 0.3 and 5 us, and once runs of both
+signs bracket the rest the next run is at the zero between them.
+
+The earlier search gave 23.37 dBm at ss_cold with vb 271 mV below its
+small-signal level. Runs of 150 ns at 22.28 dBm from presets of 0.95,
+1.10, 1.25 and 1.40 V read +70, +88, +41 and -30 mV/us, steady from 20 ns
+on, so there is one rest near 1.345 V, 85 mV above the small-signal level.
+The bench now settles there and gives 21.99 dBm at ss_cold.

@@ -81,128 +81,73 @@ clean-clone CI run at ed795a0 took 146.7 CPU-minutes (Section 7).
 3 Settled P1dB
 ==============
 
-The p1db bench finds the input 1 dB point with the bias settled at each
-power. At high power the rectified junction current moves vb by several
-tenths of a volt, and the divider behind vb settles with a time constant of
-about 3 us, so an amplitude ramp outruns the bias. The bench therefore runs
-each power for 40 ns from a preset vb and preset RF node offsets, fits the
-drift of vb over the last 20 ns with the tone and two harmonics taken out,
-and takes the gain from the last 10 ns.
+The p1db bench (measure/p1db.py, deck benches/fixed_power.sp) finds the
+input 1 dB point with the bias settled at each power. At high power the
+junctions and the off shunt rectify the swing and move vb by up to about
+0.3 V, and the divider behind vb settles over microseconds, so no run can
+wait for it. Each run is therefore 60 ns of one fixed power, trapezoidal at
+12.5 ps, from a preset vb and preset RF node offsets. The gain is taken over
+the last 10 ns. The drift is the slope, over the last 20 ns with the tone
+and two harmonics taken out, of the bias network's level: the charge of
+C_VB and of the blocking and bypass capacitors over their sum (2, 4, 4, 4,
+5 and 5 pF on vb, txi, anti, rxi, tss and rss). The exchange of charge
+through R_B, whose R_B*C_B is near 34 ns, leaves that level alone. With
+offsets far from their rest the junctions inject a different current, so
+the drift is read only after 40 ns, by which time the offsets of a run
+preset from a settled one move by less than 2 mV in 20 ns.
 
-The first run is at 0 dBm from the operating point, where nothing
-conducts, so its drift is the solver's own. That drift is subtracted from
-the drift of every later run, and the bench fails if it exceeds 30 mV per
-divider time constant.
+The first run is at 0 dBm from the operating point. Its drift is the
+solver's own, is taken off every later run, and fails the bench if it would
+move the level by more than the tolerance below.
 
-The bias search at one power finds the bias at which the drift of vb is
-zero, whether that bias lies above or below the small-signal level, within
-0.2 to 3.3 V. The drift is taken as the shift of vb over one divider time
-constant. The divider alone gives it a slope of -1 in vb, but on the
-extracted isolated-well form at ss_hot the slope was about -0.4 (Leota
-design failures, 8.5). The search therefore takes the slope to be -0.2 or
-steeper, so each run places the settled bias on one side of it and within
-five times its drift of it. Each step is a secant through the last two runs,
-at most 0.15 V and kept within the interval that the runs leave. A step that
-would leave the interval, or follows two runs that did not halve it, bisects
-it. Far from the settled level vb moves by a few tenths of a volt within one
-run, so each drift is taken at the level the run reaches, not at its preset,
-and each run is preset back by the amount the last run moved on its own.
+At one power each run predicts its distance to rest as its drift times the
+restoring time. That time is 2.5 us until two runs of the power measure one
+between 0.3 and 5 us (2.2 us at tt, down to 0.7 us at ff_cold). A power is
+settled by the first of these rules that holds:
 
-A power is settled by the first of these rules that holds:
+* a run's distance to rest is at most 50 mV, about 0.04 dB of gain at tt
+* two runs of opposite drift lie within 100 mV of each other
+* two runs of opposite drift give gains within 0.05 dB of each other
 
-* its drift moves vb by less than 10 mV per time constant
-* runs of both drift signs lie within 20 mV of each other
-* runs of both drift signs give gains within 0.02 dB of each other, at any
-  distance in bias
+Under the last two rules every figure is interpolated to the zero of the
+drift between the pair. Until runs of both signs exist, the next run is
+preset by the distance to rest, at most 0.3 V. Once they exist, it is
+preset at the zero between them. A power that is not settled after six
+runs fails the bench. The first run of a new power starts from the settled
+run nearest in power, its level moved along the line through the two
+nearest.
 
-Under the last two rules the run nearer the root interpolated between the
-pair is taken. Far above the onset the drift turns steep while the gain
-hardly moves with the bias, which is why the gain rule exists.
-
-A search fails after ten runs, or as soon as its interval closes without a
-root. Such a power is still accepted if every run of its search gave the
-same gain within 0.05 dB over at least 0.3 V of bias, because its
-compression then does not depend on where the bias settles. The run of
-least drift is taken, and the bench prints "bias not settled, gain within
-0.05 dB" with the number of runs. Otherwise the bench fails.
+The power search starts 7.5 dB above the power at which txi or anti of the
+0 dBm run, scaled, would first reach -0.45 V. It steps by a secant on
+compression of at most 3 dB. It ends when two settled powers either side of
+1 dB lie within 1 dB of each other or one of them is within 0.15 dB of 1 dB,
+and the 1 dB point is interpolated between them. Where every power lies on
+one side and the nearest is within 0.15 dB of 1 dB, the secant's next step
+is the answer. The bench prints the drift of vb itself and of the level at
+the reported point, and the largest distance to rest of the runs it rests
+on.
 
 Far above the 1 dB point ngspice can stop a run with "Timestep too small".
-Such a run is made once more with the maximum step halved from 6 ps to
-3 ps, and the bench prints "timestep too small, run again with half the
-maximum step". A second stop fails the bench.
+Such a run is made once more with the maximum step halved, and a second
+stop fails the bench.
 
-Each new power starts from a guessed bias. With one settled power above the
-onset, the shift of vb is taken to grow e-fold every 1.2 dB above the
-onset. With two, a rising shift is followed along the straight line through
-them, and a falling one is not carried on, so the guess is the nearer
-settled bias.
+The figures at each corner in the clean-clone CI run at CIRUN, with the
+core and level shifters extracted, are given in the next table. The vb
+shift and the lowest txi are those at the 1 dB point, and the CPU time is
+the bench's own count of its ngspice runs.
 
-The power search starts 3 dB above the linear junction onset of the 0 dBm
-run, and steps by a secant on compression of at most 3 dB. It ends when two
-settled powers either side of 1 dB lie within 1 dB of each other, or one of
-them is within 0.1 dB of 1 dB, and the 1 dB point is interpolated between
-them. The ramp run of the earlier search is gone.
+P1DB_TABLE
 
-The bench also prints the junction onset power (junction_onset_dbm), the
-incident power at which txi or anti first falls below -0.45 V with the bias
-settled. It is taken against VSS, not against the well. On the
-isolated-well form the well follows the signal, so that figure describes
-the swing of the nodes and not the bias of a junction, which the hot bench
-judges against its own well. Its runs start from the 0 dBm bias, and the
-swing is scaled from run to run until the lower node lands within 25 mV of
--0.45 V. The search and the onset run side by side, two simulations at a
-time.
-
-The figures of the search at each corner in the clean-clone CI run at
-ed795a0, with the core and level shifters extracted, are given in the next
-table. The vb shift and the lowest txi are those at the 1 dB point. The
-runs are the fixed-power runs of the switch and the grounded copy together,
-and the CPU time is the bench's own count of its ngspice runs.
-
-============  ==========  ============  ========  ===========  ====  =====
-Corner        P1dB        Junction      vb shift  Lowest txi   Runs  CPU
-              (dBm)       onset (dBm)   (mV)      (V)                (min)
-============  ==========  ============  ========  ===========  ====  =====
-tt            22.60       14.95         +174.9    -2.764       21    13.0
-ss_cold       23.37       14.23         -270.5    -3.320       22    13.8
-ss_hot        20.61       14.04         +150.7    -2.257       18    10.6
-sf_cold       25.18       15.57         -217.5    -3.847       16    10.0
-ff_cold       25.52       15.73         -282.2    -3.830       22    14.2
-============  ==========  ============  ========  ===========  ====  =====
-
-Every power of the search found its settled bias at every corner, and no
-run stopped with "Timestep too small". Neither the acceptance of an
-unsettled power by its gain nor the half-step rerun was used. The 0 dBm run drifted by at most -0.127 mV/us (ff_cold), 0.4 mV per
-time constant, far within the 30 mV limit, and was taken off every later
-run.
-
-A trial with fixed-power runs of 30 ns in place of 40 ns, on the extracted
-guard-ring form, gave the same P1dB at ss_hot (20.62 dBm), but at tt a bias
-search neither settled nor passed the gain-settled rule, its gain moving
-0.055 dB over 0.434 V of bias. The runs were therefore kept at 40 ns, and
-the trial was not repeated on the isolated-well form.
-
-The earlier search (a 1.28 us ramp, then 100 ns runs settled to 3 mV at
-three powers) gave 17.90 dBm at tt in 27.9 CPU-minutes, with vb 430.6 mV
-above its small-signal level and txi at -0.762 V at the 1 dB point. The new
-settled search of that time gave 17.89 dBm, 431.6 mV and -0.756 V in 3.1
-CPU-minutes. Those runs were of the per-finger form, where the junctions
-were held at VSS and conducted above the onset. On the isolated-well form
-P1dB lies 6.6 dB (ss_hot) to 9.8 dB (ff_cold) above the junction onset
-power, and the search takes 10 to 14 CPU-minutes per corner.
+The earlier search (Leota design failures, 9.2) gave 22.60, 23.37, 20.61,
+25.18 and 25.52 dBm in 16 to 22 runs a corner. The new bench is within
+0.1 dB of it at four corners. At ss_cold it gives 21.99 dBm against 23.37,
+because the earlier search settled at a bias 271 mV below the small-signal
+level where 150 ns runs show no rest (Leota design failures, 9.4).
 
 The p1db_compare bench runs the same search on the switch and on a copy
-whose VB port is held at ground, at tt, and the p1db bench runs the copy at
-every corner. The copy has no slow bias, so at each power it only carries
-its RF node offsets from run to run until they move less than 10 mV. In the
-CI run at ed795a0 p1db_compare gave 22.60 dBm for the switch and 18.15 dBm
-for the copy, so p1db_gain_db is 4.452 dB against the stretch row's 1.5 dB,
-in 20 runs and 12.5 CPU-minutes. Its runs of the switch repeat the search
-runs of the p1db bench at tt with the same biases and gains, without the
-onset run. The p1db bench puts the copy at 18.15, 18.50, 19.49, 18.07 and
-16.79 dBm at tt, ss_cold, ss_hot, sf_cold and ff_cold, so p1db_gain_db is
-4.452, 4.869, 1.115, 7.104 and 8.731 dB. The own stretch row
-p1db_over_grounded_all is missed at ss_hot, and signoff/pending lists it.
+whose VB port is held at ground, at tt. The copy has no slow bias, so at
+each power it carries its RF node offsets from run to run until none moves
+more than 10 mV, and its search starts 4 dB below the switch's. COMPARE_TEXT
 
 4 Mode benches
 ==============
@@ -263,10 +208,15 @@ by 0.04 and 0.05 dB at ss_hot, where gear's 2.00 and 2.02 dB had broken the
 state-error row. That move is the removal of a numerical error, and it is
 larger than a tenth of the 0.107 dB margin that sparam left there. A 12 ps
 step stopped with "timestep too small" at a CLK edge with either method, so
-the step divides the 12.5 ns clock period. hot and the P1dB point runs keep
-gear at 6 ps, because hot takes its peaks from the raw samples and the P1dB
-fit resamples the wave linearly, which read the source 0.15 dB low at
-12.5 ps.
+the step divides the 12.5 ns clock period. hot and the fixed-power runs of
+the p1db and abs_max benches now take trap at 12.5 ps as well. On the
+extracted cells hot then read stress within 2 mV, the lowest junction within
+7 mV, the bias drift within 0.2 mV and the settling time to the step of gear
+at 6 ps, at ss_hot, sf_cold and ff_cold, in about half the CPU. Its peaks are
+raw samples, and over many cycles the sample phase slides against the tone,
+so the samples reach the peaks. The fixed-power runs fit their tones on the
+solver's own samples, since the even-grid fit read the source 0.15 dB low
+at 12.5 ps (Leota design failures, 9.3).
 
 Each mode bench prints its bias drift (drift_mv): the largest change of vb
 between the ends of two successive holds of the same state, taken from a

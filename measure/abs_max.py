@@ -8,6 +8,7 @@ run at power P reads its mean m and peak M over the window, and the power at
 which m + (M - m) * 10^((P' - P)/20) reaches L is the check's crossing
 estimate. Runs follow the lowest estimate until it no longer moves."""
 
+import itertools
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -74,11 +75,13 @@ def lowest(found):
 class Bench:
     def __init__(self, folder, header, netlist):
         self.folder, self.header, self.netlist = folder, header, netlist
+        self.numbers = {state: itertools.count(1) for state in STATES}
         self.runs = 0
 
-    def point(self, state, power_dbm, number):
+    def point(self, state, power_dbm):
         """One run from the operating point; returns the crossings and the bias drift in V/s."""
         self.runs += 1
+        number = next(self.numbers[state])
         en_tx, en_rx = STATES[state]
         values = {"p_in": power_dbm, "tstop": RUN_TIME, "en_tx": en_tx, "en_rx": en_rx}
         deck = spicerun.compose(p1db.DECK, values, self.header, self.netlist, keep_ic=False)
@@ -93,8 +96,8 @@ class Bench:
     def search(self, state, start_dbm=START_DBM):
         """Runs at the lowest estimate until it moves by no more than the tolerance; returns it, its check and drift."""
         power = start_dbm
-        for number in range(1, RUNS + 1):
-            found, drift = self.point(state, power, number)
+        for _ in range(RUNS):
+            found, drift = self.point(state, power)
             name, estimate = lowest(found)
             if not np.isfinite(estimate):
                 raise MeasureError(f"{state}: {name} gives no crossing at {power:.2f} dBm")
@@ -105,7 +108,7 @@ class Bench:
 
     def confirm(self, state, power_dbm):
         """A run at the power found elsewhere; returns the largest peak over limit, or searches below it."""
-        found, drift = self.point(state, power_dbm, 1)
+        found, drift = self.point(state, power_dbm)
         name = max(found, key=lambda key: found[key][1])
         if found[name][1] < 1:
             return None, name, found[name][1]

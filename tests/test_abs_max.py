@@ -67,7 +67,7 @@ class Scripted(abs_max.Bench):
         super().__init__(None, None, None)
         self.answers, self.calls = answers, []
 
-    def point(self, state_name, power_dbm, number):
+    def point(self, state_name, power_dbm):
         self.calls.append((state_name, power_dbm))
         answer = self.answers[state_name]
         ratio = 10 ** ((power_dbm - answer) / 20)
