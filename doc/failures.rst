@@ -560,9 +560,9 @@ capacitors' charge over their sum, over the last 20 ns of a 60 ns run. It
 steps by the drift times the restoring time and interpolates once two runs
 bracket the rest. Runs are trapezoidal at 12.5 ps, half the CPU of gear at
 6 ps for the same compression (0.974 against 0.971 dB at 22.56 dBm at tt).
-The grounded copy runs at tt only, in p1db_compare. The five corners took
-4 to 11 runs and 17.2 minutes of ngspice CPU, and p1db_compare 2.8 minutes
-(single-bench runs at 5be2712).
+The grounded copy runs at tt only, in p1db_compare. In the clean-clone CI run at
+5be2712 the five corners took 4 to 11 runs and 17.1 minutes of ngspice CPU,
+and p1db_compare 2.7 minutes.
 
 9.3 The even-grid fit read the tone low on trapezoidal runs
 -----------------------------------------------------------
@@ -588,4 +588,5 @@ The earlier search gave 23.37 dBm at ss_cold with vb 271 mV below its
 small-signal level. Runs of 150 ns at 22.28 dBm from presets of 0.95,
 1.10, 1.25 and 1.40 V read +70, +88, +41 and -30 mV/us, steady from 20 ns
 on, so there is one rest near 1.345 V, 85 mV above the small-signal level.
-The bench now settles there and gives 21.99 dBm at ss_cold.
+The bench now settles there and gives 21.99 dBm at ss_cold. The earlier
+rest at 23.37 dBm was not run again.

@@ -102,7 +102,7 @@ def sparam_plot():
 def compression_plot():
     figure, (gain, lowest) = plt.subplots(2, 1, figsize=(SIZE[0], 5.6), sharex=True)
     for corner in CORNERS:
-        rows = read_record(RECORDS / f"compression_{corner}.csv")
+        rows = [row for row in read_record(RECORDS / f"compression_{corner}.csv") if row["status"] == "settled"]
         colour = COLOURS[corner]
         if not rows:
             raise RecordError(f"compression_{corner}.csv: no settled power")

@@ -31,7 +31,8 @@ The measurements of Sections 2, 4 and 5 chose the run lengths and the
 solver settings. They were made on the per-finger form, on its schematic
 with estimated wire loads unless a table says otherwise, and were not
 repeated on the later forms, except where a table names the clean-clone CI
-run at ed795a0. Sections 3, 6, 7 and 8 give that CI run. CPU times of the
+run at ed795a0. Sections 6 and 8 give that CI run, and Sections 3 and 7
+the clean-clone CI run at 5be2712. CPU times of the
 trials are the user and system time of
 ``signoff sim signoff/leota.toml BENCH --corner CORNER`` under
 ``/usr/bin/time``, one corner at a time, on the shared eight-core machine
@@ -74,9 +75,11 @@ hot runs held 187.5 ns per state at reltol 1e-3, and the earlier p1db ran a
 earlier function and p1db_compare benches were not run again, and their
 last measured wall times were about 13 and 15 minutes.
 
-That estimate no longer holds. On the extracted isolated-well form the
-settled search of Section 3 takes 10 to 14 CPU-minutes per corner, and the
-clean-clone CI run at ed795a0 took 146.7 CPU-minutes (Section 7).
+That estimate did not hold on the extracted isolated-well form, where the
+earlier settled search took 10 to 14 CPU-minutes per corner and the
+clean-clone CI run at ed795a0 took 146.7 CPU-minutes. The P1dB bench of
+Section 3 takes 1.6 to 5.7 CPU-minutes per corner, and the CI run at
+5be2712 took 78.6 CPU-minutes (Section 7).
 
 3 Settled P1dB
 ==============
@@ -131,23 +134,41 @@ Far above the 1 dB point ngspice can stop a run with "Timestep too small".
 Such a run is made once more with the maximum step halved, and a second
 stop fails the bench.
 
-The figures at each corner in the clean-clone CI run at CIRUN, with the
+The figures at each corner in the clean-clone CI run at 5be2712, with the
 core and level shifters extracted, are given in the next table. The vb
 shift and the lowest txi are those at the 1 dB point, and the CPU time is
 the bench's own count of its ngspice runs.
 
-P1DB_TABLE
+============  ==========  ========  ===========  ==========  ====  =====
+Corner        P1dB        vb shift  Lowest txi   Distance    Runs  CPU
+              (dBm)       (mV)      (V)          to rest           (min)
+                                                 (mV)
+============  ==========  ========  ===========  ==========  ====  =====
+tt            22.50       +174.4    -2.693       40.9        4     1.58
+ss_cold       21.99       +6.9      -2.768       38.2        5     2.08
+ss_hot        20.57       +161.3    -2.253       15.8        7     2.65
+sf_cold       25.11       -271.6    -3.844       32.7        10    5.12
+ff_cold       25.44       -286.8    -3.796       49.7        11    5.68
+============  ==========  ========  ===========  ==========  ====  =====
 
 The earlier search (Leota design failures, 9.2) gave 22.60, 23.37, 20.61,
 25.18 and 25.52 dBm in 16 to 22 runs a corner. The new bench is within
-0.1 dB of it at four corners. At ss_cold it gives 21.99 dBm against 23.37,
-because the earlier search settled at a bias 271 mV below the small-signal
-level where 150 ns runs show no rest (Leota design failures, 9.4).
+0.1 dB of it at four corners. At ss_cold it gives 21.99 dBm against 23.37.
+The earlier search settled 271 mV below the small-signal level at its 1 dB
+point, while runs of 150 ns at 22.28 dBm find one rest, 85 mV above that
+level, between 0.95 and 1.40 V (Leota design failures, 9.4). The earlier
+rest at 23.37 dBm was not run again.
 
 The p1db_compare bench runs the same search on the switch and on a copy
 whose VB port is held at ground, at tt. The copy has no slow bias, so at
 each power it carries its RF node offsets from run to run until none moves
-more than 10 mV, and its search starts 4 dB below the switch's. COMPARE_TEXT
+more than 10 mV, and its search starts 4 dB below the switch's. In the CI
+run at 5be2712 it gave 22.50 dBm for the switch, in the same runs as the
+p1db bench at tt, and 18.29 dBm for the copy, so p1db_gain_db is 4.216 dB against the stretch
+row's 1.5 dB, in 7 runs and 2.72 CPU-minutes. The p1db bench no longer runs
+the copy at every corner, so the own stretch row p1db_over_grounded_all is
+not run (signoff/pending). Its last figures, at 889c291 with the earlier
+search, were 1.115 dB at ss_hot and 4.452 to 8.731 dB at the other corners.
 
 4 Mode benches
 ==============
@@ -231,10 +252,11 @@ Bench (mV)    tt    ss_cold  ss_hot  sf_cold  ff_cold
 ============  ====  =======  ======  =======  =======
 switching     1.76  1.19     1.37    1.41     2.52
 function      2.01
-hot           1.90  1.52     1.79    1.51     2.62
+hot           2.22  1.60     1.70    1.70     2.73
 ============  ====  =======  ======  =======  =======
 
-These are the figures of the CI run at ed795a0, extracted. With the
+These are the figures of the CI run at 5be2712, extracted, with hot on
+trapezoidal steps (Section 4). With the
 earlier reltol 1e-3 and the new holds, the drift at tt was 3.82 mV in
 switching and 5.44 mV in hot, over the limit.
 
@@ -287,9 +309,9 @@ not separated further. With the new holds the lowest txi at 14 dBm is
 -0.297, -0.419, -0.416, -0.176 and -0.166 V at tt, ss_cold, ss_hot,
 sf_cold and ff_cold, where an earlier run had given -0.68 V at ss_hot. On
 the isolated-well form hot_junction judges the lowest drain or source of any
-switch device against its own well. In the CI run at ed795a0 that is
--0.090, -0.168, -0.183, -0.011 and -0.001 V at the five corners, always at
-M_TSH, while txi falls to -0.233, -0.376, -0.422, -0.087 and -0.062 V
+switch device against its own well. In the CI run at 5be2712 that is
+-0.089, -0.171, -0.178, -0.004 and +0.005 V at the five corners, always at
+M_TSH, while txi falls to -0.234, -0.378, -0.424, -0.089 and -0.063 V
 against VSS.
 
 6 Extraction
@@ -339,71 +361,65 @@ to VSS.
 7 CI run
 ========
 
-``bash .ci/run`` on a clean clone of ed795a0, on the eight-core machine,
-printed a wall time of 23.1 minutes and a CPU time of 146.7 minutes (user
-and system of all children), and exited with 0. A second clean-clone run at
-c7c90e1, whose commits after ed795a0 change only documents, records, plots
-and signoff/pending, gave the same row figures and verdicts and took 28.5
-minutes and 183.4 CPU-minutes, with the same number of P1dB runs at about
-25% more ngspice CPU each. The start test of the
-sequencer caught its planted copy, the 255 measurement tests passed, and
+``bash .ci/run`` on a clean clone of 5be2712, on the eight-core machine,
+printed a wall time of 12.7 minutes and a CPU time of 78.6 minutes (user
+and system of all children), and exited with 0. That is within the 120
+CPU-minutes of the budget (Leota architecture, Section 3.6), and
+signoff/pending no longer lists the budget. The start test of the
+sequencer caught its planted copy, the 225 measurement tests passed, and
 layout/wells.py matched all four wells. signoff/leota.toml ended SIGNOFF
-PASS with 27 of 27 gating rows, and its three planted faults were caught.
-signoff/leota_core.toml ended SIGNOFF PASS with DRC,
-LVS, extraction and core_il_tx_ant (1.548 dB at ss_hot against 2.0 dB), and
-LVS caught its planted fault swapped_gate_wires. signoff/leota_ls.toml
-ended SIGNOFF PASS with DRC, LVS, extraction and both overlap rows
-(3.684 ns at ff_cold and 4.022 ns over the samples at tt, against 1 ns). The
-figures of the README and the datasheet are those of this run. The run at
-805fd26 failed on the model's power ramp (Leota design failures, 8.2), and
-none of its figures is used.
+PASS with 28 of 28 rows, and its three planted faults were caught.
+signoff/leota_core.toml ended SIGNOFF PASS with DRC, LVS, extraction and
+core_il_tx_ant (1.548 dB at ss_hot against 2.0 dB), and LVS caught its
+planted fault swapped_gate_wires. signoff/leota_ls.toml ended SIGNOFF PASS
+with DRC, LVS, extraction and both overlap rows (3.684 ns at ff_cold and
+4.022 ns over the samples at tt, against 1 ns). The figures of the README
+and the datasheet are those of this run. The commits after it change the
+numbering of the abs_max bench's run folders, the curve mode of the p1db
+bench, documents, records and plots, and no bench of CI.
 
-The CPU time is over the 120 CPU-minutes of the budget (Leota architecture,
-Section 3.6), so the budget is not met, and signoff/pending keeps it open.
-The three clean-clone runs of the guard-ring form took 121.9 to 145.7
-CPU-minutes. Most of the time goes to the settled P1dB search of Section 3.
-By their own count the p1db bench used 61.5 CPU-minutes of ngspice over the
-five corners and p1db_compare 12.5 at tt, 74.0 CPU-minutes together, against
-90.4 on the guard-ring form at 3d23d4e.
+The earlier clean-clone runs of the isolated-well form took 146.7 to 183.4
+CPU-minutes, and the settled P1dB search took 74.0 of them by its own
+count. The p1db bench at five corners and p1db_compare at tt now take 19.8
+CPU-minutes of ngspice, the abs_max bench 5.6 and the hot bench about half
+of its earlier time on trapezoidal steps (Section 4).
 
 sign-off reports no CPU time per run, so the next table gives the wall time
 of each run from the times of the files in its run folder (from the first
 file written to the last, links left out). Each run is one ngspice process
-on one thread, except p1db, p1db_compare and model, which run two at a
+on one thread, except p1db_compare, abs_max and model, which run two at a
 time, so the wall time of a run is close to its CPU time while the machine
 has a free core. bbm at tt and ls_overlap at tt hold the nominal run and its
 ten mismatch samples. core_il belongs to signoff/leota_core.toml and
 ls_overlap to signoff/leota_ls.toml. The earlier column is the total of the
-CI run at 3d23d4e on the guard-ring form, measured the same way. The runs
-of signoff/leota.toml add up to 140.1 minutes, of which p1db and
-p1db_compare take 71.9, and its spec check took 19.5 minutes of wall time.
+CI run at ed795a0, measured the same way. The runs add up to 72.5 minutes.
 
 ===============  =====  =======  ======  =======  =======  =====  =======
 Run (min)        tt     ss_cold  ss_hot  sf_cold  ff_cold  Total  Earlier
 ===============  =====  =======  ======  =======  =======  =====  =======
-sparam           0.09   0.05     0.04    0.05     0.04     0.28   0.25
-p1db             12.76  12.37    9.42    10.57    13.73    58.85  72.26
-switching        3.57   3.54     2.82    2.50     2.49     14.92  10.96
-hot              4.66   5.04     5.11    4.35     4.12     23.28  17.22
-function         4.99                                      4.99   3.30
-bbm              9.14   0.65     0.83    0.90     1.01     12.53  9.83
-powerup          1.24   1.23     1.15    1.11     1.40     6.13   4.31
-idle             0.42                                      0.42   0.22
-p1db_compare     13.07                                     13.07  13.72
-model            0.51   0.53     0.42    0.52     0.43     2.41   1.37
-seq              2.06                                      2.06   2.17
-flow             1.08                                      1.08   1.09
-il_body_margin   0.02   0.01     0.01    0.01     0.01     0.06   0.05
-core_il          0.01   0.01     0.01    0.01     0.01     0.05   0.04
-ls_overlap       1.52   0.12     0.12    0.12     0.11     1.99   1.58
+sparam           0.06   0.05     0.04    0.05     0.04     0.24   0.28
+p1db             1.69   2.21     2.79    5.46     6.04     18.19  58.85
+abs_max          1.07   1.06     0.88    0.75     0.65     4.39
+switching        2.23   2.49     2.41    2.33     2.35     11.80  14.92
+hot              2.68   3.12     2.90    2.74     2.15     13.59  23.28
+function         3.94                                      3.94   4.99
+bbm              5.16   0.50     0.50    0.55     0.57     7.27   12.53
+powerup          0.96   0.97     0.90    0.94     0.91     4.68   6.13
+idle             0.32                                      0.32   0.42
+p1db_compare     1.75                                      1.75   13.07
+model            0.44   0.43     0.38    0.40     0.39     2.04   2.41
+seq              1.69                                      1.69   2.06
+flow             0.86                                      0.86   1.08
+il_body_margin   0.01   0.01     0.01    0.01     0.01     0.04   0.06
+core_il          0.01   0.01     0.01    0.01     0.01     0.04   0.05
+ls_overlap       1.18   0.10     0.10    0.17     0.10     1.65   1.99
 ===============  =====  =======  ======  =======  =======  =====  =======
 
-The mode benches (switching, hot, function and bbm) took 1.3 to 1.5 times
-their wall time of the run at 3d23d4e. Their core netlist now holds 60
-switch-device instances where the merged ring extraction held four, and
-the share of that change in the difference was not measured. The fault
-check of signoff/leota.toml took 93 s of wall time and that of
-signoff/leota_core.toml 3.5 s.
+The benches whose work did not change (switching, function, bbm, powerup,
+model) ran 15 to 42% faster than in the run at ed795a0, so part of the
+saving lies in the load of the machine and not in the benches. At the pace
+of that run the same work would take about 100 CPU-minutes, an estimate and
+not a run.
 
 8 Model, sequencer and flow
 ===========================

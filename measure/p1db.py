@@ -70,7 +70,7 @@ POWERS = 6
 HIGHEST_DBM = 30.0
 
 CURVE_COLUMNS = ("power_dbm", "gain_db", "compression_db", "vb_shift_mv", "drift_mv_per_us",
-                 "lowest_txi_v", "lowest_anti_v", "runs")
+                 "lowest_txi_v", "lowest_anti_v", "runs", "status")
 
 
 class NotSettled(MeasureError):
@@ -373,21 +373,31 @@ def curve_powers(text):
 
 
 def curve(bench, powers, path):
-    """Settled runs over the powers in rising order, each preset from the last, written as CSV."""
+    """Settled runs over the powers in rising order, each preset from the last, written as CSV.
+
+    The curve ends at the first power that fails to run or to settle, which
+    keeps its row with the reason."""
     reference = bench.small_signal()
     rows, last = [], reference
     for power in sorted(powers):
         before = bench.runs
-        last = bench.steady(power, (last.vb, last.offsets))
+        try:
+            last = bench.steady(power, (last.vb, last.offsets))
+        except MeasureError as error:
+            rows.append([power] + [""] * 6 + [bench.runs - before, f"failed: {error}"])
+            break
         rows.append([power, last.gain_db, reference.gain_db - last.gain_db, 1e3 * (last.vb - reference.vb),
-                     1e-3 * last.drift, last.lowest["txi"], last.lowest["anti"], bench.runs - before])
+                     1e-3 * last.drift, last.lowest["txi"], last.lowest["anti"], bench.runs - before, "settled"])
     with open(path, "w", newline="") as stream:
         writer = csv.writer(stream, lineterminator="\n")
         writer.writerow(CURVE_COLUMNS)
         writer.writerows([[f"{value:.4f}" if isinstance(value, float) else value for value in row] for row in rows])
-    found, _ = crossing([row[0] for row in rows], [row[1] for row in rows], reference.gain_db)
+    settled = [row for row in rows if row[-1] == "settled"]
+    if not settled:
+        raise MeasureError("no power of the curve settled")
+    found, _ = crossing([row[0] for row in settled], [row[1] for row in settled], reference.gain_db)
     wrdata.emit("small_signal_loss_db", -reference.gain_db)
-    wrdata.emit("curve_highest_dbm", max(powers))
+    wrdata.emit("curve_highest_settled_dbm", max(row[0] for row in settled))
     if found is not None:
         wrdata.emit("curve_p1db_in_dbm", found)
 

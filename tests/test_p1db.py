@@ -250,3 +250,28 @@ def test_search_ends_on_one_run_just_past_1_db():
     found, pair = p1db.search(steady, run(0.0, REFERENCE), 22.4)
     assert found == pytest.approx(22.4 - 0.05 / p1db.COMPRESSION_SLOPE) and pair[0] is pair[1]
     assert p1db.between(pair, found, lambda one: one.gain_db) == pytest.approx(REFERENCE - 1.05)
+
+
+class CurveBench:
+    """Settles every power below 21 dBm, compressed 0.1 dB per dB above 14 dBm, and fails above."""
+    runs = 0
+
+    def small_signal(self):
+        return run(0.0, REFERENCE)
+
+    def steady(self, power, preset):
+        self.runs += 2
+        if power > 21.0:
+            raise MeasureError("biased09: ngspice: Timestep too small")
+        return run(power, REFERENCE - max(power - 14.0, 0.0) * 0.1)
+
+
+def test_curve_ends_at_first_failed_power(tmp_path, capsys):
+    path = tmp_path / "curve.csv"
+    p1db.curve(CurveBench(), [22.0, 10.0, 20.0, 24.0], path)
+    lines = path.read_text().splitlines()
+    assert lines[0].split(",") == list(p1db.CURVE_COLUMNS)
+    assert [line.split(",")[0] for line in lines[1:]] == ["10.0000", "20.0000", "22.0000"]
+    assert lines[2].split(",")[2] == "0.6000" and lines[3].endswith("failed: biased09: ngspice: Timestep too small")
+    printed = capsys.readouterr().out
+    assert "curve_highest_settled_dbm = 20" in printed and "curve_p1db_in_dbm" not in printed
