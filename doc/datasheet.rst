@@ -167,7 +167,7 @@ Port impedance, TX, RX and ANT           50            ohm
 Available power at TX, any state                14     dBm
 ================================  =====  =====  =====  =====
 
-The gate stress, junction and well-diode rows of Section 5.3 are held at
+The device voltage, junction and well-diode rows of Section 5.3 are held at
 14 dBm available at TX in the TX, RX and isolate states and across each
 edge.
 
@@ -544,7 +544,10 @@ of this datasheet is read from the plots.
    power from 0 to 24 dBm with the bias settled at tt and ss_hot, extracted
    (doc/records/compression_tt.csv and compression_ss_hot.csv,
    ``make sweep-compression``). Above the absolute maximum input power of
-   Section 4.1 the curves are compression data.
+   Section 4.1 the curves are compression data. The 2 dB steps put the 1 dB
+   point at 22.8 and 20.7 dBm, against 22.50 and 20.57 dBm from the p1db
+   bench. The run at 24 dBm at ss_hot stopped with "Timestep too small",
+   and the record keeps its row.
 
 .. figure:: leota_switching.png
 

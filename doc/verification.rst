@@ -504,8 +504,8 @@ in doc/records.
 ==========================  ====================================  ========
 Target                      Run                                   CPU min
 ==========================  ====================================  ========
-make sweep-compression      compression, tt                       10.4
-make sweep-compression      compression, ss_hot                   11.3
+make sweep-compression      compression, tt                       6.0
+make sweep-compression      compression, ss_hot                   4.5
 make sweep-sparam           sparam_wide, tt and ss_hot            0.2
 make sweep-spiral           sparam_wide, six tm2_rsh, tt          0.4
 make sweep-switching        switching, tt                         2.2

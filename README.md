@@ -250,7 +250,7 @@ at its defaults, and predates the isolated-well form.
 
 | Target | Record | CPU time |
 |---|---|---|
-| make sweep-compression | compression curve with settled bias, 0 to 20 dBm, tt and ss_hot | 21.7 min |
+| make sweep-compression | compression curve with settled bias, 0 to 24 dBm, tt and ss_hot | 10.5 min |
 | make sweep-sparam | S-parameters from 1 to 12 GHz in every state, tt and ss_hot | 0.2 min |
 | make sweep-spiral | loss against spiral Q at tt | 0.4 min |
 | make sweep-switching | envelope of the switching bench at tt | 2.2 min |
