@@ -86,8 +86,10 @@ Section 3 takes 1.6 to 5.7 CPU-minutes per corner, and the CI run at
 
 The p1db bench (measure/p1db.py, deck benches/fixed_power.sp) finds the
 input 1 dB point with the bias settled at each power. Near the 1 dB point
-txi swings 2.3 to 3.8 V below VSS, far past its well, and the rectified
-current moves the settled vb by up to about 0.3 V (Section 3 table). The
+txi swings 2.3 to 3.8 V below VSS, and the settled vb moves by up to about
+0.3 V, up at tt and ss_hot and down at sf_cold and ff_cold (table below).
+Junction conduction into the n+ nodes and the off shunt's channel both
+rectify at such swings, and the runs do not separate their shares. The
 divider behind vb settles over microseconds, so no run can wait for it. Each run is therefore 60 ns of one fixed power, trapezoidal at
 12.5 ps, from a preset vb and preset RF node offsets. The gain is taken over
 the last 10 ns. The drift is the slope, over the last 20 ns with the tone
