@@ -6,7 +6,10 @@ device reaches its voltage rating or any n+ node reaches -0.45 V against its
 own well. Every check is a wave x that must stay at or below its limit L. A
 run at power P reads its mean m and peak M over the window, and the power at
 which m + (M - m) * 10^((P' - P)/20) reaches L is the check's crossing
-estimate. Runs follow the lowest estimate until it no longer moves."""
+estimate. Runs follow the lowest estimate until it no longer moves. The RX
+and isolate states are run once at the TX figure, and a state whose every
+check stays below its limit there is taken to stay below it at any lower
+power, since the swing only grows with the power."""
 
 import itertools
 import sys
@@ -14,8 +17,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from . import p1db, spicerun, wrdata
-from .hot import DEVICES, RATING_V, JUNCTION_V, WELLS
+from . import hot, p1db, spicerun, wrdata
 from .wrdata import MeasureError
 
 STATES = {"tx": (1, 0), "rx": (0, 1), "iso": (0, 0)}
@@ -32,15 +34,11 @@ RUNS = 4
 def checks(table):
     """Every wave that must stay at or below its limit, by name, with the limit."""
     found = {}
-    for device, (gate, *nodes) in DEVICES.items():
-        gate_wave = wrdata.column(table, gate)
-        first, second = (wrdata.column(table, node) for node in nodes)
-        well = wrdata.column(table, WELLS[device][0])
-        for name, wave in (("gs", gate_wave - second), ("gd", gate_wave - first), ("ds", first - second)):
-            found[f"{device} {name}"] = (wave, RATING_V)
-            found[f"{device} -{name}"] = (-wave, RATING_V)
-        for node, wave in zip(nodes, (first, second)):
-            found[f"{device} {node} junction"] = (well - wave, -JUNCTION_V)
+    for (device, kind), wave in hot.device_voltages(table).items():
+        found[f"{device} {kind}"] = (wave, hot.RATING_V)
+        found[f"{device} -{kind}"] = (-wave, hot.RATING_V)
+    for (device, node), wave in hot.junction_voltages(table).items():
+        found[f"{device} {node} junction"] = (-wave, -hot.JUNCTION_V)
     return found
 
 

@@ -37,27 +37,42 @@ RATING_V = 3.0
 JUNCTION_V = -0.45
 
 
-def stress(table):
-    """Largest |V_GS|, |V_GD| or |V_DS| of each device over the run."""
+def device_voltages(table):
+    """Gate-source, gate-drain and drain-source wave of each device, keyed (device, "gs", "gd" or "ds")."""
     found = {}
-    for device, (gate, *nodes) in DEVICES.items():
-        gate_wave = wrdata.column(table, gate)
-        first, second = (wrdata.column(table, node) for node in nodes)
-        found[device] = max(float(np.max(np.abs(wave))) for wave in (gate_wave - first, gate_wave - second,
-                                                                     first - second))
+    for device, (gate, drain, source) in DEVICES.items():
+        gate_wave, drain_wave, source_wave = (wrdata.column(table, node) for node in (gate, drain, source))
+        found |= {(device, "gs"): gate_wave - source_wave, (device, "gd"): gate_wave - drain_wave,
+                  (device, "ds"): drain_wave - source_wave}
     return found
 
 
-def junctions(table, floating=True):
-    """Lowest voltage of either n+ node of each device over its own well,
-    which must float unless floating is false (wells tied to VSS)."""
+def junction_voltages(table, floating=True):
+    """Each n+ node of each device over its own well, keyed (device, node). A
+    well must float unless floating is false (wells tied to VSS)."""
     found = {}
     for device, (_, *nodes) in DEVICES.items():
         well = WELLS[device][0]
         well_wave = wrdata.column(table, well)
         if floating and np.max(np.abs(well_wave)) < TIED_BODY_V:
             raise MeasureError(f"{well} never leaves VSS, so it is not the floating well of {device}")
-        found[device] = min(float(np.min(wrdata.column(table, node) - well_wave)) for node in nodes)
+        found |= {(device, node): wrdata.column(table, node) - well_wave for node in nodes}
+    return found
+
+
+def stress(table):
+    """Largest |V_GS|, |V_GD| or |V_DS| of each device over the run."""
+    found = {}
+    for (device, _), wave in device_voltages(table).items():
+        found[device] = max(found.get(device, 0.0), float(np.max(np.abs(wave))))
+    return found
+
+
+def junctions(table, floating=True):
+    """Lowest voltage of either n+ node of each device over its own well."""
+    found = {}
+    for (device, _), wave in junction_voltages(table, floating).items():
+        found[device] = min(found.get(device, np.inf), float(np.min(wave)))
     return found
 
 

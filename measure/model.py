@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import tones, wrdata
+from . import spicerun, tones, wrdata
 from .bbm import crossing
 from .spicerun import compose, simulate, stop_running
 from .wrdata import MeasureError
@@ -486,8 +486,7 @@ def main():
     for name, value in delays.items():
         wrdata.emit(name, value)
     wrdata.emit("gate_tau_ns", gate_tau(values))
-    used = os.times()
-    print(f"# {used.children_user + used.children_system:.1f} s of ngspice and Icarus CPU", file=sys.stderr)
+    print(f"# {spicerun.cpu_seconds():.1f} s of ngspice and Icarus CPU", file=sys.stderr)
 
 
 if __name__ == "__main__":

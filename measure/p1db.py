@@ -17,6 +17,7 @@ from pathlib import Path
 import numpy as np
 
 from . import spicerun, tones, wrdata
+from .hot import JUNCTION_V
 from .wrdata import MeasureError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -59,7 +60,7 @@ OFFSET_TOLERANCE_V = 10e-3
 # Power search. The 1 dB point lay 6.6 to 9.8 dB above the scaled onset of
 # the 0 dBm run at the five corners, and the grounded copy's 4.5 dB below
 # the switch's at tt.
-ONSET_V = -0.45
+ONSET_V = JUNCTION_V
 ABOVE_ONSET_DB = 7.5
 COMPRESSION_SLOPE = 0.5
 LARGEST_POWER_STEP_DB = 3.0

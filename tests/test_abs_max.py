@@ -8,8 +8,9 @@ from measure import abs_max
 from measure.wrdata import MeasureError
 
 
-def state(amplitude=1.0, gate_tsh=0.0, well_swing=0.0, points=4000):
-    """A TX-like state: txi swings by amplitude around 1.5 V, anti by half of it."""
+def state(amplitude=1.0, gate_tsh=0.0, well_swing=1e-3, points=4000):
+    """A TX-like state: txi swings by amplitude around 1.5 V, anti by half of it,
+    and the floating wells follow by well_swing."""
     time = np.linspace(0, 20e-9, points)
     tone = np.sin(2 * np.pi * 5.8e9 * time)
     flat = np.full_like(time, 1.5)
@@ -31,7 +32,7 @@ def test_gate_drain_crossing_known_answer():
 
 
 def test_junction_binds_when_the_well_stays_put():
-    # txi falls to 1.5 - 2.1 V; a well swinging with half of it leaves the junction bound later.
+    # txi falls to 1.5 - 1.0 V with the well nearly still; a well swinging with half of it binds later.
     name, estimate = abs_max.lowest(abs_max.crossings(state(1.0, gate_tsh=1.5), 14.0))
     assert name.endswith("txi junction") and estimate == pytest.approx(14.0 + 20 * np.log10(1.95), abs=0.01)
     later = abs_max.crossings(state(1.0, gate_tsh=1.5, well_swing=0.5), 14.0)["m_tsh txi junction"][0]
@@ -47,6 +48,11 @@ def test_estimate_does_not_depend_on_the_power_of_the_run():
 def test_a_check_already_over_its_limit_gives_minus_infinity():
     found = abs_max.crossings(state(1.0, gate_tsh=-1.6), 14.0)
     assert abs_max.lowest(found)[1] == -np.inf
+
+
+def test_well_tied_to_vss_fails():
+    with pytest.raises(MeasureError, match="never leaves VSS"):
+        abs_max.crossings(state(well_swing=0.0), 14.0)
 
 
 def test_missing_node_fails():
