@@ -43,8 +43,9 @@ The main features are listed below.
 * No junction of a switch device reaches its forward voltage with 14 dBm
   available at TX, at every corner.
 * Break-before-make of at least 6.58 ns, envelope settled within 36.9 ns of
-  a MODE edge.
-* Powers up isolated, and falls back to isolate when VDDL is lost.
+  a MODE edge, with CLK at 80 MHz.
+* Powers up isolated with a VDDH ramp of 1 us or slower, and falls back to
+  isolate when VDDL is lost.
 * Static current 7.9 uA from both supplies at tt.
 * No negative supply and no external DC blocking.
 * 0.0487 mm² of drawn cells, 0.146 mm² with the three spirals.
@@ -162,7 +163,7 @@ Parameter                         Min    Typ    Max    Unit
 VDDH                              3.0    3.3    3.6    V
 VDDL                              1.08   1.2    1.32   V
 Temperature                       -40    27     85     °C
-CLK frequency                            80            MHz
+CLK frequency                     80     80     80     MHz
 Port impedance, TX, RX and ANT           50            ohm
 Available power at TX, any state                14     dBm
 ================================  =====  =====  =====  =====
@@ -190,12 +191,15 @@ across the gate oxide for L of at least 0.6 um (NMOS) and 0.5 um (PMOS), and
 every VDDH device of leota_ls is drawn at those lengths. At VDDH of 3.6 V
 every settled inverter of the level shifters holds 3.6 V across its gate
 oxide. With 14 dBm at TX the largest gate-oxide voltage of any device is
-3.678 V at sf_cold (hot bench, extracted). During a 1 us VDDH ramp with VDDL
-absent the shunt gates are forced to VDDH while vb is still low, and a
-power-up deck of the design review (Leota design review record, R13) gave
-3.36 V on M_TSH and M_RSH at sf_cold on the first complete schematic, whose
-switch devices had an earlier form. That deck was not run again on the
-later forms.
+3.678 V at sf_cold (hot bench, extracted).
+
+While VDDH rises, the shunt gates follow it at once and vb charges through
+its divider. A VDDH ramp of 1 us or faster therefore drives V_GS of M_TSH
+and M_RSH above the 3.0 V rating of Section 4.1 while vb charges, and this
+case fails. The powerup bench judges the gate states, not the device
+voltages. With VDDL already up and a VDDH ramp of 10 ns, both series gates
+rise above their RF nodes briefly before the level shifters settle, and TX
+and RX are joined through ANT for that time.
 
 After VDDH rises, vb needs a wake time of 20.9 us (VDDH at 90% to vb within
 1%, worst at ss_cold, powerup bench, extracted) before the loss and
@@ -205,7 +209,9 @@ stable (Section 6).
 4.1 Absolute maximum ratings
 ----------------------------
 
-The ratings in the next table must not be exceeded. The input power rating
+The ratings in the next table must not be exceeded. They hold in steady
+operation. No VDDH ramp time that keeps the switch devices within 3.0 V
+during power-up is specified (Section 4). The input power rating
 is the lowest available power at TX at which, in the TX, RX or isolate
 state, a switch device reaches its voltage rating or an n+ node reaches
 -0.45 V against its own well, at the worst corner (abs_max bench, CI run at
@@ -489,6 +495,12 @@ bench reads TX to ANT loss of at most 1.578 dB in its TX holds at ss_hot, so
 the state-error row holds there with 0.422 dB to spare. Its lowest TX to RX
 isolation is 25.70 dB and its blocked path in isolate 19.54 dB down, both at
 ss_hot.
+
+The break-before-make and settling rows are shown at a CLK of 80 MHz only.
+Break-before-make is one dead CLK cycle less the difference between the
+delays of the falling and the rising gate, so a faster CLK shortens it.
+Settling is timed from the MODE edge through up to two CLK periods of
+latency, and a slower CLK lengthens it.
 
 The sequencer's self-checking bench, its reset test and its OpenROAD flow
 give the figures in the next table, from the CI run at 5be2712.

@@ -407,3 +407,25 @@ fixes are listed in the following table.
        budget's form table, Section 3, takes its figures from it. The
        compression and wideband records are made again on the form drawn.
      - make sweep-body; error budget, Section 3
+
+7 Review of the power-up and clock conditions
+=============================================
+
+Transient runs of the whole switch at other VDDH ramps, supply orders and
+CLK frequencies gave the finding in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R32
+     - A VDDH ramp of 1 us or less overstressed the shunts, a 10 ns ramp
+       briefly joined TX and RX, and CLK was unbounded.
+     - moderate
+     - The datasheet states both, with CLK at 80 MHz only.
+     - datasheet, Sections 1, 4 and 6

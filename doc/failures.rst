@@ -590,3 +590,25 @@ small-signal level. Runs of 150 ns at 22.28 dBm from presets of 0.95,
 on, so there is one rest near 1.345 V, 85 mV above the small-signal level.
 The bench now settles there and gives 21.99 dBm at ss_cold. The earlier
 rest at 23.37 dBm was not run again.
+
+10. Power-up and clock conditions
+=================================
+
+10.1 The datasheet claimed more than the switch holds
+-----------------------------------------------------
+
+The datasheet said that the switch powers up isolated, gave CLK as 80 MHz
+typical with no range, and quoted the power-up stress of an earlier device
+form as not run again. The powerup bench judges gate states only, so it
+never read the device voltages. While VDDH rises the shunt gates follow it
+at once and vb charges through its divider. A copy of the powerup bench
+that prints the largest gate-source voltage of M_TSH and M_RSH, with the
+cells extracted and VDDL absent, gave 3.36 V at sf_cold with a 1 us VDDH
+ramp and 2.15 V with a 100 us ramp, against the 3.0 V rating. A second copy
+with VDDL up and a 10 ns VDDH ramp read both series gates more than 0.8 V
+above anti together for 0.86 ns at tt. Break-before-make rests on one dead
+CLK cycle and settling on up to two CLK periods of latency, so both rows
+depend on the CLK frequency. The datasheet now states that a VDDH ramp of
+1 us or faster exceeds the rating, limits the isolated power-up to ramps of
+1 us or slower, and gives CLK as 80 MHz minimum and maximum. The circuit
+is unchanged.

@@ -324,11 +324,16 @@ shifters holds 3.6 V across its gate oxide, 9% over the 3.3 V maximum of the
 SG13G2 Process Specification for the HV devices (L of at least 0.6 um for
 NMOS and 0.5 um for PMOS), and the specification's supply range reaches
 3.6 V. The hot bench prints that excursion as its oxide figure (3.678 V at
-sf_cold in the CI run at 5be2712, extracted). During a 1 us VDDH ramp with
-VDDL absent the shunt gates are forced to VDDH while vb is still low, and a
-power-up deck of the design review (Leota design review record, R13) showed
-3.36 V on M_TSH and M_RSH at sf_cold on the first complete schematic, which
-had an earlier device form. That deck was not run again on the later forms.
+sf_cold in the CI run at 5be2712, extracted).
+
+While VDDH rises, the shunt gates follow it at once and vb charges through
+its divider. A VDDH ramp of 1 us or faster therefore drives V_GS of M_TSH
+and M_RSH above their 3.0 V rating while vb charges, and this case fails.
+The powerup bench judges the gate states, not the device voltages. With
+VDDL already up and a VDDH ramp of 10 ns, both series gates rise above their
+RF nodes briefly before the level shifters settle, and TX and RX are joined
+through ANT for that time. The datasheet gives no VDDH ramp time that keeps
+the switch devices within their rating.
 
 ## 5 Layout
 
