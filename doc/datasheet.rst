@@ -43,7 +43,7 @@ The main features are listed below.
 * No junction of a switch device reaches its forward voltage with 14 dBm
   available at TX, at every corner.
 * Break-before-make of at least 6.58 ns, envelope settled within 36.9 ns of
-  a MODE edge, with CLK at 80 MHz.
+  a MODE edge.
 * Powers up isolated with a VDDH ramp of 1 us or slower, and falls back to
   isolate when VDDL is lost.
 * Static current 7.9 uA from both supplies at tt.
@@ -496,11 +496,11 @@ the state-error row holds there with 0.422 dB to spare. Its lowest TX to RX
 isolation is 25.70 dB and its blocked path in isolate 19.54 dB down, both at
 ss_hot.
 
-The break-before-make and settling rows are shown at a CLK of 80 MHz only.
-Break-before-make is one dead CLK cycle less the difference between the
-delays of the falling and the rising gate, so a faster CLK shortens it.
-Settling is timed from the MODE edge through up to two CLK periods of
-latency, and a slower CLK lengthens it.
+The timing rows hold at the 80 MHz CLK of Section 4. Break-before-make is
+one dead CLK cycle less the difference between the delays of the falling
+and the rising gate, so a faster CLK shortens it. Settling is timed from the
+MODE edge through up to two CLK periods of latency, and a slower CLK
+lengthens it.
 
 The sequencer's self-checking bench, its reset test and its OpenROAD flow
 give the figures in the next table, from the CI run at 5be2712.
